@@ -1,0 +1,26 @@
+import sys
+from pathlib import Path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from schematic import Schematic
+
+cell = Schematic("power_header", [("WEAK_ON", "in"), ("STRONG_ON", "in"), ("VDD", "inout"), ("VDDP", "inout"),
+                                  ("VSS", "inout")])
+
+# ALWAYS-ON GATE DRIVERS
+cell.pfet("MPWD", "weak_g", "WEAK_ON", "VDD", 0.84, 0.15, "one small gate, timing loose")
+cell.nfet("MNWD", "weak_g", "WEAK_ON", "VSS", 0.42, 0.15, "minimum")
+cell.pfet("MPSD", "strong_g", "STRONG_ON", "VDD", 1.0, 0.15, "turns the header off within a cycle")
+cell.nfet("MNSD", "strong_g", "STRONG_ON", "VSS", 0.42, 1.0, "long: strong step ramps over about 2 ns")
+
+# WEAK STEP
+cell.pfet("MHW", "VDDP", "weak_g", "VDD", 5.0, 0.15, "charges VDDP to 90% in 20 ns at ss, cold",
+          kind="pfet_01v8_hvt", nf=2)
+
+# STRONG STEP
+cell.pfet("MHS", "VDDP", "strong_g", "VDD", 200.0, 0.15, "search peak of about 20 mA below 0.1 V of drop",
+          kind="pfet_01v8_hvt", nf=40)
+
+# VDDP DECOUPLING
+cell.mim("CDEC", "VDDP", "VSS", 30, 30, "about 1.8 pF: carries the search current peak")
+
+cell.write()

@@ -1,0 +1,47 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=SEL}
+C {ipin.sym} -200 20 0 0 {name=p2 lab=WPH}
+C {opin.sym} -200 40 0 0 {name=p3 lab=WL}
+C {iopin.sym} -200 60 0 0 {name=p4 lab=VDDP}
+C {iopin.sym} -200 80 0 0 {name=p5 lab=VSS}
+T {pulls up the small inverter input} 30 240 0 0 0.2 0.2 {}
+T {small, WPH fans out to 16 rows} 290 240 0 0 0.2 0.2 {}
+T {series pair, twice minimum} 550 240 0 0 0.2 0.2 {}
+T {series pair, twice minimum} 810 240 0 0 0.2 0.2 {}
+T {32 access gates and wire, about 35 fF} 1070 240 0 0 0.2 0.2 {}
+T {half the pull-up, fall is not timed} 1330 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l1 sig_type=std_logic lab=wl_n}
+C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=SEL}
+C {lab_pin.sym} 20 170 0 0 {name=l3 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPW W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 230 0 0 {name=l6 sig_type=std_logic lab=wl_n}
+C {lab_pin.sym} 240 200 0 0 {name=l7 sig_type=std_logic lab=WPH}
+C {lab_pin.sym} 280 170 0 0 {name=l8 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 280 200 0 0 {name=l9 sig_type=std_logic lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MNW W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 170 0 0 {name=l11 sig_type=std_logic lab=wl_n}
+C {lab_pin.sym} 500 200 0 0 {name=l12 sig_type=std_logic lab=WPH}
+C {lab_pin.sym} 540 230 0 0 {name=l13 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 540 200 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MNS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 170 0 0 {name=l16 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 760 200 0 0 {name=l17 sig_type=std_logic lab=SEL}
+C {lab_pin.sym} 800 230 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 200 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MPL W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd='0.29/3' nrs='0.29/3' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 0 {name=l21 sig_type=std_logic lab=WL}
+C {lab_pin.sym} 1020 200 0 0 {name=l22 sig_type=std_logic lab=wl_n}
+C {lab_pin.sym} 1060 170 0 0 {name=l23 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1060 200 0 0 {name=l24 sig_type=std_logic lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MNL W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd='0.29/1.5' nrs='0.29/1.5' sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 0 {name=l26 sig_type=std_logic lab=WL}
+C {lab_pin.sym} 1280 200 0 0 {name=l27 sig_type=std_logic lab=wl_n}
+C {lab_pin.sym} 1320 230 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 200 0 0 {name=l29 sig_type=std_logic lab=VSS}
