@@ -116,6 +116,17 @@ def stimulus(cycles):
     pins_saved = ["v(CLK)", "v(READY)"] + [f"v(MATCH{word})" for word in range(reference.WORDS)]
     cells = [f"v({CELL_PATH.format(word=word, digit=digit, side=side)})"
              for word in range(reference.WORDS) for digit in range(reference.DIGITS) for side in "ab"]
+    lines += ["", "* POWER-UP STATE OF THE ARRAY",
+              "* Random and seeded, because a DC solution leaves every symmetric latch at its metastable point."]
+    draw = random.Random(SEED + 1)
+    for word in range(reference.WORDS):
+        nodes = []
+        for digit in range(reference.DIGITS):
+            for side in "ab":
+                bit = draw.getrandbits(1)
+                node = CELL_PATH.format(word=word, digit=digit, side=side)
+                nodes += [f"v({node})={LEVEL[bit]}", f"v({node}b)={LEVEL[1 - bit]}"]
+        lines += [f".ic {' '.join(group)}" for group in chunks(nodes, 4)]
     lines += ["", f".param tstop={end + 2:.4g}n", f".tran {LINEAR_STEP_NS}n {{tstop}}", "", "* SAVED NODES"]
     lines += [f".save {' '.join(group)}" for group in chunks(pins_saved + cells, 8)]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata search_pins.txt {' '.join(pins_saved)}",

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of the macro was reviewed by working concrete cases through it by hand before any circuit was drawn, and a
+second review later added three cases on power-up and wake-up. This table keeps what was found, how the design
+answers it, and which run shows it. A run named here is a bench of the models configuration (``signoff run
+signoff/easematch.toml``); where a case is not yet covered by a run, the table says so and the item stands in the
+pending list.
+
+Serious faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A write or idle cycle after a search reopened every flag latch while the match lines sat precharged, so
+       MATCH read all ones. A wordline phase made from CLK alone rewrote the latched row on every search.
+     - Serious
+     - The evaluate phase is CLK, SE, not WE and READY, and the write phase is CLK, WE and READY, both from the
+       latched inputs (clock_phase).
+     - search bench: write and idle cycles with changed ADDR, WDATA and KEY between searches; flags must hold and
+       no unaddressed row may change (flags_correct, cells_wrong).
+   * - A flag latch transparent during evaluate passed the precharged match line before the search lines rose,
+       so a missing word pulsed 0, 1, 0 at each search.
+     - Serious
+     - A replica word with one digit always mismatched times a strobe, and the strobe clocks edge-triggered flag
+       registers (match_timing, match_flag).
+     - search bench: each flag may move only once per search (flag_glitches); mlmargin judges the match line at
+       the strobe.
+   * - The MATCH clamp fought a live output stage on power-down entry, and random flags fought the clamps on wake.
+     - Serious
+     - The clamp enable presets the flag registers and cuts the NOR2 output stage; the NMOS clamp only holds an
+       undriven pin once VDDP is off.
+     - wake bench: MATCH at 0 from WAKE rising to the first strobe and after WAKE falls; supply current during
+       the clamp steps.
+   * - A clock gate enabled by WAKE or a pending step stopped the sequencer before it saw WAKE fall, so the
+       headers stayed on.
+     - Serious
+     - The gate is enabled by WAKE, either synchronizer flip-flop, or not asleep; asleep is set at the last
+       power-down step (wake_seq).
+     - wake bench: READY low, clamps on and headers off within a bound after WAKE falls (t_sleep_ns). The
+       sequencer's own self-checking bench is not built yet (pending).
+   * - A wake bench that wrote, slept for 100 ns and woke never started from 0 V on VDDP or a collapsed VSSA.
+     - Serious
+     - The wake and sleep benches start from the powered-down DC state with the pattern set by .ic, VDDP at 0 V
+       and VSSA solved. WAKE turns on the weak header and the footer at once.
+     - wake bench prints VDDP and VSSA at WAKE; sleep bench.
+   * - Forcing a storage node for the butterfly pushed tens of microamperes into VSSA and moved its own bias;
+       the default gmin held VSSA near 50 mV at the slow cold corner.
+     - Serious
+     - The retention deck solves the powered-down core with gmin at or below 1e-15 S, prints VSSA, and takes
+       the butterfly on an extra word whose VSSA sits on a bench source at that value.
+     - retention bench at ss_cold and ff_hot.
+
+Smaller points
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Point
+     - Answer and coverage
+   * - CLK to the evaluate phase at 16 drivers takes about 1 ns at the slow corner with kit gates.
+     - clock_phase is a custom cell; search_time is measured at every corner by the search bench.
+   * - CLK low time was unbounded.
+     - The pin table asks for at least 4 ns high and 4 ns low; the benches run at 100 MHz with 5 ns phases.
+   * - The energy budget missed the 31 input latches.
+     - The energy bench simulates the whole macro, latches included.
+   * - Source bias does not reduce the leakage of an off PMOS.
+     - The cell pull-ups are pfet_01v8_hvt; sleep bench at ff_hot.
+   * - READY in the input stage and READY from the sequencer change on the same CLK edge.
+     - Not shown to fail; the wake bench at ff_hot is where it would show.
+
+Second review: power-up and wake-up cases
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Input latches have no reset and can power up holding WE and READY at 1 while CLK is high during the weak
+       step, so the write phase opens a wordline against its clamp and may overwrite a retained row.
+     - Serious
+     - The READY latch is a resettable latch (sky130_fd_sc_hd__dlrtn_1) cleared while the clamp enable is high,
+       so neither phase can open until the clamps release.
+     - wake_latched bench: the wake run with the WE, SE and READY latches started at 1, CLK at 10 MHz and WAKE
+       just after a rising edge; bits_kept.
+   * - A WAKE pulse that covers two clock edges sets both synchronizer flip-flops and then stops the clock, so a
+       later wake-up skips the weak step.
+     - Serious
+     - The sequencer clock, the footer and the weak header are enabled by WAKE, either synchronizer flip-flop or
+       not asleep, and a started wake-up always completes before power-down begins.
+     - Gate-level scratch run of a 15 ns pulse (see the failure notes); the sequencer's own bench with short
+       pulses is not built yet (pending).
+   * - Flag registers cleared to the match code by the clamp enable drive all 16 MATCH pins high from READY to
+       the first search.
+     - Serious
+     - The clamp enable presets the flag registers to the mismatch code.
+     - wake bench: MATCH must stay at 0 from WAKE rising to the first search's strobe (match_early_flags).
