@@ -40,7 +40,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/easematch.toml
+	signoff run -j 6 signoff/easematch.toml
 
 clean:
 	rm -rf build

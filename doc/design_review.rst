@@ -53,8 +53,9 @@ Serious faults
    * - Forcing a storage node for the butterfly pushed tens of microamperes into VSSA and moved its own bias;
        the default gmin held VSSA near 50 mV at the slow cold corner.
      - Serious
-     - The retention deck solves the powered-down core with gmin at or below 1e-15 S, prints VSSA, and takes
-       the butterfly on an extra word whose VSSA sits on a bench source at that value.
+     - The retention bench solves the powered-down core with gmin at 1e-15 S and prints VSSA, then takes the
+       butterfly on one word in a deck of its own, whose VSSA sits on a bench source at that value. The same
+       sample seed serves both decks.
      - retention bench at ss_cold and ff_hot.
 
 Smaller points
@@ -100,8 +101,9 @@ Second review: power-up and wake-up cases
      - Serious
      - The sequencer clock, the footer and the weak header are enabled by WAKE, either synchronizer flip-flop or
        not asleep, and a started wake-up always completes before power-down begins.
-     - Gate-level scratch run of a 15 ns pulse (see the failure notes); the sequencer's own bench with short
-       pulses is not built yet (pending).
+     - An Icarus run of the RTL with WAKE pulses of 3, 8, 15 and 18 ns at 100 MHz, then a wake-up just before
+       an edge (tests/test_wake_seq.py, which also catches the old clock gate planted in a copy). The sequencer's
+       own self-checking bench on its gate netlist is not built yet (pending).
    * - Flag registers cleared to the match code by the clamp enable drive all 16 MATCH pins high from READY to
        the first search.
      - Serious

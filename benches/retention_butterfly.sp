@@ -1,0 +1,44 @@
+* easematch retention butterfly: hold curves of one cell with VSSA at the value the core solved
+.include ../spice/tcam_word.sp
+.include ../spice/tcam_digit.sp
+
+.param vdd=1.62
+.param vssa=0
+
+* SUPPLIES
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vvssa VSSA 0 {vssa}
+
+* WORD, POWERED DOWN
+* Search lines, wordline and bitlines are clamped to VSS and the precharge is off, as in the core.
+xret VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS ret_ml ret_miss VDD VSS VSSA VSS tcam_word
+
+* STORAGE NODE FORCING
+* Each node is forced by a transconductance from its own sweep source. The gain of the one not in use is
+* set to zero, which removes it exactly, so one cell gives both transfer curves in the same run.
+vforce_d force_d 0 0
+vforce_db force_db 0 0
+gforce_d 0 xret.xd0.xa.d force_d xret.xd0.xa.d 0
+gforce_db 0 xret.xd0.xa.db force_db xret.xd0.xa.db 0
+
+.option gmin=1e-15
+
+.control
+set strict_errorhandling
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdd)
+set supply_value = $&supply
+alter gforce_d gain = 1000
+dc vforce_d 0 $supply_value 0.005
+wrdata butterfly_d.txt v(xret.xd0.xa.d) v(xret.xd0.xa.db)
+alter gforce_d gain = 0
+alter gforce_db gain = 1000
+dc vforce_db 0 $supply_value 0.005
+wrdata butterfly_db.txt v(xret.xd0.xa.d) v(xret.xd0.xa.db)
+.endc
+.end

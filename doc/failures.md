@@ -11,3 +11,25 @@ The operating point of the whole macro put both nodes of every array latch at ab
 about 1.3 mA through the footer, which lifted VSSA to 53 mV before the first write. A symmetric latch has no preferred
 state at DC, so the search bench now starts the array from a seeded random power-up pattern set by .ic, as silicon
 would power up.
+
+## Retention latches released to their metastable point
+The first retention deck gave every array latch a .nodeset. The solver needed gmin stepping for the powered-down
+core, and the stepping lost the nodesets, so every latch ended at about 1.25 V on both nodes and VSSA read 0.69 V at
+the typical corner. The high node of every latch is now held at VDD by .ic through the operating point of a short
+transient (a plain op ignores .ic), and the low node is left to the latch so that no forcing current reaches VSSA.
+VSSA then reads 0.27 V at the typical corner and 1.8 V.
+
+## Replica word floating in power-down
+The wordline of the replica word in match_timing is VDDP, so in power-down nothing writes its 16 latches. The sleep
+deck set the array by .ic but not the replica word, and its latches sat at their metastable point in the DC solution.
+Their crowbar current lifted VSSA to 0.60 V at the typical corner. Every powered-down deck now holds the replica
+latches in the state that its tied bit lines write.
+
+## Butterfly sweep on the whole core
+A DC sweep with the whole powered-down core in the deck took about 2 s a point, and the two butterfly curves need 650
+points, so 80 retention samples would have taken hours. The retention bench now runs two decks for each sample: the
+core's operating point, which gives VSSA, and the butterfly of one word whose VSSA sits on a source at that value.
+
+## Parallel whole-macro runs out of memory
+An ngspice run of the whole macro holds about 3.3 GB. Eight of them at once exceeded the 23 GB of the design machine
+and the kernel killed one. Sign-off runs now take six cores (`signoff run -j 6`).
