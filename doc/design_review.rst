@@ -3,7 +3,7 @@ Design review
 
 The plan of the macro was reviewed by working concrete cases through it by hand before any circuit was drawn, and a
 second review later added three cases on power-up and wake-up. This table keeps what was found, how the design
-answers it, and which run shows it. A run named here is a bench of the models configuration (``signoff run
+answers it, and which run shows it. A run named here is a bench of the sign-off configuration (``signoff run
 signoff/easematch.toml``); where a case is not yet covered by a run, the table says so and the item stands in the
 pending list.
 

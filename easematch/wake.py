@@ -1,0 +1,296 @@
+"""Wake bench: first search after a wake from the powered-down state, kept bits, and the power-down steps."""
+
+import re
+import sys
+
+import numpy as np
+
+from . import reference, waves
+from .search import SearchError, settle_time, supply
+
+# STORED PATTERN AND KEY
+# (value, care) of words 0 to 15; a care bit of 0 stores X.
+PATTERN = [
+    (0xA5, 0xFF), (0xA5, 0x0F), (0x00, 0x00), (0xA4, 0xFF),
+    (0x25, 0xFF), (0x5A, 0xFF), (0xA5, 0xF0), (0xFF, 0x81),
+    (0x00, 0x81), (0xA7, 0xFD), (0x35, 0x3C), (0xE5, 0x7F),
+    (0x81, 0x99), (0x5A, 0x00), (0xA5, 0xFE), (0xA1, 0x04),
+]
+KEY = 0xA5
+
+CELL = "xdut.xcore.xarray.xw{word}.xd{digit}.x{side}.{node}"
+PINS_FILE = "wake_pins.txt"
+CELLS_FILE = "wake_cells.txt"
+SAMPLE_AT = 0.9  # share of the period after the search edge at which a flag is read
+LOW = 0.1  # share of the supply below which a control or flag counts as low
+
+
+class WakeError(ValueError):
+    pass
+
+
+def stored_bits(words):
+    """Cell A or B d of every cell, keyed (word, digit, side)."""
+    bits = {}
+    for word, (value, care) in enumerate(words):
+        for digit, (a, b) in enumerate(reference.encode(value, care)):
+            bits[word, digit, "a"], bits[word, digit, "b"] = a, b
+    return bits
+
+
+def ic_block(words, low=None):
+    """.ic lines for the high storage node of every cell, and for the low node too where low is given."""
+    lines = []
+    for (word, digit, side), bit in sorted(stored_bits(words).items()):
+        high, other = ("d", "db") if bit else ("db", "d")
+        line = f".ic v({CELL.format(word=word, digit=digit, side=side, node=high)})={{vdd}}"
+        if low is not None:
+            line += f" v({CELL.format(word=word, digit=digit, side=side, node=other)})={low}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+IC_LINE = re.compile(r"^\.ic\s+v\(xdut\.xcore\.xarray\.xw(\d+)\.xd(\d+)\.x([ab])\.(d|db)\)\s*=\s*\{vdd\}", re.IGNORECASE)
+
+
+def read_ic(text):
+    """The stored bits that a deck's .ic lines set, keyed (word, digit, side), from the node set to {vdd}."""
+    bits = {}
+    for line in text.splitlines():
+        found = IC_LINE.match(line.strip())
+        if not found:
+            continue
+        key = (int(found[1]), int(found[2]), found[3].lower())
+        if key in bits:
+            raise WakeError(f"cell {key} is set twice")
+        bits[key] = int(found[4].lower() == "d")
+    return bits
+
+
+def cell_names(word, digit, side):
+    return tuple(f"v({CELL.format(word=word, digit=digit, side=side, node=node)})" for node in ("d", "db"))
+
+
+def bits_read(cells, time, bits):
+    """Cells whose stored value at time equals bits."""
+    kept = 0
+    for (word, digit, side), bit in bits.items():
+        d, db = cell_names(word, digit, side)
+        kept += int(cells.at(d, time) > cells.at(db, time)) == bit
+    return kept
+
+
+def first_crossing(wave, name, level, rising, after, before=None):
+    times = [t for t in wave.crossings(name, level, rising) if t > after and (before is None or t < before)]
+    return times[0] if times else None
+
+
+# WAKE-UP
+def judge_wake(pins, vdd, words=PATTERN, key=KEY):
+    """Figures of the wake-up, the faults found, the figures withheld and why, and the first search."""
+    figures, faults, withheld = {}, [], {}
+    expected = reference.flags(words, key)
+    if not any(expected):
+        raise WakeError("the key matches no word, so no flag settles")
+    wake_on = first_crossing(pins, "v(wake)", vdd / 2, True, pins.time[0])
+    if wake_on is None:
+        raise WakeError("WAKE never rises")
+    wake_off = first_crossing(pins, "v(wake)", vdd / 2, False, wake_on)
+    figures["vddp_at_wake_v"] = pins.at("v(xdut.xcore.vddp)", wake_on)
+    figures["vssa_at_wake_v"] = pins.at("v(xdut.xcore.vssa)", wake_on)
+
+    # supply steps
+    full = first_crossing(pins, "v(xdut.xcore.vddp)", 0.9 * vdd, True, wake_on)
+    if full is None:
+        faults.append("VDDP never reaches 90% of the supply")
+    else:
+        figures["t_vddp90_ns"] = (full - wake_on) * 1e9
+    strong = first_crossing(pins, "v(xdut.strong_on)", vdd / 2, True, wake_on)
+    if strong is None:
+        faults.append("STRONG_ON never rises")
+    else:
+        figures["t_weak_step_ns"] = (strong - wake_on) * 1e9
+        figures["vddp_at_strong_v"] = pins.at("v(xdut.xcore.vddp)", strong)
+
+    # first edge with READY already high
+    search, period, strobe = None, None, None
+    ready = first_crossing(pins, "v(ready)", vdd / 2, True, wake_on)
+    edges = []
+    if ready is None:
+        faults.append("READY never rises")
+    else:
+        edges = [t for t in pins.crossings("v(clk)", vdd / 2, True) if t > ready]
+        edges = [t for t in edges if pins.at("v(ready)", t) > vdd / 2]
+        if len(edges) < 2:
+            faults.append("no full clock cycle with READY high follows READY")
+    if len(edges) >= 2:
+        search, period = edges[0], edges[1] - edges[0]
+        strobe = first_crossing(pins, "v(xdut.xcore.strobe)", vdd / 2, True, search, search + period)
+        if strobe is None:
+            faults.append("the first search after READY gives no strobe")
+    end = pins.time[-1]
+    if strobe is not None:
+        end = strobe
+    elif search is not None:
+        end = search + period
+    elif wake_off is not None:
+        end = wake_off
+    figures["early_strobes"] = sum(1 for t in pins.crossings("v(xdut.xcore.strobe)", vdd / 2, True)
+                                   if wake_on < t < (search if search is not None else end))
+    if figures["early_strobes"]:
+        faults.append(f"{figures['early_strobes']} strobes came before the first edge with READY high")
+
+    # write phase with WE low
+    # A write phase that never leaves ground reads a few microvolts either side of it, so it is given as 0 %.
+    after = pins.time >= wake_on
+    figures["wph_peak_pct"] = max(float(np.max(pins["v(xdut.xcore.wph)"][after])), 0.0) / vdd * 100
+    figures["wel_peak_v"] = float(np.max(pins["v(xdut.xcore.wel)"][after & (pins.time <= end)]))
+    if figures["wph_peak_pct"] > 50:
+        faults.append("the write phase fired with WE low")
+
+    # flags before the strobe
+    inside = (pins.time >= wake_on) & (pins.time <= end)
+    figures["match_early_flags"] = sum(int(np.max(pins[f"v(match{word})"][inside]) > vdd / 2)
+                                       for word in range(len(expected)))
+    if figures["match_early_flags"]:
+        faults.append(f"{figures['match_early_flags']} MATCH pins rose above VDD/2 before the first search's strobe")
+
+    # first search
+    if search is None:
+        withheld["t_wake_ns"] = "no search was performed"
+        return figures, faults, withheld, search, period
+    earlier = len(faults)
+    correct, settle = 0, 0.0
+    for word, want in enumerate(expected):
+        name = f"v(match{word})"
+        correct += int(pins.at(name, search + SAMPLE_AT * period) > vdd / 2) == want
+        if want:
+            try:
+                settle = max(settle, settle_time(pins.time, pins[name], search, search + SAMPLE_AT * period, vdd))
+            except SearchError:
+                faults.append(f"MATCH{word} has not settled when the first search's flags are read")
+    figures["first_search_flags_correct"] = correct
+    if correct != len(expected):
+        faults.append(f"{len(expected) - correct} flags of the first search are wrong")
+    # Early strobes and a write phase are reported with their own figures and do not hold back t_wake_ns.
+    if strobe is None or figures["match_early_flags"] or len(faults) > earlier:
+        withheld["t_wake_ns"] = "the first search is not correct, or MATCH rose before it"
+    else:
+        figures["t_wake_ns"] = (search + settle - wake_on) * 1e9
+    return figures, faults, withheld, search, period
+
+
+# POWER-DOWN
+STEPS = {
+    "READY low": ("v(ready)", False),
+    "CLAMP high": ("v(xdut.clamp)", True),
+    "STRONG_ON low": ("v(xdut.strong_on)", False),
+    "WEAK_ON low": ("v(xdut.weak_on)", False),
+}
+
+
+def judge_sleep(pins, vdd, after):
+    """Figures of the power-down steps after WAKE falls, the faults found, and the figures withheld."""
+    figures, faults, withheld = {}, [], {}
+    wake_off = first_crossing(pins, "v(wake)", vdd / 2, False, after)
+    if wake_off is None:
+        raise WakeError("WAKE never falls")
+    times = {}
+    for label, (name, rising) in STEPS.items():
+        times[label] = first_crossing(pins, name, vdd / 2, rising, wake_off)
+        if times[label] is None or (pins[name][-1] < vdd / 2) == rising:
+            faults.append(f"{label} is not reached after WAKE falls")
+    done = pins.time[-1]
+    if faults:
+        withheld["t_sleep_ns"] = "a power-down step is not reached"
+    else:
+        done = max(times.values())
+        figures["t_sleep_ns"] = (done - wake_off) * 1e9
+
+    # flags after WAKE falls
+    late = 0
+    for word in range(reference.WORDS):
+        name = f"v(match{word})"
+        rises = first_crossing(pins, name, vdd / 2, True, wake_off)
+        late += int(rises is not None or np.max(pins[name][pins.time >= done]) > LOW * vdd)
+    figures["match_sleep_flags"] = late
+    if late:
+        faults.append(f"{late} MATCH pins rose or stayed high during power-down")
+
+    # supply current while the clamps are on and the headers still conduct
+    start, stop = times["CLAMP high"], times["STRONG_ON low"]
+    if start is None or stop is None:
+        withheld["i_clamp_step_ua"] = withheld["i_clamp_peak_ua"] = "the clamp step is not reached"
+        return figures, faults, withheld
+    inside = (pins.time >= start) & (pins.time <= stop)
+    if stop <= start or inside.sum() < 2:
+        faults.append("the headers turned off before the clamps came on")
+        withheld["i_clamp_step_ua"] = withheld["i_clamp_peak_ua"] = "the clamp step has no length"
+        return figures, faults, withheld
+    current = -pins["i(vdd)"][inside]
+    figures["i_clamp_step_ua"] = float(np.trapezoid(current, pins.time[inside]) / (stop - start)) * 1e6
+    figures["i_clamp_peak_ua"] = float(np.max(current)) * 1e6
+    return figures, faults, withheld
+
+
+# CELLS
+def judge_cells(cells, bits, times):
+    """Bits that hold the pattern at every one of times."""
+    kept = set(bits)
+    for time in times:
+        for (word, digit, side), bit in bits.items():
+            d, db = cell_names(word, digit, side)
+            if (int(cells.at(d, time) > cells.at(db, time))) != bit:
+                kept.discard((word, digit, side))
+    return len(kept)
+
+
+def judge(pins, cells, vdd):
+    """Every figure of a run, the faults found, and the figures withheld with the reason."""
+    bits = stored_bits(PATTERN)
+    start = bits_read(cells, cells.time[0], bits)
+    if start != len(bits):
+        raise WakeError(f"only {start} of {len(bits)} cells hold the pattern at the start; check the .ic lines")
+    figures, faults, withheld, search, period = judge_wake(pins, vdd)
+    wake_on = first_crossing(pins, "v(wake)", vdd / 2, True, pins.time[0])
+    sleep, sleep_faults, sleep_withheld = judge_sleep(pins, vdd, wake_on)
+    figures.update(sleep)
+    faults += sleep_faults
+    withheld.update(sleep_withheld)
+
+    # bits at wake, first search, WAKE falling and the end
+    wake_off = first_crossing(pins, "v(wake)", vdd / 2, False, wake_on)
+    times = [wake_on, wake_off, cells.time[-1]]
+    if search is not None:
+        times.append(min(search + SAMPLE_AT * period, cells.time[-1]))
+    figures["bits_kept"] = judge_cells(cells, bits, [t for t in times if t >= cells.time[0]])
+    if figures["bits_kept"] != len(bits):
+        faults.append(f"{len(bits) - figures['bits_kept']} stored bits changed")
+    return figures, faults, withheld
+
+
+def main():
+    try:
+        folder = waves.run_folder()
+        pins = waves.read(folder / PINS_FILE)
+        cells = waves.read(folder / CELLS_FILE)
+        figures, faults, withheld = judge(pins, cells, supply(pins))
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise WakeError(f"{name} has no finite value")
+    except (WakeError, SearchError, waves.WaveError) as error:
+        print(f"wake: the run can't be judged: {error}")
+        sys.exit(1)
+    for name, value in figures.items():
+        waves.report(name, value)
+    for fault in faults:
+        print(f"wake: {fault}")
+    for name, reason in withheld.items():
+        print(f"wake: {name} is not given because {reason}")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["ic"]:
+        sys.stdout.write(ic_block(PATTERN, *sys.argv[2:3]))
+    else:
+        main()

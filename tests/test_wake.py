@@ -1,0 +1,420 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from easematch import reference, wake, waves
+
+VDD = 1.8
+NS = 1e-9
+ROOT = Path(__file__).resolve().parent.parent
+EXPECTED = reference.flags(wake.PATTERN, wake.KEY)
+
+
+def step(time, at, low, high, width=0.1 * NS):
+    return np.interp(time, [at, at + width], [low, high])
+
+
+def pulse(time, at, width, low=0.0, high=VDD):
+    return step(time, at, low, high) + step(time, at + width, 0, low - high)
+
+
+def level(time, rise, fall):
+    """High from rise to fall, with 0.1 ns edges starting at those times."""
+    return step(time, rise, 0, VDD) + step(time, fall, 0, -VDD)
+
+
+def run(wake_on=25.5, ready_edge=60, strobe_delay=2.0, flag_delay=3.0, flags=None, early_match=None,
+        early_strobe=None, wake_off=95.5, sleep_steps=None, clamp_current=50e-6):
+    """Pins of a wake run on a 0.01 ns grid, times in ns, CLK edges at 10, 20, ... ns."""
+    time = np.arange(0, 160, 0.01) * NS
+    clock = np.zeros_like(time)
+    for edge in range(10, 160, 10):
+        clock += pulse(time, edge * NS, 5 * NS)
+    steps = {"ready": 110, "clamp": 120, "strong": 130, "weak": 130.5}
+    steps.update(sleep_steps or {})
+    search = (ready_edge + 10) * NS
+    rise = ready_edge * NS + 0.3 * NS
+    columns = {
+        "v(clk)": clock,
+        "v(wake)": level(time, wake_on * NS, wake_off * NS),
+        "v(ready)": level(time, rise, steps["ready"] * NS),
+        "v(xdut.clamp)": VDD - level(time, rise, steps["clamp"] * NS),
+        "v(xdut.strong_on)": level(time, rise - 10 * NS, steps["strong"] * NS),
+        "v(xdut.weak_on)": level(time, wake_on * NS + 0.3 * NS, steps["weak"] * NS),
+        "v(xdut.xcore.vddp)": np.clip((time - wake_on * NS) / (10 * NS), 0, 1) * VDD,
+        "v(xdut.xcore.vssa)": np.where(time < wake_on * NS + 1 * NS, 0.3, 0.0),
+        "v(xdut.xcore.strobe)": pulse(time, search + strobe_delay * NS, 0.5 * NS),
+        "v(xdut.xcore.wph)": 0 * time,
+        "v(xdut.xcore.wel)": 0 * time,
+    }
+    if early_strobe:
+        columns["v(xdut.xcore.strobe)"] += pulse(time, early_strobe * NS, 0.5 * NS)
+    for word, want in enumerate(flags if flags is not None else EXPECTED):
+        volts = level(time, search + flag_delay * NS, steps["clamp"] * NS) if want else 0 * time
+        if early_match == word:
+            volts = volts + pulse(time, 40 * NS, 1 * NS)
+        columns[f"v(match{word})"] = volts
+    inside = (time > steps["clamp"] * NS) & (time < steps["strong"] * NS + 0.1 * NS)
+    columns["i(vdd)"] = -np.where(inside, clamp_current, 1e-6)
+    return waves.Waves(time, columns)
+
+
+# PATTERN AND DECKS
+def test_pattern_has_matches_mismatches_and_every_digit():
+    assert 0 < sum(EXPECTED) < reference.WORDS
+    codes = {bits for value, care in wake.PATTERN for bits in reference.encode(value, care)}
+    assert codes == {(1, 0), (0, 1), (0, 0)}
+
+
+def test_ic_block_reads_back():
+    assert wake.read_ic(wake.ic_block(wake.PATTERN)) == wake.stored_bits(wake.PATTERN)
+
+
+def test_ic_block_forces_the_high_node():
+    lines = wake.ic_block([(0x01, 0x03)] + [(0, 0)] * 15).splitlines()
+    assert lines[0] == ".ic v(xdut.xcore.xarray.xw0.xd0.xa.db)={vdd}"
+    assert lines[1] == ".ic v(xdut.xcore.xarray.xw0.xd0.xb.d)={vdd}"
+    assert lines[2] == ".ic v(xdut.xcore.xarray.xw0.xd1.xa.d)={vdd}"
+
+
+@pytest.mark.parametrize("deck", ["benches/wake.sp", "benches/wake_latched.sp"])
+def test_wake_decks_store_the_pattern(deck):
+    assert wake.read_ic((ROOT / deck).read_text()) == wake.stored_bits(wake.PATTERN)
+
+
+@pytest.mark.parametrize("deck", ["benches/wake.sp", "benches/wake_latched.sp"])
+def test_wake_decks_start_from_the_operating_point(deck):
+    lines = [line.split() for line in (ROOT / deck).read_text().lower().splitlines() if not line.startswith("*")]
+    tran = [line for line in lines if line and line[0] == ".tran"]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    assert [".option", "gmin=1e-15"] in lines
+    assert [".ic", "v(xdut.xcore.vddp)=0"] in lines
+    assert not any("xdut.xcore.vssa" in word or "vssa_down" in word for line in lines for word in line
+                   if line and line[0] in (".ic", ".param"))
+# WAKE-UP
+def test_wake_time_from_wake_to_last_flag():
+    figures, faults, withheld, search, period = wake.judge_wake(run(), VDD)
+    assert not faults and not withheld
+    assert search == pytest.approx(70.05 * NS, abs=0.01 * NS)
+    assert period == pytest.approx(10 * NS, abs=0.02 * NS)
+    # flags ramp 0.1 ns from 73 ns and pass 90% at 73.09 ns
+    assert figures["t_wake_ns"] == pytest.approx(73.09 - 25.55, abs=0.02)
+    assert figures["vssa_at_wake_v"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["vddp_at_wake_v"] == pytest.approx(0.0, abs=0.01)
+    assert figures["t_vddp90_ns"] == pytest.approx(8.95, abs=0.01)
+    assert figures["first_search_flags_correct"] == reference.WORDS
+    assert figures["match_early_flags"] == 0 and figures["early_strobes"] == 0
+    assert figures["wph_peak_pct"] == 0
+
+
+def test_wake_time_follows_a_later_ready():
+    early = wake.judge_wake(run(ready_edge=60), VDD)[0]
+    late = wake.judge_wake(run(ready_edge=70), VDD)[0]
+    assert late["t_wake_ns"] - early["t_wake_ns"] == pytest.approx(10, abs=0.02)
+
+
+def test_wake_time_follows_a_later_wake():
+    early = wake.judge_wake(run(wake_on=25.5), VDD)[0]
+    late = wake.judge_wake(run(wake_on=27.5), VDD)[0]
+    assert early["t_wake_ns"] - late["t_wake_ns"] == pytest.approx(2, abs=0.02)
+
+
+@pytest.mark.parametrize("late", [0, -1])
+def test_wake_time_takes_the_latest_flag(late):
+    word = [index for index, want in enumerate(EXPECTED) if want][late]
+    pins = run()
+    pins.columns[f"v(match{word})"] = np.roll(pins.columns[f"v(match{word})"], 150)
+    assert wake.judge_wake(pins, VDD)[0]["t_wake_ns"] == pytest.approx(73.09 + 1.5 - 25.55, abs=0.02)
+
+
+def test_wrong_flag_withholds_the_wake_time():
+    flags = list(EXPECTED)
+    flags[flags.index(0)] = 1
+    figures, faults, withheld, _, _ = wake.judge_wake(run(flags=flags), VDD)
+    assert "t_wake_ns" not in figures and "t_wake_ns" in withheld
+    assert figures["first_search_flags_correct"] == reference.WORDS - 1
+    assert figures["match_early_flags"] == 0
+    assert any("wrong" in fault for fault in faults)
+
+
+def test_missing_flag_withholds_the_wake_time():
+    flags = list(EXPECTED)
+    flags[flags.index(1)] = 0
+    figures, faults, withheld, _, _ = wake.judge_wake(run(flags=flags), VDD)
+    assert "t_wake_ns" not in figures and "t_wake_ns" in withheld and faults
+
+
+def test_unsettled_flag_withholds_the_wake_time():
+    # a matching flag that stops at 1.0 V is read high but never settles
+    pins = run()
+    name = f"v(match{EXPECTED.index(1)})"
+    pins.columns[name] = pins.columns[name] * (1.0 / VDD)
+    figures, faults, withheld, _, _ = wake.judge_wake(pins, VDD)
+    assert figures["first_search_flags_correct"] == reference.WORDS
+    assert "t_wake_ns" not in figures and "t_wake_ns" in withheld
+    assert any("settled" in fault for fault in faults)
+
+
+def test_early_match_is_counted():
+    word = EXPECTED.index(0)
+    figures, faults, withheld, _, _ = wake.judge_wake(run(early_match=word), VDD)
+    assert figures["match_early_flags"] == 1
+    assert "t_wake_ns" not in figures and "t_wake_ns" in withheld
+    assert any("before the first search" in fault for fault in faults)
+
+
+def test_flags_after_the_strobe_are_not_early():
+    # the strobe at 72 ns comes 1 ns before the flags rise, and with 3.5 ns it comes after them
+    before = wake.judge_wake(run(strobe_delay=2.0), VDD)[0]
+    after = wake.judge_wake(run(strobe_delay=3.5), VDD)[0]
+    assert before["match_early_flags"] == 0
+    assert after["match_early_flags"] == sum(EXPECTED)
+
+
+def test_early_strobe_is_counted():
+    figures, faults, withheld, _, _ = wake.judge_wake(run(early_strobe=62), VDD)
+    assert figures["early_strobes"] == 1
+    assert any("strobes" in fault for fault in faults)
+    assert figures["t_wake_ns"] == pytest.approx(73.09 - 25.55, abs=0.02)
+
+
+def test_missing_strobe_withholds_the_wake_time():
+    pins = run()
+    pins.columns["v(xdut.xcore.strobe)"] = np.zeros_like(pins.time)
+    figures, faults, withheld, _, _ = wake.judge_wake(pins, VDD)
+    assert "t_wake_ns" not in figures and "t_wake_ns" in withheld
+    assert any("no strobe" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("high, percent", [(1.2, 66.667), (0.6, 33.333)])
+def test_write_phase_peak_is_a_share_of_vdd(high, percent):
+    pins = run()
+    pins.columns["v(xdut.xcore.wph)"] = pulse(pins.time, 30 * NS, 2 * NS, high=high)
+    pins.columns["v(xdut.xcore.wel)"] = pulse(pins.time, 28 * NS, 5 * NS, high=1.5)
+    figures, faults, _, _, _ = wake.judge_wake(pins, VDD)
+    assert figures["wph_peak_pct"] == pytest.approx(percent, abs=1e-3)
+    assert figures["wel_peak_v"] == pytest.approx(1.5)
+    assert any("write phase" in fault for fault in faults) == (percent > 50)
+
+
+def test_write_phase_before_wake_is_not_counted():
+    pins = run()
+    pins.columns["v(xdut.xcore.wph)"] = pulse(pins.time, 10 * NS, 2 * NS, high=1.2)
+    assert wake.judge_wake(pins, VDD)[0]["wph_peak_pct"] == 0
+
+
+def test_write_phase_below_ground_reads_zero():
+    pins = run()
+    pins.columns["v(xdut.xcore.wph)"] = np.full_like(pins.time, -2e-5)
+    assert wake.judge_wake(pins, VDD)[0]["wph_peak_pct"] == 0
+
+
+def test_no_ready_withholds_the_wake_time():
+    pins = run()
+    pins.columns["v(ready)"] = np.zeros_like(pins.time)
+    figures, faults, withheld, search, _ = wake.judge_wake(pins, VDD)
+    assert search is None and "t_wake_ns" in withheld
+    assert any("READY" in fault for fault in faults)
+    # with no search the flags are watched until WAKE falls, which includes those of the 70 ns edge
+    assert figures["match_early_flags"] == sum(EXPECTED)
+
+
+def test_no_wake_fails():
+    pins = run()
+    pins.columns["v(wake)"] = np.zeros_like(pins.time)
+    with pytest.raises(wake.WakeError):
+        wake.judge_wake(pins, VDD)
+
+
+def test_missing_write_phase_vector_fails():
+    pins = run()
+    del pins.columns["v(xdut.xcore.wph)"]
+    with pytest.raises(waves.WaveError):
+        wake.judge_wake(pins, VDD)
+
+
+# POWER-DOWN
+def test_sleep_time_is_the_last_step():
+    figures, faults, withheld = wake.judge_sleep(run(), VDD, 70 * NS)
+    assert not faults and not withheld
+    assert figures["t_sleep_ns"] == pytest.approx(130.55 - 95.55, abs=0.02)
+    assert figures["match_sleep_flags"] == 0
+
+
+@pytest.mark.parametrize("steps, last", [({"strong": 130, "weak": 134}, 134.05), ({"strong": 136, "weak": 131}, 136.05)])
+def test_sleep_time_takes_the_latest_in_either_order(steps, last):
+    figures, faults, _ = wake.judge_sleep(run(sleep_steps=steps), VDD, 70 * NS)
+    assert not faults
+    assert figures["t_sleep_ns"] == pytest.approx(last - 95.55, abs=0.02)
+
+
+@pytest.mark.parametrize("current", [80e-6, 40e-6])
+def test_clamp_current_is_averaged_over_the_clamp_step(current):
+    figures, _, _ = wake.judge_sleep(run(clamp_current=current), VDD, 70 * NS)
+    assert figures["i_clamp_step_ua"] == pytest.approx(current * 1e6, rel=0.02)
+    assert figures["i_clamp_peak_ua"] == pytest.approx(current * 1e6, rel=1e-3)
+
+
+def test_clamp_current_peak_and_average_differ_with_a_spike():
+    pins = run(clamp_current=80e-6)
+    spike = (pins.time >= 124 * NS) & (pins.time < 125 * NS)
+    pins.columns["i(vdd)"] = np.where(spike, -200e-6, pins.columns["i(vdd)"])
+    figures, _, _ = wake.judge_sleep(pins, VDD, 70 * NS)
+    # 80 uA over the 10 ns step plus 120 uA more for 1 ns of it
+    assert figures["i_clamp_step_ua"] == pytest.approx(92, rel=0.02)
+    assert figures["i_clamp_peak_ua"] == pytest.approx(200, rel=1e-3)
+
+
+def test_ready_stuck_high_fails_the_sleep():
+    pins = run()
+    pins.columns["v(ready)"] = np.where(pins.time > 61 * NS, VDD, 0.0)
+    figures, faults, withheld = wake.judge_sleep(pins, VDD, 70 * NS)
+    assert "t_sleep_ns" not in figures and "t_sleep_ns" in withheld
+    assert any("READY low" in fault for fault in faults)
+    assert figures["match_sleep_flags"] == 0
+
+
+def test_clamps_never_on_withhold_the_clamp_current():
+    pins = run()
+    pins.columns["v(xdut.clamp)"] = np.where(pins.time > 61 * NS, 0.0, VDD)
+    figures, faults, withheld = wake.judge_sleep(pins, VDD, 70 * NS)
+    assert "i_clamp_step_ua" not in figures and "i_clamp_peak_ua" in withheld
+    assert any("CLAMP high" in fault for fault in faults)
+
+
+def test_match_rising_after_wake_falls_is_counted():
+    pins = run()
+    name = f"v(match{EXPECTED.index(0)})"
+    pins.columns[name] = pins.columns[name] + pulse(pins.time, 125 * NS, 1 * NS)
+    figures, faults, _ = wake.judge_sleep(pins, VDD, 70 * NS)
+    assert figures["match_sleep_flags"] == 1 and faults
+
+
+def test_match_left_high_after_the_steps_is_counted():
+    pins = run()
+    name = f"v(match{EXPECTED.index(1)})"
+    pins.columns[name] = np.where(pins.time > 73 * NS, VDD, 0.0)
+    figures, faults, _ = wake.judge_sleep(pins, VDD, 70 * NS)
+    assert figures["match_sleep_flags"] == 1 and faults
+
+
+def test_no_wake_fall_fails():
+    pins = run()
+    pins.columns["v(wake)"] = step(pins.time, 25.5 * NS, 0, VDD)
+    with pytest.raises(wake.WakeError):
+        wake.judge_sleep(pins, VDD, 25 * NS)
+
+
+# CELLS
+CELL_TIMES = np.array([0.0, 50, 100, 160]) * NS
+
+
+def cells_of(bits, flipped=None, at=None):
+    columns = {}
+    for key, bit in bits.items():
+        d, db = (np.full(4, VDD if bit else 0.0), np.full(4, 0.0 if bit else VDD))
+        if key == flipped:
+            d[at:], db[at:] = db[at:].copy(), d[at:].copy()
+        names = wake.cell_names(*key)
+        columns[names[0].lower()], columns[names[1].lower()] = d, db
+    return waves.Waves(CELL_TIMES, columns)
+
+
+def test_bits_kept_counts_every_cell():
+    bits = wake.stored_bits(wake.PATTERN)
+    assert len(bits) == 256
+    assert wake.judge_cells(cells_of(bits), bits, [50 * NS, 100 * NS]) == 256
+
+
+@pytest.mark.parametrize("at", [1, 2])
+def test_flipped_bit_is_lost_whenever_it_flips(at):
+    bits = wake.stored_bits(wake.PATTERN)
+    cells = cells_of(bits, flipped=(3, 5, "b"), at=at)
+    assert wake.judge_cells(cells, bits, [50 * NS, 100 * NS]) == 255
+
+
+def test_missing_cell_vector_fails():
+    bits = wake.stored_bits(wake.PATTERN)
+    cells = cells_of(bits)
+    del cells.columns[wake.cell_names(0, 0, "a")[0].lower()]
+    with pytest.raises(waves.WaveError):
+        wake.judge_cells(cells, bits, [50 * NS])
+
+
+def test_wrong_start_pattern_fails():
+    bits = wake.stored_bits(wake.PATTERN)
+    with pytest.raises(wake.WakeError):
+        wake.judge(run(), cells_of(bits, flipped=(0, 0, "a"), at=0), VDD)
+
+
+def test_bit_flipped_after_the_search_is_lost():
+    bits = wake.stored_bits(wake.PATTERN)
+    figures, faults, _ = wake.judge(run(), cells_of(bits, flipped=(7, 2, "a"), at=3), VDD)
+    assert figures["bits_kept"] == 255
+    assert any("stored bits" in fault for fault in faults)
+
+
+# POST SCRIPT
+def write_waves(path, wave):
+    names = ["time"] + list(wave.columns)
+    rows = np.column_stack([wave.time] + [wave.columns[name] for name in wave.columns])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows))
+
+
+def post(tmp_path, monkeypatch, capsys, pins=None, cells=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    bits = wake.stored_bits(wake.PATTERN)
+    write_waves(tmp_path / wake.PINS_FILE, pins if pins is not None else run())
+    write_waves(tmp_path / wake.CELLS_FILE, cells if cells is not None else cells_of(bits))
+    wake.main()
+    printed = capsys.readouterr().out
+    return dict(line.split(" = ") for line in printed.splitlines() if " = " in line), printed
+
+
+def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):
+    figures, printed = post(tmp_path, monkeypatch, capsys)
+    assert float(figures["t_wake_ns"]) == pytest.approx(73.09 - 25.55, abs=0.02)
+    assert float(figures["bits_kept"]) == 256
+    assert float(figures["t_sleep_ns"]) == pytest.approx(130.55 - 95.55, abs=0.02)
+    for name in ("wph_peak_pct", "match_early_flags", "match_sleep_flags", "vddp_at_wake_v", "vssa_at_wake_v",
+                 "i_clamp_step_ua"):
+        assert name in figures
+    assert "not given" not in printed
+
+
+def test_post_leaves_out_the_wake_time_and_says_why(tmp_path, monkeypatch, capsys):
+    flags = list(EXPECTED)
+    flags[flags.index(0)] = 1
+    figures, printed = post(tmp_path, monkeypatch, capsys, pins=run(flags=flags))
+    assert "t_wake_ns" not in figures and "bits_kept" in figures
+    assert "t_wake_ns is not given" in printed
+
+
+def test_missing_pins_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        wake.main()
+    assert stop.value.code != 0
+
+
+def test_garbled_pins_file_fails(tmp_path, monkeypatch, capsys):
+    bits = wake.stored_bits(wake.PATTERN)
+    write_waves(tmp_path / wake.CELLS_FILE, cells_of(bits))
+    write_waves(tmp_path / wake.PINS_FILE, run())
+    text = (tmp_path / wake.PINS_FILE).read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / wake.PINS_FILE).write_text("\n".join(text))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        wake.main()
+    assert stop.value.code != 0
+
+
+def test_missing_column_fails(tmp_path, monkeypatch, capsys):
+    pins = run()
+    del pins.columns["v(xdut.clamp)"]
+    with pytest.raises(SystemExit) as stop:
+        post(tmp_path, monkeypatch, capsys, pins=pins)
+    assert stop.value.code != 0
