@@ -207,7 +207,7 @@ xload15_3 MATCH15 VSS VSS VDRV VDRV load15_3 sky130_fd_sc_hd__inv_1
 .option gmin=1e-15
 
 * A start near the powered-down supplies lets Newton converge without gmin stepping, in about a third of the time.
-.nodeset v(xcore.vssa)=0.3 v(xcore.vddp)=0.02
+.nodeset v(xcore.vssa)=0.3 v(xcore.vddp)=0
 
 .control
 set strict_errorhandling

@@ -406,7 +406,7 @@ xload15_3 MATCH15 VSS VSS VDRV VDRV load15_3 sky130_fd_sc_hd__inv_1
 * conductance does not set them. A start near both lets Newton converge without gmin stepping. The current is
 * taken from the transient, over the last five clock periods.
 .option gmin=1e-15
-.nodeset v(xdut.xcore.vssa)=0.3 v(xdut.xcore.vddp)=0.02
+.nodeset v(xdut.xcore.vssa)=0.3 v(xdut.xcore.vddp)=0
 .tran 0.5n 100n
 
 * SAVED NODES

@@ -7,7 +7,7 @@ its contents.
 
 Each ternary digit is two read-decoupled 8T cells. Their read stacks, gated by the search lines, form the NOR pulldown
 of the word's match line, so a search never touches a storage node. The periphery sits behind a PMOS header (a weak
-and a strong step), the array latches sit on a source-biased NMOS footer, and always-on NMOS clamps hold the wordlines,
+and a strong step, with a small NMOS pair that holds VDDP at 0 V while both steps are off), the array latches sit on a source-biased NMOS footer, and always-on NMOS clamps hold the wordlines,
 search lines and MATCH pins low while the periphery is off.
 
 ## Block diagram

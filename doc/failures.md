@@ -33,3 +33,21 @@ core's operating point, which gives VSSA, and the butterfly of one word whose VS
 ## Parallel whole-macro runs out of memory
 An ngspice run of the whole macro holds about 3.3 GB. Eight of them at once exceeded the 23 GB of the design machine
 and the kernel killed one. Sign-off runs now take six cores (`signoff run -j 6`).
+
+## Stored bits lost in the latched wake-up at the slow corner, a time-step artefact
+The latched wake bench at ss_cold reported 28 of 256 stored bits changed, all in one 0.5 ns step at 21 ns, in six
+rows at once, just as the cleared READY latch pulled the write phase down. A rerun of the same deck with a time step
+of at most 50 ps keeps all 256 bits, and a short run that saved every wordline shows none above 4 mV, so no cell was
+written: the default step of 0.5 ns let the solver land the array latches in the wrong state across the fast edge.
+The wake and latched wake decks now limit the step to 50 ps. The other transient benches keep the default step of
+their .tran line; no rerun of them with a finer step has been made.
+
+## Retention operating point lost on a floating periphery rail
+At the slow corner, -40 C, 3 of the 40 mismatch samples of the retention bench did not reach an operating point
+within the bench's 20 minutes: Newton, dynamic and true gmin stepping and source stepping all failed on them, and the
+transient fallback of ngspice ended 16 mV away from the other samples' VSSA. With both header steps off, VDDP was
+tied to nothing but off devices, and at -40 C their leakage of femtoamperes left the whole periphery floating near
+0 V, which the solver could not settle. Holding VDDP at 0 V by a source in a copy of one failing sample gave its
+operating point in 16 s. power_header now has two minimum NMOS in series from VDDP to VSS, gated by the gate drives
+of the two header steps, so VDDP is held at 0 V exactly when both steps are off; the failing sample then solves in
+about a minute with the deck unchanged, and VDDP reads 52 nV.
