@@ -20,10 +20,10 @@ cell.pfet("MHW", "VDDP", "weak_g", "VDD", 5.0, 0.15, "charges VDDP to 90% in 20 
 cell.pfet("MHS", "VDDP", "strong_g", "VDD", 200.0, 0.15, "search peak of about 20 mA below 0.1 V of drop",
           kind="pfet_01v8_hvt", nf=40)
 
-# VDDP HOLD WHILE BOTH STEPS ARE OFF
-# Without it the powered-down periphery floats on femtoamperes of leakage at -40 C.
-cell.nfet("MNDW", "VDDP", "weak_g", "dis", 0.42, 0.15, "minimum: sinks only the header leakage")
-cell.nfet("MNDS", "dis", "strong_g", "VSS", 0.42, 0.15, "in series: on only when the strong step is off too")
+# VDDP HOLD WHILE THE HEADER IS OFF
+# Without it the powered-down periphery floats on femtoamperes of leakage at -40 C. wake_seq keeps the weak
+# step on whenever the strong step is on, so weak_g high means both steps are off.
+cell.nfet("MNDW", "VDDP", "weak_g", "VSS", 0.42, 0.15, "minimum: sinks only the header leakage")
 
 # VDDP DECOUPLING
 cell.mim("CDEC", "VDDP", "VSS", 30, 30, "about 1.8 pF: carries the search current peak")

@@ -16,8 +16,7 @@ T {long: strong step ramps over about 2 ns} 810 240 0 0 0.2 0.2 {}
 T {charges VDDP to 90% in 20 ns at ss, cold} 1070 240 0 0 0.2 0.2 {}
 T {search peak of about 20 mA below 0.1 V of drop} 1330 240 0 0 0.2 0.2 {}
 T {minimum: sinks only the header leakage} 30 440 0 0 0.2 0.2 {}
-T {in series: on only when the strong step is off too} 290 440 0 0 0.2 0.2 {}
-T {about 1.8 pF: carries the search current peak} 550 440 0 0 0.2 0.2 {}
+T {about 1.8 pF: carries the search current peak} 290 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPWD W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd='0.29/0.84' nrs='0.29/0.84' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l1 sig_type=std_logic lab=weak_g}
 C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=WEAK_ON}
@@ -51,13 +50,8 @@ C {lab_pin.sym} 1320 200 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNDW W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l31 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} -20 400 0 0 {name=l32 sig_type=std_logic lab=weak_g}
-C {lab_pin.sym} 20 430 0 0 {name=l33 sig_type=std_logic lab=dis}
+C {lab_pin.sym} 20 430 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MNDS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 370 0 0 {name=l36 sig_type=std_logic lab=dis}
-C {lab_pin.sym} 240 400 0 0 {name=l37 sig_type=std_logic lab=strong_g}
-C {lab_pin.sym} 280 430 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 400 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CDEC W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 520 370 0 0 {name=l41 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 520 430 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CDEC W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 260 370 0 0 {name=l36 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 260 430 0 0 {name=l37 sig_type=std_logic lab=VSS}

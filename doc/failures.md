@@ -48,6 +48,8 @@ within the bench's 20 minutes: Newton, dynamic and true gmin stepping and source
 transient fallback of ngspice ended 16 mV away from the other samples' VSSA. With both header steps off, VDDP was
 tied to nothing but off devices, and at -40 C their leakage of femtoamperes left the whole periphery floating near
 0 V, which the solver could not settle. Holding VDDP at 0 V by a source in a copy of one failing sample gave its
-operating point in 16 s. power_header now has two minimum NMOS in series from VDDP to VSS, gated by the gate drives
-of the two header steps, so VDDP is held at 0 V exactly when both steps are off; the failing sample then solves in
-about a minute with the deck unchanged, and VDDP reads 52 nV.
+operating point in 16 s. A first fix, two minimum NMOS in series from VDDP to VSS gated by the gate drives of the two
+header steps, solved the failing sample in about a minute with VDDP at 52 nV, but the node between the two devices
+floated in turn while the macro was awake: the search bench's operating point at sf_cold failed dynamic gmin
+stepping after 47 minutes. power_header now has one minimum NMOS from VDDP to VSS gated by the weak step's gate
+drive; wake_seq keeps the weak step on whenever the strong one is on, so it conducts only when both are off.
