@@ -95,7 +95,9 @@ Second review: power-up and wake-up cases
      - The READY latch is a resettable latch (sky130_fd_sc_hd__dlrtn_1) cleared while the clamp enable is high,
        so neither phase can open until the clamps release.
      - wake_latched bench: the wake run with the WE, SE and READY latches started at 1, CLK at 10 MHz and WAKE
-       just after a rising edge; bits_kept.
+       just after a rising edge; bits_kept, and the peak of the write phase (wake_latched_no_write, at most half
+       of VDD). At ss_cold the clear takes hold only once VDDP has risen part way, so the write phase still
+       rises to about 38 % of VDD before it is pulled down.
    * - A WAKE pulse that covers two clock edges sets both synchronizer flip-flops and then stops the clock, so a
        later wake-up skips the weak step.
      - Serious

@@ -13,11 +13,15 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 10.0
 EDGE_NS = 0.1
 RESET_END_NS = 4.0
+WAKE_RISE_NS = 5.0
 WAKE_CYCLES = 8
 SEED = 20261224
 LEVEL = {0: "0", 1: "{vdd}"}
 LINEAR_STEP_NS = 0.5
 CELL_PATH = "xdut.xcore.xarray.xw{word}.xd{digit}.x{side}.d"
+# The high storage node of each cell of the replica word in match_timing, as its tied bit lines write it:
+# digit 0 stores a mismatch on side a, every other digit stores 0 on both sides.
+REPLICA_HIGH = [(0, "a", "d"), (0, "b", "db")] + [(digit, side, "db") for digit in range(1, 8) for side in "ab"]
 
 
 def program(seed=SEED):
@@ -105,7 +109,7 @@ def stimulus(cycles):
                   (rise + PERIOD_NS / 2 - EDGE_NS / 2, "{vdd}"), (rise + PERIOD_NS / 2 + EDGE_NS / 2, 0)]
     lines.append(f"vsrc_clk src_clk 0 pwl({pwl(clock)})")
     lines.append(f"vsrc_rst_n src_rst_n 0 pwl(0n 0 {RESET_END_NS}n 0 {RESET_END_NS + EDGE_NS}n {{vdd}})")
-    lines.append("vsrc_wake src_wake 0 {vdd}")
+    lines.append(f"vsrc_wake src_wake 0 pwl(0n 0 {WAKE_RISE_NS}n 0 {WAKE_RISE_NS + EDGE_NS}n {{vdd}})")
     lines += ["", "* INPUT DRIVERS"]
     for name in names + ["CLK", "RST_N", "WAKE"]:
         lines.append(f"xdrv_{name.lower()} src_{name.lower()} VSS VSS VDRV VDRV {name} sky130_fd_sc_hd__buf_2")
@@ -116,8 +120,23 @@ def stimulus(cycles):
     pins_saved = ["v(CLK)", "v(READY)"] + [f"v(MATCH{word})" for word in range(reference.WORDS)]
     cells = [f"v({CELL_PATH.format(word=word, digit=digit, side=side)})"
              for word in range(reference.WORDS) for digit in range(reference.DIGITS) for side in "ab"]
+    lines += ["", "* POWERED-DOWN START",
+              "* The operating point is that of the sleeping macro, as in the wake bench: WAKE and RST_N are low, so",
+              "* the sequencer holds the header steps and the footer off and the clamps on, and VDDP is held at 0 V.",
+              "* WAKE rises after RST_N, and the macro wakes up during the idle cycles before the first write. gmin",
+              "* is lowered to 1e-15 S so that VSSA settles on the leakage of the array.",
+              ".option gmin=1e-15",
+              ".ic v(xdut.xcore.vddp)=0",
+              ".nodeset v(xdut.xcore.vssa)=0.3",
+              "", "* REPLICA WORD",
+              "* Its wordline is VDDP, so it is written only while the periphery is powered; in power-down its",
+              "* latches are held in the state that its tied bit lines write."]
+    replica = [f"v(xdut.xcore.xtiming.xw.xd{digit}.x{side}.{node})={{vdd}}" for digit, side, node in REPLICA_HIGH]
+    lines += [f".ic {' '.join(group)}" for group in chunks(replica, 4)]
     lines += ["", "* POWER-UP STATE OF THE ARRAY",
-              "* Random and seeded, because a DC solution leaves every symmetric latch at its metastable point."]
+              "* Random and seeded, because a DC solution leaves every symmetric latch at its metastable point.",
+              "* The high node of every cell is held at VDD through the operating point; the low node is left to",
+              "* the solver, so it sits at the raised VSSA."]
     draw = random.Random(SEED + 1)
     for word in range(reference.WORDS):
         nodes = []
@@ -125,7 +144,7 @@ def stimulus(cycles):
             for side in "ab":
                 bit = draw.getrandbits(1)
                 node = CELL_PATH.format(word=word, digit=digit, side=side)
-                nodes += [f"v({node})={LEVEL[bit]}", f"v({node}b)={LEVEL[1 - bit]}"]
+                nodes.append(f"v({node})={{vdd}}" if bit else f"v({node}b)={{vdd}}")
         lines += [f".ic {' '.join(group)}" for group in chunks(nodes, 4)]
     lines += ["", f".param tstop={end + 2:.4g}n", f".tran {LINEAR_STEP_NS}n {{tstop}}", "", "* SAVED NODES"]
     lines += [f".save {' '.join(group)}" for group in chunks(pins_saved + cells, 8)]

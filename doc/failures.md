@@ -53,3 +53,15 @@ header steps, solved the failing sample in about a minute with VDDP at 52 nV, bu
 floated in turn while the macro was awake: the search bench's operating point at sf_cold failed dynamic gmin
 stepping after 47 minutes. power_header now has one minimum NMOS from VDDP to VSS gated by the weak step's gate
 drive; wake_seq keeps the weak step on whenever the strong one is on, so it conducts only when both are off.
+
+## Search bench operating point of the awake macro at the cold corners
+In the CI run of the previous revision, the search bench's operating point at sf_cold went through dynamic and true
+gmin stepping and source stepping for about 70 of its 90 minutes before the transient began. The bench started with
+WAKE high and RST_N low, so the operating point was that of the macro with the weak header step and the footer on,
+and every cell held at both storage nodes. A starting guess of VDDP at VDD and VSSA at 0 V did not shorten it: a
+rerun at sf_cold was still in dynamic gmin stepping after 9 minutes. The cause inside the awake state was not
+isolated. The bench now starts powered down, as the wake bench does: WAKE low, VDDP held at 0 V, gmin 1e-15 S, the
+replica word and the high node of every cell held through the operating point. WAKE rises at 5 ns and the macro
+wakes up during the eight idle cycles before the first write. `signoff sim signoff/easematch.toml search --corner
+sf_cold` then solved the operating point by dynamic gmin stepping within about 6 minutes and finished the bench in
+about 17, with 256 flags correct and a search time of 1.80 ns.
