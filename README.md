@@ -7,8 +7,9 @@ its contents.
 
 Each ternary digit is two read-decoupled 8T cells. Their read stacks, gated by the search lines, form the NOR pulldown
 of the word's match line, so a search never touches a storage node. The periphery sits behind a PMOS header (a weak
-and a strong step, with a small NMOS pair that holds VDDP at 0 V while both steps are off), the array latches sit on a source-biased NMOS footer, and always-on NMOS clamps hold the wordlines,
-search lines and MATCH pins low while the periphery is off.
+and a strong step, with one minimum NMOS that holds VDDP at 0 V while both steps are off), the array latches sit on
+a source-biased NMOS footer, and always-on NMOS clamps hold the wordlines, search lines and MATCH pins low while the
+periphery is off.
 
 ## Block diagram
 
@@ -41,6 +42,53 @@ search lines and MATCH pins low while the periphery is off.
                  MATCH[15:0]
 ```
 
+## Results
+
+Every figure below is from one run of `signoff run signoff/easematch.toml`, made by `.ci/run` on a clean clone of
+revision f7d456e on 2026-12-25, on the schematic: first-cut transistors, estimated wire loads, no drawn or extracted
+layout. The sign-off step of that run took 2322 s on 8 cores, and its verdict was SIGNOFF OPEN: every failed row is
+one whose part is not built yet, listed in signoff/pending. The worst corner of each row is named; mismatch rows
+give the sample count.
+
+| Row | Limit | Figure | Worst corner, samples | Status |
+|---|---|---|---|---|
+| function_tt | at least 256 flags | 256 flags | tt | met |
+| function | at least 256 flags | 256 flags at every corner | 5 corners | met |
+| search_time | at most 5 ns | 2.047 ns (1.027 at ff_hot) | ss_cold | met on the schematic; the extracted word is not built |
+| search_time_stretch | at most 3 ns | 2.047 ns | ss_cold | met on the schematic |
+| ml_margin_match | at least 100 mV | 731.6 mV | ff_hot, 30 samples | met |
+| ml_margin_miss | at least 100 mV | 700.9 mV | ss_cold, 30 samples | met |
+| retention_snm_mean_ss | at least 60 mV | 533.3 mV | ss_cold at 1.62 V, 40 samples | met |
+| retention_snm_sigma_ss | at most 187.5 mV | 16.4 mV | ss_cold at 1.62 V, 40 samples | met |
+| retention_snm_mean_ff | at least 60 mV | 538.8 mV | ff_hot at 1.62 V, 40 samples | met |
+| retention_snm_sigma_ff | at most 187.5 mV | 11.2 mV | ff_hot at 1.62 V, 40 samples | met |
+| retention mean - 4 sigma (goals) | at least 60 mV | 467.8 mV (ss_cold), 494.0 mV (ff_hot) | 40 samples each | met |
+| sleep_current | at most 3 uA | 0.074 uA | ff_hot | met |
+| sleep_current_stretch | at most 1 uA | 0.074 uA | ff_hot | met |
+| wake_time | at most 80 ns | 46.58 ns | ss_cold | met |
+| wake_bits_kept | at least 256 bits | 256 bits | 5 corners | met |
+| search_energy | at most 12 pJ | 5.27 pJ | tt | met |
+| wake_match_low | at most 0 flags | 0 | 5 corners | met |
+| sleep_match_low | at most 0 flags | 0 | 5 corners | met |
+| wake_no_write | at most 50 % of VDD | 36.6 % | ss_cold | met |
+| wake_latched_bits_kept | at least 256 bits | 256 bits | tt, ss_cold, ff_hot | met |
+| wake_latched_no_write | at most 50 % of VDD | 37.7 % | ss_cold | met |
+| wake_latched_match_low | at most 0 flags | 0 | tt, ss_cold, ff_hot | met |
+| model_search_time | at most 15 % | no run | - | open: the model is not built |
+| logic_bench | at most 0 checks | no run | - | open: the sequencer's bench is not built |
+| logic_reset | at most 0 outputs | no run | - | open: the reset test is not built |
+| flow_routing, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 ns | no run | - | open: the flow is not built |
+
+The planted fault of the sequencer's clock gate (a copy of wake_seq whose clock is enabled only by WAKE or not
+asleep) was caught by its test in the same run.
+
+![Search bench at tt: CLK and four of the sixteen MATCH pins](doc/plots/search.png)
+
+![Hold butterfly of one mismatch sample at ss_cold, 1.62 V](doc/plots/butterfly.png)
+
+Both plots were drawn by `tools/plots.py` from the folders of the same run (the search bench at tt, and sample 1 of
+the retention bench at ss_cold).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -56,10 +104,6 @@ search lines and MATCH pins low while the periphery is off.
 | MATCH[15:0] | output | 1 where the word matches, changed once per search and held until the next one, 0 from power-down until the first search after wake-up |
 
 SE and WE on the same edge perform the write alone, and a cycle with neither moves no line and no flag.
-
-## Results
-
-RESULTS
 
 ## Running it
 
@@ -91,4 +135,4 @@ everything that failed is listed in signoff/pending, which CI prints.
 | tools/ | generators and the synthesis script |
 | tests/ | pytest tests |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the design review table, the notes on design failures, and the plots of the results |
