@@ -83,9 +83,22 @@ def test_wake_decks_store_the_pattern(deck):
     assert wake.read_ic((ROOT / deck).read_text()) == wake.stored_bits(wake.PATTERN)
 
 
+def deck_lines(deck):
+    """The deck's lines with the benches' own includes (not the circuit's, under ../) written out in place."""
+    path = ROOT / deck
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"] and not words[1].startswith(".."):
+            lines += (path.parent / words[1]).read_text().splitlines()
+        else:
+            lines.append(line)
+    return lines
+
+
 @pytest.mark.parametrize("deck", ["benches/wake.sp", "benches/wake_latched.sp"])
 def test_wake_decks_start_from_the_operating_point(deck):
-    lines = [line.split() for line in (ROOT / deck).read_text().lower().splitlines() if not line.startswith("*")]
+    lines = [line.lower().split() for line in deck_lines(deck) if not line.startswith("*")]
     tran = [line for line in lines if line and line[0] == ".tran"]
     assert len(tran) == 1 and "uic" not in tran[0]
     assert [".option", "gmin=1e-15"] in lines

@@ -19,9 +19,6 @@ SEED = 20261224
 LEVEL = {0: "0", 1: "{vdd}"}
 LINEAR_STEP_NS = 0.5
 CELL_PATH = "xdut.xcore.xarray.xw{word}.xd{digit}.x{side}.d"
-# The high storage node of each cell of the replica word in match_timing, as its tied bit lines write it:
-# digit 0 stores a mismatch on side a, every other digit stores 0 on both sides.
-REPLICA_HIGH = [(0, "a", "d"), (0, "b", "db")] + [(digit, side, "db") for digit in range(1, 8) for side in "ab"]
 
 
 def program(seed=SEED):
@@ -121,18 +118,9 @@ def stimulus(cycles):
     cells = [f"v({CELL_PATH.format(word=word, digit=digit, side=side)})"
              for word in range(reference.WORDS) for digit in range(reference.DIGITS) for side in "ab"]
     lines += ["", "* POWERED-DOWN START",
-              "* The operating point is that of the sleeping macro, as in the wake bench: WAKE and RST_N are low, so",
-              "* the sequencer holds the header steps and the footer off and the clamps on, and VDDP is held at 0 V.",
-              "* WAKE rises after RST_N, and the macro wakes up during the idle cycles before the first write. gmin",
-              "* is lowered to 1e-15 S so that VSSA settles on the leakage of the array.",
-              ".option gmin=1e-15",
-              ".ic v(xdut.xcore.vddp)=0",
-              ".nodeset v(xdut.xcore.vssa)=0.3",
-              "", "* REPLICA WORD",
-              "* Its wordline is VDDP, so it is written only while the periphery is powered; in power-down its",
-              "* latches are held in the state that its tied bit lines write."]
-    replica = [f"v(xdut.xcore.xtiming.xw.xd{digit}.x{side}.{node})={{vdd}}" for digit, side, node in REPLICA_HIGH]
-    lines += [f".ic {' '.join(group)}" for group in chunks(replica, 4)]
+              "* The operating point is that of the sleeping macro, as in the wake bench. WAKE rises after RST_N,",
+              "* and the macro wakes up during the idle cycles before the first write.",
+              ".include powered_down.sp"]
     lines += ["", "* POWER-UP STATE OF THE ARRAY",
               "* Random and seeded, because a DC solution leaves every symmetric latch at its metastable point.",
               "* The high node of every cell is held at VDD through the operating point; the low node is left to",
