@@ -45,8 +45,8 @@ periphery is off.
 ## Results
 
 Every figure below is from one run of `signoff run signoff/easematch.toml`, made by `.ci/run` on a clean clone of
-revision f7d456e on 2026-12-25, on the schematic: first-cut transistors, estimated wire loads, no drawn or extracted
-layout. The sign-off step of that run took 2322 s on 8 cores, and its verdict was SIGNOFF OPEN: every failed row is
+revision 148a77f on 2026-12-25, on the schematic: first-cut transistors, estimated wire loads, no drawn or extracted
+layout. The sign-off step of that run took 2483 s on 8 cores, and its verdict was SIGNOFF OPEN: every failed row is
 one whose part is not built yet, listed in signoff/pending. The worst corner of each row is named; mismatch rows
 give the sample count.
 
