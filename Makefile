@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics sequencer sim test signoff clean
+.PHONY: all netlists schematics sequencer sim test signoff undershoot clean
 
 all: netlists sequencer
 
@@ -40,7 +40,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run -j 6 signoff/easematch.toml
+	signoff run -j $$(( $$(nproc) < 6 ? $$(nproc) : 6 )) signoff/easematch.toml
+
+# ANALYSIS OUTSIDE CI
+# The match line after a one-digit miss with the eight high search lines released together, then one by one.
+undershoot: netlists
+	signoff sim benches/analysis/undershoot.toml ml_undershoot --corner ff_hot,tt,ss_cold --at stagger=0,1n \
+	  --out build/analysis/undershoot
 
 clean:
 	rm -rf build

@@ -17,8 +17,8 @@ class ButterflyError(ValueError):
     pass
 
 
-def read_curve(path, cell=CELL):
-    """(d, db) node voltages of one DC sweep written by wrdata."""
+def read_curve(path, d_name=f"{CELL}.d", db_name=f"{CELL}.db"):
+    """(d, db) node voltages of one DC sweep written by wrdata, by the nodes' names."""
     path = Path(path)
     if not path.is_file():
         raise ButterflyError(f"{path} is missing")
@@ -26,7 +26,7 @@ def read_curve(path, cell=CELL):
     if not lines:
         raise ButterflyError(f"{path} is empty")
     names = [word.lower() for word in lines[0].split()]
-    wanted = [f"v({cell}.d)", f"v({cell}.db)"]
+    wanted = [f"v({d_name})".lower(), f"v({db_name})".lower()]
     for name in wanted:
         if name not in names:
             raise ButterflyError(f"{path} has no column {name}")

@@ -86,19 +86,21 @@ def judge_flags(pins, book, vdd):
 
 
 def judge_cells(cells, book, edges, vdd, path):
-    """Stored bits that differ from the reference at the end of any cycle after their row was first written."""
+    """Stored bits that differ from the reference, every row at the end of every cycle."""
     period = book["period_ns"] * 1e-9
-    written, wrong = set(), 0
-    for index, cycle in enumerate(book["cycles"]):
-        if cycle["op"] in ("write", "search+write"):
-            written.add(cycle["addr"])
+    if len(edges) < len(book["cycles"]):
+        raise SearchError(f"{len(edges)} edges for {len(book['cycles'])} cycles")
+    wrong = 0
+    for index, state in enumerate(book["expected"]):
         when = edges[index] + SAMPLE_AT * period
-        for row in written:
-            value, care = book["expected"][index]["words"][row]
-            for digit, bits in enumerate(reference.encode(value, care)):
-                for side, bit in zip("ab", bits):
+        rows = state["cells"]
+        if len(rows) != reference.WORDS:
+            raise SearchError(f"cycle {index} holds {len(rows)} rows, not {reference.WORDS}")
+        for row, bits in enumerate(rows):
+            for digit in range(reference.DIGITS):
+                for side, shift in (("a", 2 * digit), ("b", 2 * digit + 1)):
                     stored = int(cells.at(f"v({path.format(word=row, digit=digit, side=side)})", when) > vdd / 2)
-                    wrong += stored != bit
+                    wrong += stored != (bits >> shift) & 1
     return wrong
 
 

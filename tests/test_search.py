@@ -111,22 +111,51 @@ def test_too_few_clock_edges_fail():
         search.judge_flags(pins, book, VDD)
 
 
-def test_cells_against_the_reference():
-    book = {"period_ns": 10.0, "cycles": [{"op": "write", "addr": 2}, {"op": "idle"}],
-            "expected": [{"words": [(0, 0), (0, 0), (0b101, 0b111)] + [(0, 0)] * 13}] * 2}
-    path = "w{word}.d{digit}.{side}"
-    time = np.linspace(0, 30 * NS, 61)
+def cells_of(rows, time, path, flip=None):
+    """Storage nodes holding the given row masks; flip = (word, digit, side, after) turns one over."""
     columns = {}
-    for word in range(16):
-        bits = reference.encode(*book["expected"][0]["words"][word])
+    for word, bits in enumerate(rows):
         for digit in range(8):
-            for side, bit in zip("ab", bits[digit]):
-                columns[f"v({path.format(word=word, digit=digit, side=side)})"] = np.full_like(time, bit * VDD)
-    cells = waves.Waves(time, columns)
-    edges = [10 * NS, 20 * NS]
-    assert search.judge_cells(cells, book, edges, VDD, path) == 0
-    columns["v(w2.d1.a)"] = np.where(time > 25 * NS, VDD, 0.0)  # digit 1 of 0b101 with care stores (0, 0)
-    assert search.judge_cells(waves.Waves(time, columns), book, edges, VDD, path) == 1
+            for side, shift in (("a", 2 * digit), ("b", 2 * digit + 1)):
+                level = np.full_like(time, ((bits >> shift) & 1) * VDD)
+                if flip and flip[:3] == (word, digit, side):
+                    level = np.where(time > flip[3], VDD - level, level)
+                columns[f"v({path.format(word=word, digit=digit, side=side)})"] = level
+    return waves.Waves(time, columns)
+
+
+def test_cells_against_the_reference():
+    path = "w{word}.d{digit}.{side}"
+    before = [0b0110] + [0] * 15
+    after = [0b0110, 0, 0b0100100] + [0] * 13  # row 2 written in cycle 1
+    book = {"period_ns": 10.0, "cycles": [{"op": "idle"}, {"op": "write", "addr": 2}, {"op": "idle"}],
+            "expected": [{"cells": before}, {"cells": after}, {"cells": after}]}
+    time = np.linspace(0, 40 * NS, 81)
+    edges = [10 * NS, 20 * NS, 30 * NS]
+    written = np.where(time > 25 * NS, 1, 0)
+    good = cells_of(after, time, path)
+    good.columns["v(w2.d1.a)"] = written * VDD  # bit 2 of row 2 rises with the write
+    good.columns["v(w2.d2.b)"] = written * VDD  # bit 5
+    assert search.judge_cells(good, book, edges, VDD, path) == 0
+    # an unwritten row that flips in the last cycle, and the same flip seen from the other side
+    for side in "ab":
+        bad = cells_of(after, time, path, flip=(7, 3, side, 35 * NS))
+        bad.columns["v(w2.d1.a)"] = good.columns["v(w2.d1.a)"]
+        bad.columns["v(w2.d2.b)"] = good.columns["v(w2.d2.b)"]
+        assert search.judge_cells(bad, book, edges, VDD, path) == 1
+    # a write that lands a cycle late is wrong once
+    late = cells_of(after, time, path)
+    late.columns["v(w2.d1.a)"] = np.where(time > 33 * NS, VDD, 0.0)
+    late.columns["v(w2.d2.b)"] = written * VDD
+    assert search.judge_cells(late, book, edges, VDD, path) == 1
+
+
+def test_cells_with_a_row_missing_from_the_program_fail():
+    book = {"period_ns": 10.0, "cycles": [{"op": "idle"}], "expected": [{"cells": [0] * 15}]}
+    time = np.linspace(0, 20 * NS, 41)
+    with pytest.raises(search.SearchError):
+        search.judge_cells(cells_of([0] * 16, time, "w{word}.d{digit}.{side}"), book, [10 * NS], VDD,
+                           "w{word}.d{digit}.{side}")
 
 
 def test_reference_codes():

@@ -3,6 +3,7 @@
 import json
 import random
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 from easematch import reference  # noqa: E402
 
 PERIOD_NS = 10.0
+HIGH_NS = 5.0  # CLK at 50% duty
+SHORT_LOW_HIGH_NS = 6.0  # CLK low for 4 ns, the shortest that the pins allow and the whole precharge window
 FIRST_EDGE_NS = 10.0
 EDGE_NS = 0.1
 RESET_END_NS = 4.0
@@ -18,66 +21,149 @@ WAKE_CYCLES = 8
 SEED = 20261224
 LEVEL = {0: "0", 1: "{vdd}"}
 LINEAR_STEP_NS = 0.5
-CELL_PATH = "xdut.xcore.xarray.xw{word}.xd{digit}.x{side}.d"
+MAX_STEP_NS = 0.5
+CONFIG = ROOT / "signoff/easematch.toml"
+
+
+def word_is_drawn(config=CONFIG):
+    """True once the configuration simulates the drawn word, whose inner nets are flat in the netlist."""
+    cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
+    return "tcam_word" in cells
+
+
+def cell_path(drawn):
+    """Storage node d of one cell of the array, by word, digit and side."""
+    inner = "xd{digit}_x{side}_d" if drawn else "xd{digit}.x{side}.d"
+    return "xdut.xcore.xarray.xw{word}." + inner
+
+
+def replica_path(drawn):
+    inner = "xd{digit}_x{side}_{node}" if drawn else "xd{digit}.x{side}.{node}"
+    return "xdut.xcore.xtiming.xw." + inner
+
+
+# PROGRAM
+def cared(words, row, digit):
+    return (words[row][1] >> digit) & 1
+
+
+def miss_key(draw, word, digit):
+    """A key that the word matches in every digit but one, with random bits where the word stores X."""
+    value, care = word
+    key = (value & care) | (draw.getrandbits(8) & ~care & 0xFF)
+    return key ^ (1 << digit)
+
+
+def cycle(op, high=HIGH_NS, addr=0, wdata=0, wcare=0, key=0):
+    return {"op": op, "high_ns": high, "addr": addr, "wdata": wdata, "wcare": wcare, "key": key}
 
 
 def program(seed=SEED):
+    """Wake-up, a write to every row, then 16 searches with writes and idle cycles among them.
+
+    The searches cover a one-digit miss in every digit position, back-to-back searches, a key that matches no
+    word, writes followed on the next edge by a search whose flag depends on them, a write and a search on the
+    same edge, and a CLK low time of 4 ns.
+    """
     draw = random.Random(seed)
     words = []
     for row in range(reference.WORDS):
         care = 0 if row == reference.WORDS - 1 else draw.getrandbits(8) | draw.getrandbits(8)
         words.append((draw.getrandbits(8), care))
-
-    cycles = [{"op": "idle", "addr": 0, "wdata": 0, "wcare": 0, "key": 0} for _ in range(WAKE_CYCLES)]
-    for row, (value, care) in enumerate(words):
-        cycles.append({"op": "write", "addr": row, "wdata": value, "wcare": care, "key": draw.getrandbits(8)})
-
+    cycles = [cycle("idle") for _ in range(WAKE_CYCLES)]
+    cycles += [cycle("write", addr=row, wdata=value, wcare=care, key=draw.getrandbits(8))
+               for row, (value, care) in enumerate(words)]
     stored = list(words)
-    for search in range(reference.WORDS):
-        target = stored[(search * 5) % reference.WORDS]
-        key = (target[0] & target[1]) | (draw.getrandbits(8) & ~target[1] & 0xFF)
-        if search == 7:
-            key = ~key & 0xFF
-        cycles.append({"op": "search", "addr": draw.getrandbits(4), "wdata": draw.getrandbits(8),
-                       "wcare": draw.getrandbits(8), "key": key})
-        between = {"addr": draw.getrandbits(4), "wdata": draw.getrandbits(8), "wcare": draw.getrandbits(8),
-                   "key": draw.getrandbits(8)}
-        if search == 9:
-            between["op"] = "search+write"
-        elif search % 2:
-            between["op"] = "write"
-        else:
-            between["op"] = "idle"
-        if between["op"] != "idle" and between["addr"] == reference.WORDS - 1:
-            between["addr"] = 3
-        if between["op"] != "idle":
-            stored[between["addr"]] = (between["wdata"], between["wcare"])
-        cycles.append(between)
+    used = set()
+
+    def noise():
+        return {"addr": draw.getrandbits(4), "wdata": draw.getrandbits(8), "wcare": draw.getrandbits(8)}
+
+    def target(digit):
+        rows = [row for row in range(reference.WORDS) if row not in used and cared(stored, row, digit)]
+        row = draw.choice(rows)
+        used.add(row)
+        return row
+
+    def miss(digit, high):
+        return cycle("search", high, key=miss_key(draw, stored[target(digit)], digit), **noise())
+
+    def write(row, value, care, high, op="write"):
+        stored[row] = (value, care)
+        return cycle(op, high, addr=row, wdata=value, wcare=care, key=draw.getrandbits(8))
+
+    def dependent(key, high):
+        """A write of a row that the key misses, to a value that it matches, then that search."""
+        rows = [row for row in range(reference.WORDS) if not reference.matches(*stored[row], key)]
+        row = draw.choice(rows)
+        return [write(row, key, 0xFF, high), cycle("search", high, key=key, **noise())]
+
+    # CLK AT 50% DUTY
+    cycles += [miss(0, HIGH_NS), miss(1, HIGH_NS), cycle("idle", **noise()), miss(2, HIGH_NS)]
+    cycles += dependent(miss_key(draw, stored[target(3)], 3), HIGH_NS)
+    cycles.append(write(reference.WORDS - 1, draw.getrandbits(8), 0xFF, HIGH_NS, op="search+write"))
+    for attempt in range(1000):
+        row = target(4)
+        key = miss_key(draw, stored[row], 4)
+        if not any(reference.flags(stored, key)):
+            break
+        used.discard(row)
+    else:
+        raise ValueError("no one-digit miss in digit 4 matches no word; draw another seed")
+    cycles.append(cycle("search", key=key, **noise()))
+
+    # CLK LOW FOR 4 NS
+    short = SHORT_LOW_HIGH_NS
+    cycles += [miss(5, short), miss(6, short), miss(7, short)]
+    exact = stored[draw.randrange(reference.WORDS)][0]
+    cycles += [cycle("search", short, key=exact, **noise()), cycle("search", short, key=~exact & 0xFF, **noise())]
+    cycles += dependent(draw.getrandbits(8), short)
+    for number in range(5):
+        value, care = stored[draw.randrange(reference.WORDS)]
+        cycles.append(cycle("search", short, key=(value & care) | (draw.getrandbits(8) & ~care & 0xFF), **noise()))
+        if number == 1:
+            cycles.append(cycle("idle", short, **noise()))
     return cycles
 
 
-def expected(cycles):
-    """Per cycle: the stored words after it, and the flags after it (None before the first search)."""
-    stored = [(0, 0)] * reference.WORDS
+def power_up(seed=SEED + 1):
+    """Seeded power-up state of the array: per word, bit 2k is cell A and bit 2k + 1 cell B of digit k."""
+    draw = random.Random(seed)
+    return [draw.getrandbits(2 * reference.DIGITS) for _ in range(reference.WORDS)]
+
+
+def cell_bits(value, care):
+    return sum((a << 2 * digit) | (b << 2 * digit + 1) for digit, (a, b) in enumerate(reference.encode(value, care)))
+
+
+def flags_of(cells, key):
+    return [int(reference.cell_matches([((row >> 2 * digit) & 1, (row >> 2 * digit + 1) & 1)
+                                        for digit in range(reference.DIGITS)], key)) for row in cells]
+
+
+def expected(cycles, start=None):
+    """Per cycle: the cell bits of every row after it, and the flags after it (None before the first search)."""
+    cells = list(power_up() if start is None else start)
     flags, out = None, []
-    for cycle in cycles:
-        if cycle["op"] in ("write", "search+write"):
-            stored[cycle["addr"]] = (cycle["wdata"], cycle["wcare"])
-        elif cycle["op"] == "search":
-            flags = reference.flags(stored, cycle["key"])
-        out.append({"words": list(stored), "flags": flags})
+    for item in cycles:
+        if item["op"] in ("write", "search+write"):
+            cells[item["addr"]] = cell_bits(item["wdata"], item["wcare"])
+        elif item["op"] == "search":
+            flags = flags_of(cells, item["key"])
+        out.append({"cells": list(cells), "flags": flags})
     return out
 
 
-def pins(cycle):
+# STIMULUS
+def pins(item):
     """Pin levels for one cycle."""
-    levels = {"SE": int(cycle["op"] in ("search", "search+write")), "WE": int(cycle["op"] in ("write", "search+write"))}
+    levels = {"SE": int(item["op"] in ("search", "search+write")), "WE": int(item["op"] in ("write", "search+write"))}
     for bit in range(8):
-        levels[f"KEY{bit}"] = (cycle["key"] >> bit) & 1
-        levels[f"WDATA{bit}"] = (cycle["wdata"] >> bit) & 1
-        levels[f"WCARE{bit}"] = (cycle["wcare"] >> bit) & 1
+        levels[f"KEY{bit}"] = (item["key"] >> bit) & 1
+        levels[f"WDATA{bit}"] = (item["wdata"] >> bit) & 1
+        levels[f"WCARE{bit}"] = (item["wcare"] >> bit) & 1
     for bit in range(4):
-        levels[f"ADDR{bit}"] = (cycle["addr"] >> bit) & 1
+        levels[f"ADDR{bit}"] = (item["addr"] >> bit) & 1
     return levels
 
 
@@ -85,25 +171,29 @@ def pwl(points):
     return " ".join(f"{time:.6g}n {level}" for time, level in points)
 
 
-def stimulus(cycles):
+def rise(index):
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def stimulus(cycles, drawn=False):
     """Each input changes at the falling CLK edge before its cycle's rising edge."""
     names = list(pins(cycles[0]))
     lines = ["* Generated by tools/gen_search.py; edit the script, not this file.", "", "* INPUT SOURCES"]
     for name in names:
         points, level = [(0, 0)], 0
-        for index, cycle in enumerate(cycles):
-            new = pins(cycle)[name]
-            change = FIRST_EDGE_NS + index * PERIOD_NS - PERIOD_NS / 2
+        for index, item in enumerate(cycles):
+            new = pins(item)[name]
+            change = rise(index) - PERIOD_NS / 2 if index == 0 else rise(index - 1) + cycles[index - 1]["high_ns"]
             if new != level:
                 points += [(change, LEVEL[level]), (change + EDGE_NS, LEVEL[new])]
                 level = new
         lines.append(f"vsrc_{name.lower()} src_{name.lower()} 0 pwl({pwl(points)})")
-    end = FIRST_EDGE_NS + len(cycles) * PERIOD_NS
+    end = rise(len(cycles))
     clock = [(0, 0)]
     for index in range(len(cycles) + 1):
-        rise = FIRST_EDGE_NS + index * PERIOD_NS
-        clock += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, "{vdd}"),
-                  (rise + PERIOD_NS / 2 - EDGE_NS / 2, "{vdd}"), (rise + PERIOD_NS / 2 + EDGE_NS / 2, 0)]
+        high = cycles[min(index, len(cycles) - 1)]["high_ns"]
+        clock += [(rise(index) - EDGE_NS / 2, 0), (rise(index) + EDGE_NS / 2, "{vdd}"),
+                  (rise(index) + high - EDGE_NS / 2, "{vdd}"), (rise(index) + high + EDGE_NS / 2, 0)]
     lines.append(f"vsrc_clk src_clk 0 pwl({pwl(clock)})")
     lines.append(f"vsrc_rst_n src_rst_n 0 pwl(0n 0 {RESET_END_NS}n 0 {RESET_END_NS + EDGE_NS}n {{vdd}})")
     lines.append(f"vsrc_wake src_wake 0 pwl(0n 0 {WAKE_RISE_NS}n 0 {WAKE_RISE_NS + EDGE_NS}n {{vdd}})")
@@ -114,29 +204,35 @@ def stimulus(cycles):
     for word in range(reference.WORDS):
         for load in range(4):
             lines.append(f"xload{word}_{load} MATCH{word} VSS VSS VDRV VDRV load{word}_{load} sky130_fd_sc_hd__inv_1")
+
+    path = cell_path(drawn)
     pins_saved = ["v(CLK)", "v(READY)"] + [f"v(MATCH{word})" for word in range(reference.WORDS)]
-    cells = [f"v({CELL_PATH.format(word=word, digit=digit, side=side)})"
+    cells = [f"v({path.format(word=word, digit=digit, side=side)})"
              for word in range(reference.WORDS) for digit in range(reference.DIGITS) for side in "ab"]
-    lines += ["", "* POWERED-DOWN START",
-              "* The operating point is that of the sleeping macro, as in the wake bench. WAKE rises after RST_N,",
-              "* and the macro wakes up during the idle cycles before the first write.",
-              ".include powered_down.sp"]
-    lines += ["", "* POWER-UP STATE OF THE ARRAY",
-              "* Random and seeded, because a DC solution leaves every symmetric latch at its metastable point.",
-              "* The high node of every cell is held at VDD through the operating point; the low node is left to",
-              "* the solver, so it sits at the raised VSSA."]
-    draw = random.Random(SEED + 1)
-    for word in range(reference.WORDS):
-        nodes = []
+    lines += ["", "* RESET STATE",
+              "* The run starts without an operating point, from the reset state: RST_N low, VDDP and VSSA at 0 V,",
+              "* and the array in a seeded power-up state, as silicon would power up. The high node of every latch is",
+              "* set by .ic and every other node starts at 0 V. WAKE rises after RST_N, and the macro wakes up during",
+              "* the idle cycles before the first write."]
+    held = []
+    for word, row in enumerate(power_up()):
         for digit in range(reference.DIGITS):
             for side in "ab":
-                bit = draw.getrandbits(1)
-                node = CELL_PATH.format(word=word, digit=digit, side=side)
-                nodes.append(f"v({node})={{vdd}}" if bit else f"v({node}b)={{vdd}}")
-        lines += [f".ic {' '.join(group)}" for group in chunks(nodes, 4)]
-    lines += ["", f".param tstop={end + 2:.4g}n", f".tran {LINEAR_STEP_NS}n {{tstop}}", "", "* SAVED NODES"]
+                bit = (row >> (2 * digit + (side == "b"))) & 1
+                node = path.format(word=word, digit=digit, side=side)
+                held.append(f"v({node})={{vdd}}" if bit else f"v({node}b)={{vdd}}")
+    lines += [f".ic {' '.join(group)}" for group in chunks(held, 4)]
+    lines += ["", "* REPLICA WORD",
+              "* Held in the state that its tied bit lines write: digit 0 stores 0, the others X."]
+    replica = replica_path(drawn)
+    nodes = [replica.format(digit=0, side="a", node="d"), replica.format(digit=0, side="b", node="db")]
+    nodes += [replica.format(digit=digit, side=side, node="db") for digit in range(1, 8) for side in "ab"]
+    lines += [f".ic {' '.join(f'v({node})={{vdd}}' for node in group)}" for group in chunks(nodes, 4)]
+    lines += ["", f".param tstop={end + 2:.4g}n", f".tran {LINEAR_STEP_NS}n {{tstop}} 0 {MAX_STEP_NS}n uic",
+              "", "* SAVED NODES"]
     lines += [f".save {' '.join(group)}" for group in chunks(pins_saved + cells, 8)]
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata search_pins.txt {' '.join(pins_saved)}",
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata search_pins.txt {' '.join(pins_saved)}",
               "* Cells are written on the linear grid of the .tran step to keep the file small.",
               f"linearize {' '.join(cells)}", f"wrdata search_cells.txt {' '.join(cells)}", ".endc", ""]
     return "\n".join(lines)
@@ -146,12 +242,24 @@ def chunks(items, size):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
+def book_text(cycles, drawn=False):
+    """The program as JSON, one cycle a line."""
+    head = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "seed": SEED, "cell_path": cell_path(drawn)}
+    lines = ["{"] + [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in head.items()]
+    for key, items in (("cycles", cycles), ("expected", expected(cycles))):
+        lines.append(f' "{key}": [')
+        lines += [f"  {json.dumps(item)}," for item in items]
+        lines[-1] = lines[-1].rstrip(",")
+        lines.append(" ],")
+    lines[-1] = " ]"
+    return "\n".join(lines + ["}", ""])
+
+
 def main():
     cycles = program()
-    book = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "cycles": cycles, "expected": expected(cycles),
-            "seed": SEED, "cell_path": CELL_PATH}
-    (ROOT / "benches/search_stimulus.sp").write_text(stimulus(cycles))
-    (ROOT / "benches/search_program.json").write_text(json.dumps(book, indent=1) + "\n")
+    drawn = word_is_drawn()
+    (ROOT / "benches/search_stimulus.sp").write_text(stimulus(cycles, drawn))
+    (ROOT / "benches/search_program.json").write_text(book_text(cycles, drawn))
 
 
 if __name__ == "__main__":
