@@ -111,3 +111,55 @@ Second review: power-up and wake-up cases
      - Serious
      - The clamp enable presets the flag registers to the mismatch code.
      - wake bench: MATCH must stay at 0 from WAKE rising to the first search's strobe (match_early_flags).
+
+Review of Release 0.1
+---------------------
+
+The review of the first release worked cases that its benches left out. Each row names the run that covers the
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One CI run took about 326 simulation core-minutes, 139 of them in the retention bench, which solved the
+       whole powered-down core for each of its 80 samples. On a 2-core machine that passes CI's 120 minutes.
+     - Serious
+     - The retention bench solves VSSA on the array, the replica word, the footer and the clamps and drivers that
+       hold the array's lines in power-down, since the periphery sits on VDDP at 0 V and does not set VSSA (about
+       24 s a sample at ss_cold against about 100 s). The search bench starts without an operating point from the
+       reset state (RST_N low, VDDP and VSSA at 0 V, the power-up pattern by .ic) and runs 45 cycles in place of
+       57. .ci/run prints the simulation core-minutes of every bench and their sum.
+     - .ci/run: the core-minute table at its end.
+   * - The search program always put an idle or write cycle between two searches, ran CLK at 50% duty only and
+       kept word 15 all X, so no search followed another, none ran with the 4 ns CLK low time that is the whole
+       precharge window, and every key matched a word.
+     - Serious
+     - Sixteen searches: a one-digit miss in every digit position, back-to-back searches, a key that matches no
+       word, writes followed on the next edge by a search whose flag depends on them, a write and a search on the
+       same edge, and the last nine searches with CLK high for 6 ns and low for 4 ns.
+     - search bench at every corner (function_tt, function); the generator's test checks that the program holds
+       each case.
+   * - search.cells_wrong was printed and cited as coverage but gated no row, and it looked only at rows already
+       written. A bit flipped after the initial writes changes no later judged flag in 139 of 256 cases.
+     - Serious
+     - The bench starts the array from a known seeded power-up state, and every row is compared with its expected
+       state at the end of every cycle. The figure has its own row (search_cells_kept, at most 0 at every
+       corner).
+     - search bench at every corner (search_cells_kept).
+   * - After a mismatch the match line sits near -0.3 V once the search lines fall.
+     - Minor
+     - Shown by simulation (make undershoot, one word at ff_hot, tt and ss_cold). The eight high search lines fall
+       together while the one conducting stack turns off, so the channel charge and overlap of the eight
+       read-stack search devices land on a floating match line: -354 mV at ff_hot, -297 mV at tt and -239 mV at
+       ss_cold. Released one at a time, the lines before the last are absorbed by the conducting stack, and only
+       the last leaves its step (-47 mV at ff_hot). The precharge returns the charge: with the plan's 30 fF of
+       match line, about 21 fJ a match line at ff_hot and 16 fJ at tt, at most 0.27 pJ a search at tt with all
+       17 match lines missing (an estimate from the plan's capacitance). The 16 read-stack drains of the word see
+       at most 0.35 V of forward bias at ff_hot, which the stacks themselves return to 0.19 V within 35 ns.
+       No circuit change. The drawn word keeps substrate ties along the match line.
+     - make undershoot (benches/analysis/ml_undershoot.sp), outside CI.

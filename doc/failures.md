@@ -65,3 +65,12 @@ replica word and the high node of every cell held through the operating point. W
 wakes up during the eight idle cycles before the first write. `signoff sim signoff/easematch.toml search --corner
 sf_cold` then solved the operating point by dynamic gmin stepping within about 6 minutes and finished the bench in
 about 17, with 256 flags correct and a search time of 1.80 ns.
+
+## Time step of the benches
+Each bench that reports a time, a bit or an energy was run at its slowest corner with its own maximum step and with a
+tenth of it, on 2026-12-25; its step stands where the tenth moved no figure by 1% or more and changed no bit.
+
+| Bench | Corner | Steps | Figures | Result |
+|---|---|---|---|---|
+| mlmargin | ss_cold | 10 ps, 1 ps | margin_match 714.48, 714.46 mV; margin_miss 768.71, 768.43 mV | 10 ps kept |
+| mlmargin | ff_hot | 10 ps, 1 ps | margin_match 775.12, 775.29 mV; margin_miss 960.4, 957.4 mV (0.3%) | 10 ps kept |
