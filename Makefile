@@ -3,9 +3,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics sequencer sim test signoff clean
+.PHONY: all netlists schematics sequencer layout sim test signoff clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 # LEAF CELLS
 netlists: $(NETLISTS)
@@ -31,6 +31,27 @@ build/sequencer/wake_seq.v: rtl/wake_seq.sv tools/synth.tcl
 
 build/sequencer/wake_seq.spice: build/sequencer/wake_seq.v tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $@
+
+# WORD LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+WORD_SCHEMATIC := build/xschem/tcam_cell8t.spice build/xschem/ml_sense.spice spice/tcam_digit.sp spice/tcam_word.sp
+
+layout: build/layout/tcam_word.gds build/layout/tcam_word.spice
+
+# Magic reloads any .mag left in its folder, so every run starts from an empty one.
+build/layout/tcam_word.gds: layout/tcam_word.tcl
+	rm -rf build/layout/magic && mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/tcam_word.tcl \
+	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^DRC' build/layout/magic/magic.log
+	@test -f build/layout/magic/tcam_word.gds || { echo "Magic wrote no tcam_word.gds"; exit 1; }
+	cp build/layout/magic/tcam_word.gds $@
+
+# The schematic of the word in one file, for LVS.
+build/layout/tcam_word.spice: $(WORD_SCHEMATIC)
+	mkdir -p build/layout
+	{ echo '* tcam_word schematic for LVS, joined from its netlists by make'; \
+	  for file in $^; do grep -vi '^\.include' $$file; echo; done; } >$@
 
 # RUNS
 sim: all

@@ -17,9 +17,8 @@ xd5 WL BLA5 BLNA5 BLB5 BLNB5 SL5 SLB5 ML VDD VSSA VSS tcam_digit
 xd6 WL BLA6 BLNA6 BLB6 BLNB6 SL6 SLB6 ML VDD VSSA VSS tcam_digit
 xd7 WL BLA7 BLNA7 BLB7 BLNB7 SL7 SLB7 ML VDD VSSA VSS tcam_digit
 
-* MATCH LINE WIRE
-* Estimated wire load, not extracted: about 60 um of metal across 16 cells and the sense.
-cml ML VSS 10f
+* The match line's wire is drawn in layout/tcam_word.tcl and comes with the extracted word. The wire loads that
+* stay estimated are those of WL, BL, SL and SLB between the words, in tcam_array.
 
 * SENSE
 xsense ML PCH_N MISS VDDP VSS ml_sense
