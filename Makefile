@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics sequencer layout sim test signoff clean
+.PHONY: all netlists schematics sequencer layout layout-plot sim test signoff clean
 
 all: netlists sequencer layout
 
@@ -52,6 +52,10 @@ build/layout/tcam_word.spice: $(WORD_SCHEMATIC)
 	mkdir -p build/layout
 	{ echo '* tcam_word schematic for LVS, joined from its netlists by make'; \
 	  for file in $^; do grep -vi '^\.include' $$file; echo; done; } >$@
+
+# The layout plot is committed; this redraws it from the GDS just built.
+layout-plot: build/layout/tcam_word.gds
+	klayout -zz -r layout/plot_word.py -rd gds=$< -rd png=doc/plots/word_layout.png
 
 # RUNS
 sim: all

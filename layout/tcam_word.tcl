@@ -1,6 +1,3 @@
-# Magic script: one easematch word, sixteen 8T cells on one match line with ml_sense at the end.
-# Run from build/layout with the sky130A magicrc. Coordinates are in um.
-
 drc off
 snap internal
 
@@ -73,6 +70,13 @@ rect polysilicon 1.305 2.30 1.455 3.10
 rect polysilicon 1.215 3.085 1.545 3.355
 rect pcontact 1.295 3.135 1.465 3.305
 rect locali 1.295 3.055 1.465 3.80
+
+# The match line dips below VSS after a miss, so a tie sits beside every read-stack drain on ML.
+rect psubstratepdiff 3.10 1.40 3.60 2.24
+rect psubstratepcontact 3.265 1.50 3.435 2.14
+rect locali 3.265 1.42 3.435 2.22
+rect viali 3.265 1.50 3.435 2.14
+rect metal1 3.20 0.40 3.50 2.24
 
 # latch, drawn as two mirrored halves
 foreach side {left right} {
