@@ -41,8 +41,9 @@ load tcam_cell8t
 set mirror [expr {$pitch / 2.0}]
 
 # rails
+# ML is kept narrow and 0.24 um from VSSA, since its coupling to that rail is most of its wire load.
 rect metal1 0 0 $pitch 0.48
-rect metal1 0 2.42 $pitch 2.72
+rect metal1 0 2.42 $pitch 2.62
 rect metal1 0 2.86 $pitch 3.16
 rect metal1 0 3.30 $pitch 3.60
 rect metal1 0 5.95 $pitch 6.43
@@ -133,7 +134,7 @@ rect psubstratepdiff 0 0.07 6.3 0.41
 rect psubstratepcontact 0.3 0.155 6.0 0.325
 rect locali 0.22 0.155 6.08 0.325
 rect viali 0.3 0.155 6.0 0.325
-rect metal1 0 2.42 5.6 2.72
+rect metal1 0 2.42 5.6 2.62
 rect nwell 1.4 3.0 6.3 6.25
 rect metal1 1.4 5.60 6.3 6.08
 rect nsubstratendiff 1.66 5.67 6.04 6.01
@@ -153,8 +154,8 @@ pfet sky130_fd_pr__pfet_01v8 mpc 2.4 3.30 1.0 0.15 botc 1
 pfet sky130_fd_pr__pfet_01v8 mkp 3.85 3.30 0.42 1.0 topc 1
 pfet sky130_fd_pr__pfet_01v8 msp 5.3 3.30 2.0 0.15 botc 1
 rect metal1 2.62 3.30 3.32 3.72
-rect metal1 2.85 2.60 3.32 3.72
-rect metal1 5.155 2.60 5.445 3.00
+rect metal1 2.85 2.50 3.32 3.72
+rect metal1 5.155 2.50 5.445 3.00
 rect metal1 2.065 4.20 2.295 5.70
 rect metal1 4.38 3.30 5.195 3.72
 rect metal1 4.965 5.20 5.195 5.70
@@ -188,7 +189,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 pin VSS metal1 0 0 0.6 0.48
-pin ML metal1 0 2.42 0.6 2.72
+pin ML metal1 0 2.42 0.6 2.62
 pin VSSA metal1 0 2.86 0.6 3.16
 pin WL metal1 0 3.30 0.6 3.60
 pin VDD metal1 0 5.95 0.6 6.43

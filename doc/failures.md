@@ -65,3 +65,28 @@ replica word and the high node of every cell held through the operating point. W
 wakes up during the eight idle cycles before the first write. `signoff sim signoff/easematch.toml search --corner
 sf_cold` then solved the operating point by dynamic gmin stepping within about 6 minutes and finished the bench in
 about 17, with 256 flags correct and a search time of 1.80 ns.
+
+## Word layout: transistors placed off their marks
+The layout script aligns each kit transistor by the diffusion that Magic finds inside it. It chose between n- and
+p-diffusion by the first letter of the device name, and every kit name starts with sky130, so it searched the nfets
+for p-diffusion, found none, and placed every nfet 0.365 um right of and 0.13 um above its mark. Magic's DRC then
+reported metal1 spacing and n-diffusion to n-well errors in the right half of the latch. The layer is now chosen by
+nfet in the name.
+
+## Word layout: old cells reloaded by Magic
+The first fix seemed to change nothing, because `load tcam_cell8t` read the .mag that the previous run had left in the
+folder, and the new transistors were added beside the old ones. The make target now runs Magic in an emptied folder.
+
+## Word layout: first DRC findings
+- A cross-coupling poly contact was 0.21 um from the pull-up's p-diffusion, where licon.9 with psdm.5a needs 0.235 um.
+  The pull-up row was moved up by 0.05 um.
+- The cell's n-tap reached the cell's side, so at the ends of the row it was not enclosed by n-well (diff/tap.10). It
+  now stops 0.18 um inside the cell.
+- The gate contact of the keeper spans its 1 um length and came within 0.14 um of the metal1 that took the keeper's
+  source to VDDP (met1.2). The keeper's source now joins the sense pull-up's source at diffusion height.
+- The sense n-tap enclosed its contact by 0.10 um, where licon.7 needs 0.12 um. The tap was widened.
+
+## Word layout: match-line wire load above the estimate
+The first extraction gave the match line 23.8 fF of wiring against the 10 fF that the schematic assumed, 8.4 fF of it
+to the VSSA rail 0.14 um away. The match-line rail was narrowed from 0.3 to 0.2 um, which leaves 0.24 um to VSSA, and
+the extraction now gives 21.2 fF. The miss fall of the word bench at ss_cold went from 0.396 to 0.375 ns.
