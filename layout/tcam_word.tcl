@@ -6,7 +6,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Place a kit transistor with its gate centre at x and the bottom of its diffusion at y.
+# Place a kit transistor with its gate centre at x and the bottom of its diffusion at y, in um. The generator
+# centres its own outline, which depends on the gate contacts, so the diffusion is found in a throwaway copy first.
+# Magic's internal unit is 5 nm here.
 proc device {kind name x y args} {
     box 0 0 0 0
     magic::gencell sky130::$kind probe {*}$args
@@ -42,11 +44,11 @@ set mirror [expr {$pitch / 2.0}]
 
 # rails
 # ML is kept narrow and 0.24 um from VSSA, since its coupling to that rail is most of its wire load.
-rect metal1 0 0 $pitch 0.48
-rect metal1 0 2.42 $pitch 2.62
-rect metal1 0 2.86 $pitch 3.16
-rect metal1 0 3.30 $pitch 3.60
-rect metal1 0 5.95 $pitch 6.43
+rect metal1 0 0 $pitch 0.48         ;# VSS
+rect metal1 0 2.42 $pitch 2.62      ;# ML
+rect metal1 0 2.86 $pitch 3.16      ;# VSSA
+rect metal1 0 3.30 $pitch 3.60      ;# WL
+rect metal1 0 5.95 $pitch 6.43      ;# VDD
 
 # substrate and well ties
 rect psubstratepdiff 0 0.07 $pitch 0.41
@@ -119,9 +121,9 @@ rect pcontact 2.515 4.53 2.685 4.70
 rect locali 1.295 4.53 2.765 4.70
 
 # columns
-rect metal2 0.22 0 0.54 6.55
-rect metal2 2.22 0 2.54 6.55
-rect metal2 4.06 0 4.38 6.55
+rect metal2 0.22 0 0.54 6.55        ;# BL
+rect metal2 2.22 0 2.54 6.55        ;# SL
+rect metal2 4.06 0 4.38 6.55        ;# BLB
 
 save tcam_cell8t
 
