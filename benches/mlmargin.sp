@@ -182,12 +182,22 @@ rforce_match ml_match force 1e12
 rforce_miss ml_miss force 1e12
 
 .tran 10p 4n
-.save v(VDDP) v(STROBE) v(ml_match) v(ml_miss) v(miss_match) v(miss_miss)
+.save v(VDDP) v(STROBE) v(ml_match) v(ml_miss) v(miss_match) v(miss_miss) v(EV) v(SL0) v(SLB1)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+
+* SEARCH-LINE RISE
+* EV at half supply to the slower of a true and a complement line at 90%, against the plan's 0.4 ns.
+let half = 0.5*v(vddp)[0]
+let high = 0.9*v(vddp)[0]
+meas tran sl_rise trig v(ev) val=$&half rise=1 targ v(sl0) val=$&high rise=1
+meas tran slb_rise trig v(ev) val=$&half rise=1 targ v(slb1) val=$&high rise=1
+let t_sl_ns = 1e9*max(sl_rise, slb_rise)
+print t_sl_ns
+
 wrdata margin_search.txt v(VDDP) v(STROBE) v(ml_match) v(ml_miss)
 alter rforce_match = 1
 alter rforce_miss = 1
