@@ -82,23 +82,23 @@ xgates_slb6 VSS SLB6 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3
 xgates_sl7 VSS SL7 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
 xgates_slb7 VSS SLB7 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
 
-* Wire as in the array, estimated.
-cwire_sl0 SL0 VSS 13f
-cwire_slb0 SLB0 VSS 13f
-cwire_sl1 SL1 VSS 13f
-cwire_slb1 SLB1 VSS 13f
-cwire_sl2 SL2 VSS 13f
-cwire_slb2 SLB2 VSS 13f
-cwire_sl3 SL3 VSS 13f
-cwire_slb3 SLB3 VSS 13f
-cwire_sl4 SL4 VSS 13f
-cwire_slb4 SLB4 VSS 13f
-cwire_sl5 SL5 VSS 13f
-cwire_slb5 SLB5 VSS 13f
-cwire_sl6 SL6 VSS 13f
-cwire_slb6 SLB6 VSS 13f
-cwire_sl7 SL7 VSS 13f
-cwire_slb7 SLB7 VSS 13f
+* Wire of the other 14 words, estimated from the extracted word's 1.4 fF a line.
+cwire_sl0 SL0 VSS 20f
+cwire_slb0 SLB0 VSS 20f
+cwire_sl1 SL1 VSS 20f
+cwire_slb1 SLB1 VSS 20f
+cwire_sl2 SL2 VSS 20f
+cwire_slb2 SLB2 VSS 20f
+cwire_sl3 SL3 VSS 20f
+cwire_slb3 SLB3 VSS 20f
+cwire_sl4 SL4 VSS 20f
+cwire_slb4 SLB4 VSS 20f
+cwire_sl5 SL5 VSS 20f
+cwire_slb5 SLB5 VSS 20f
+cwire_sl6 SL6 VSS 20f
+cwire_slb6 SLB6 VSS 20f
+cwire_sl7 SL7 VSS 20f
+cwire_slb7 SLB7 VSS 20f
 
 xclamp_sl0 SL0 CLAMP VSS power_clamp
 xclamp_slb0 SLB0 CLAMP VSS power_clamp

@@ -13,7 +13,7 @@ T {sized for 0.1 ns into the inverter} 30 240 0 0 0.2 0.2 {}
 T {sized for 0.1 ns into the inverter} 290 240 0 0 0.2 0.2 {}
 T {stacked pair, twice the inverter input} 550 240 0 0 0.2 0.2 {}
 T {stacked pair, twice the inverter input} 810 240 0 0 0.2 0.2 {}
-T {16 stack gates and 10 fF wire in 0.4 ns at ss} 1070 240 0 0 0.2 0.2 {}
+T {16 stack gates and 22 fF of extracted wire in 0.35 ns at ss} 1070 240 0 0 0.2 0.2 {}
 T {releases the stacks before precharge} 1330 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPK W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd='0.29/1' nrs='0.29/1' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l1 sig_type=std_logic lab=sl_n}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 800 170 0 0 {name=l16 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 760 200 0 0 {name=l17 sig_type=std_logic lab=KEY}
 C {lab_pin.sym} 800 230 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 200 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MPS W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd='0.29/3' nrs='0.29/3' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MPS W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd='0.29/4' nrs='0.29/4' sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l21 sig_type=std_logic lab=SL}
 C {lab_pin.sym} 1020 200 0 0 {name=l22 sig_type=std_logic lab=sl_n}
 C {lab_pin.sym} 1060 170 0 0 {name=l23 sig_type=std_logic lab=VDDP}

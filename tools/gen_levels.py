@@ -5,12 +5,6 @@ from pathlib import Path
 WORDS, DIGITS = 16, 8
 ROOT = Path(__file__).resolve().parent.parent
 
-# Wire loads, estimated from a cell of about 3 um by 4 um under logic rules and 0.2 fF/um of metal
-WL_WIRE_FF = 10
-BL_WIRE_FF = 13
-SL_WIRE_FF = 13
-
-
 def columns(digit):
     return [f"BLA{digit}", f"BLNA{digit}", f"BLB{digit}", f"BLNB{digit}"]
 
@@ -46,14 +40,11 @@ def array():
     for word in range(WORDS):
         nodes = [f"WL{word}"] + bitlines() + searchlines() + ["PCH_N", f"ml{word}", f"MISS{word}", "VDD", "VDDP", "VSSA", "VSS"]
         out.append(f"xw{word} {wrap(nodes)} tcam_word")
-    out += ["", "* WIRE LOADS, ESTIMATED"]
-    for word in range(WORDS):
-        out.append(f"cwl{word} WL{word} VSS {WL_WIRE_FF}f")
-    for name in bitlines():
-        out.append(f"c{name.lower()} {name} VSS {BL_WIRE_FF}f")
-    for name in searchlines():
-        out.append(f"c{name.lower()} {name} VSS {SL_WIRE_FF}f")
-    out += [".ends tcam_array", ""]
+    out += ["", "* WIRES",
+            "* The wordline runs along its drawn word, and the bit and search lines run across all 16 drawn words,",
+            "* so their wire is in the extracted words. The short runs from the drivers to the array edge are not",
+            "* modelled.",
+            ".ends tcam_array", ""]
     return "\n".join(out)
 
 

@@ -72,8 +72,9 @@ tenth of it, on 2026-12-25; its step stands where the tenth moved no figure by 1
 
 | Bench | Corner | Steps | Figures | Result |
 |---|---|---|---|---|
-| mlmargin | ss_cold | 10 ps, 1 ps | margin_match 714.48, 714.46 mV; margin_miss 768.71, 768.43 mV | 10 ps kept |
-| mlmargin | ff_hot | 10 ps, 1 ps | margin_match 775.12, 775.29 mV; margin_miss 960.4, 957.4 mV (0.3%) | 10 ps kept |
+| mlmargin, schematic word | ss_cold | 10 ps, 1 ps | margin_match 714.48, 714.46 mV; margin_miss 768.71, 768.43 mV | 10 ps kept |
+| mlmargin, schematic word | ff_hot | 10 ps, 1 ps | margin_match 775.12, 775.29 mV; margin_miss 960.4, 957.4 mV (0.3%) | 10 ps kept |
+| search, schematic word | ss_cold | 0.5 ns, 50 ps | t_search 2.0325, 2.0262 ns (0.3%); 256 and 256 flags; 0 and 0 cells wrong | 0.5 ns kept |
 
 ## Word layout: transistors placed off their marks
 The layout script aligns each kit transistor by the diffusion that Magic finds inside it. It chose between n- and
@@ -99,3 +100,9 @@ folder, and the new transistors were added beside the old ones. The make target 
 The first extraction gave the match line 23.8 fF of wiring against the 10 fF that the schematic assumed, 8.4 fF of it
 to the VSSA rail 0.14 um away. The match-line rail was narrowed from 0.3 to 0.2 um, which leaves 0.24 um to VSSA, and
 the extraction now gives 21.2 fF. The miss fall of the word bench at ss_cold went from 0.396 to 0.375 ns.
+
+## Search-line driver over its budget with the drawn word
+With the word drawn, a search line carries about 1.4 fF of extracted wire in every word, 22 fF down the column,
+where the plan had counted 10 fF. The margin bench, its other 14 words' wire raised to 20 fF to match, gave an
+evaluate-to-search-line rise of 0.394 to 0.404 ns at ss_cold over two samples, against the plan's 0.4 ns. The
+pull-up of the search-line inverter in sl_driver went from 3.0 to 4.0 um, which gave 0.329 to 0.338 ns.
