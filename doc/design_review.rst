@@ -111,3 +111,32 @@ Second review: power-up and wake-up cases
      - Serious
      - The clamp enable presets the flag registers to the mismatch code.
      - wake bench: MATCH must stay at 0 from WAKE rising to the first search's strobe (match_early_flags).
+
+Review of Release 0.1
+---------------------
+
+Release 0.1 was reviewed again from its netlists, benches and the waveforms of a clean-clone CI run, with extra
+runs at other stimulus. The rows below are the repairs of the wake-up, power-down and sleep benches and of the
+circuits behind them. A run named ``repairs-NAME`` is ``signoff sim signoff/easematch.toml BENCH --corner C``
+with its folder under build/signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The wake, latched wake, energy and sleep decks each repeated the macro instance, 33 input drivers, 64 flag
+       loads and 256 .ic lines (426 to 606 lines a deck), so a pin or a stored pattern had to be changed in four
+       places, and the storage-node names would have had to be rewritten by hand for the extracted word.
+     - Minor
+     - benches/macro.sp places the macro, one kit buffer from src_<pin> on VDRV for every input, a 0 V source
+       in series with the CLK pin, and four inverter loads on every MATCH pin. The stored patterns, the replica
+       hold and the cell saves are includes typed out by tools/gen_patterns.py, and every storage-node name
+       comes from one function (easematch.patterns.storage_node), which switches to the flat names of the
+       extracted word.
+     - tests/test_generated.py and tests/test_wake.py (decks hold the pattern and save every cell, flat names);
+       repairs-harness-wake-tt gave the figures of the old deck at tt (t_wake_ns 45.863 against 45.864,
+       256 bits).

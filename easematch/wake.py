@@ -1,26 +1,17 @@
 """Wake bench: first search after a wake from the powered-down state, kept bits, and the power-down steps."""
 
-import re
 import sys
 
 import numpy as np
 
-from . import reference, waves
+from . import patterns, reference, waves
 from .search import SearchError, settle_time, supply
 
-# STORED PATTERN AND KEY
-# (value, care) of words 0 to 15; a care bit of 0 stores X.
-PATTERN = [
-    (0xA5, 0xFF), (0xA5, 0x0F), (0x00, 0x00), (0xA4, 0xFF),
-    (0x25, 0xFF), (0x5A, 0xFF), (0xA5, 0xF0), (0xFF, 0x81),
-    (0x00, 0x81), (0xA7, 0xFD), (0x35, 0x3C), (0xE5, 0x7F),
-    (0x81, 0x99), (0x5A, 0x00), (0xA5, 0xFE), (0xA1, 0x04),
-]
-KEY = 0xA5
+PATTERN = patterns.WAKE
+KEY = patterns.WAKE_KEY
 
-CELL = "xdut.xcore.xarray.xw{word}.xd{digit}.x{side}.{node}"
 PINS_FILE = "wake_pins.txt"
-CELLS_FILE = "wake_cells.txt"
+CELLS_FILE = "wake_cells.txt"  # written by the generated cell-save include
 SAMPLE_AT = 0.9  # share of the period after the search edge at which a flag is read
 LOW = 0.1  # share of the supply below which a control or flag counts as low
 
@@ -29,46 +20,12 @@ class WakeError(ValueError):
     pass
 
 
-def stored_bits(words):
-    """Cell A or B d of every cell, keyed (word, digit, side)."""
-    bits = {}
-    for word, (value, care) in enumerate(words):
-        for digit, (a, b) in enumerate(reference.encode(value, care)):
-            bits[word, digit, "a"], bits[word, digit, "b"] = a, b
-    return bits
-
-
-def ic_block(words, low=None):
-    """.ic lines for the high storage node of every cell, and for the low node too where low is given."""
-    lines = []
-    for (word, digit, side), bit in sorted(stored_bits(words).items()):
-        high, other = ("d", "db") if bit else ("db", "d")
-        line = f".ic v({CELL.format(word=word, digit=digit, side=side, node=high)})={{vdd}}"
-        if low is not None:
-            line += f" v({CELL.format(word=word, digit=digit, side=side, node=other)})={low}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-IC_LINE = re.compile(r"^\.ic\s+v\(xdut\.xcore\.xarray\.xw(\d+)\.xd(\d+)\.x([ab])\.(d|db)\)\s*=\s*\{vdd\}", re.IGNORECASE)
-
-
-def read_ic(text):
-    """The stored bits that a deck's .ic lines set, keyed (word, digit, side), from the node set to {vdd}."""
-    bits = {}
-    for line in text.splitlines():
-        found = IC_LINE.match(line.strip())
-        if not found:
-            continue
-        key = (int(found[1]), int(found[2]), found[3].lower())
-        if key in bits:
-            raise WakeError(f"cell {key} is set twice")
-        bits[key] = int(found[4].lower() == "d")
-    return bits
+stored_bits = patterns.stored_bits
+read_ic = patterns.read_ic
 
 
 def cell_names(word, digit, side):
-    return tuple(f"v({CELL.format(word=word, digit=digit, side=side, node=node)})" for node in ("d", "db"))
+    return tuple(f"v({name})" for name in patterns.cell_nodes(word, digit, side))
 
 
 def bits_read(cells, time, bits):
@@ -290,7 +247,4 @@ def main():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["ic"]:
-        sys.stdout.write(ic_block(PATTERN, *sys.argv[2:3]))
-    else:
-        main()
+    main()

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "spice"))
 
 import gen_levels  # noqa: E402
+import gen_patterns  # noqa: E402
 import gen_search  # noqa: E402
 import input_stage  # noqa: E402
 import schematic  # noqa: E402
@@ -36,6 +37,11 @@ def test_committed_search_stimulus_equals_its_script():
     book = json.loads((ROOT / "benches/search_program.json").read_text())
     assert book["cycles"] == cycles
     assert book["expected"] == json.loads(json.dumps(gen_search.expected(cycles)))
+
+
+def test_committed_pattern_includes_equal_their_script():
+    for name, text in gen_patterns.includes().items():
+        assert (ROOT / "benches" / name).read_text() == text
 
 
 def test_a_symbol_given_the_wrong_pins_fails():

@@ -3,12 +3,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from easematch import reference, wake, waves
+from easematch import patterns, reference, wake, waves
 
 VDD = 1.8
 NS = 1e-9
 ROOT = Path(__file__).resolve().parent.parent
 EXPECTED = reference.flags(wake.PATTERN, wake.KEY)
+WAKE_DECKS = ["benches/wake.sp", "benches/wake_latched.sp"]
 
 
 def step(time, at, low, high, width=0.1 * NS):
@@ -67,20 +68,40 @@ def test_pattern_has_matches_mismatches_and_every_digit():
     assert codes == {(1, 0), (0, 1), (0, 0)}
 
 
-def test_ic_block_reads_back():
-    assert wake.read_ic(wake.ic_block(wake.PATTERN)) == wake.stored_bits(wake.PATTERN)
+def test_ic_lines_read_back():
+    text = "\n".join(patterns.ic_lines(wake.PATTERN))
+    assert wake.read_ic(text) == wake.stored_bits(wake.PATTERN)
 
 
-def test_ic_block_forces_the_high_node():
-    lines = wake.ic_block([(0x01, 0x03)] + [(0, 0)] * 15).splitlines()
+def test_ic_lines_force_the_high_node():
+    lines = patterns.ic_lines([(0x01, 0x03)] + [(0, 0)] * 15)
     assert lines[0] == ".ic v(xdut.xcore.xarray.xw0.xd0.xa.db)={vdd}"
     assert lines[1] == ".ic v(xdut.xcore.xarray.xw0.xd0.xb.d)={vdd}"
     assert lines[2] == ".ic v(xdut.xcore.xarray.xw0.xd1.xa.d)={vdd}"
 
 
-@pytest.mark.parametrize("deck", ["benches/wake.sp", "benches/wake_latched.sp"])
-def test_wake_decks_store_the_pattern(deck):
-    assert wake.read_ic((ROOT / deck).read_text()) == wake.stored_bits(wake.PATTERN)
+def test_extracted_word_names_reach_every_include(monkeypatch):
+    monkeypatch.setattr(patterns, "FLAT_WORD", True)
+    lines = patterns.ic_lines([(0x01, 0x03)] + [(0, 0)] * 15)
+    assert lines[0] == ".ic v(xdut.xcore.xarray.xw0.xd0_xa_db)={vdd}"
+    assert patterns.replica_lines()[0] == ".ic v(xdut.xcore.xtiming.xw.xd0_xa_d)={vdd}"
+    assert "v(xdut.xcore.xarray.xw15.xd7_xb_db)" in patterns.cell_vectors()
+    assert wake.cell_names(3, 5, "b") == ("v(xdut.xcore.xarray.xw3.xd5_xb_d)", "v(xdut.xcore.xarray.xw3.xd5_xb_db)")
+    assert wake.read_ic("\n".join(lines)) == wake.stored_bits([(0x01, 0x03)] + [(0, 0)] * 15)
+
+
+def test_replica_holds_a_zero_in_digit_zero_and_x_elsewhere():
+    lines = patterns.replica_lines()
+    assert len(lines) == 16
+    assert ".ic v(xdut.xcore.xtiming.xw.xd0.xa.d)={vdd}" in lines
+    assert ".ic v(xdut.xcore.xtiming.xw.xd0.xb.db)={vdd}" in lines
+    assert ".ic v(xdut.xcore.xtiming.xw.xd3.xa.db)={vdd}" in lines
+
+
+def test_a_cell_set_twice_fails():
+    lines = patterns.ic_lines(wake.PATTERN)
+    with pytest.raises(ValueError):
+        wake.read_ic("\n".join(lines + [lines[0].replace(".db)", ".d)")]))
 
 
 def deck_lines(deck):
@@ -90,13 +111,26 @@ def deck_lines(deck):
     for line in path.read_text().splitlines():
         words = line.split()
         if words[:1] == [".include"] and not words[1].startswith(".."):
-            lines += (path.parent / words[1]).read_text().splitlines()
+            lines += deck_lines(str((path.parent / words[1]).relative_to(ROOT)))
         else:
             lines.append(line)
     return lines
 
 
-@pytest.mark.parametrize("deck", ["benches/wake.sp", "benches/wake_latched.sp"])
+@pytest.mark.parametrize("deck", WAKE_DECKS)
+def test_wake_decks_store_the_pattern(deck):
+    assert wake.read_ic("\n".join(deck_lines(deck))) == wake.stored_bits(wake.PATTERN)
+
+
+@pytest.mark.parametrize("deck", WAKE_DECKS)
+def test_wake_decks_save_every_cell(deck):
+    text = "\n".join(deck_lines(deck)).lower()
+    for vector in patterns.cell_vectors():
+        assert vector.lower() in text
+    assert f"wrdata {wake.CELLS_FILE}" in text and f"wrdata {wake.PINS_FILE}" in text
+
+
+@pytest.mark.parametrize("deck", WAKE_DECKS)
 def test_wake_decks_start_from_the_operating_point(deck):
     lines = [line.lower().split() for line in deck_lines(deck) if not line.startswith("*")]
     tran = [line for line in lines if line and line[0] == ".tran"]
@@ -105,6 +139,8 @@ def test_wake_decks_start_from_the_operating_point(deck):
     assert [".ic", "v(xdut.xcore.vddp)=0"] in lines
     assert not any("xdut.xcore.vssa" in word or "vssa_down" in word for line in lines for word in line
                    if line and line[0] in (".ic", ".param"))
+
+
 # WAKE-UP
 def test_wake_time_from_wake_to_last_flag():
     figures, faults, withheld, search, period = wake.judge_wake(run(), VDD)
