@@ -34,24 +34,39 @@ vsrc_key7 src_key7 0 0
 
 * OPERATING POINT AND TRANSIENT
 * The operating point settles VDDP and VSSA on their leakage, at a gmin of 1e-15 S so that the solver's own
-* conductance does not set them. A start near both lets Newton converge without gmin stepping. The current is
-* taken from the transient, over the last five clock periods.
+* conductance does not set them. A start near both lets Newton converge without gmin stepping.
 .option gmin=1e-15
-.nodeset v(xdut.xcore.vssa)=0.3 v(xdut.xcore.vddp)=0
+.nodeset v(xdut.xcore.vddp)=0 v(xdut.xcore.vssa)=0.3
 .tran 0.5n 100n
 
 * SAVED NODES
-.save i(vdd) v(VDD) v(CLK) v(READY) v(xdut.xcore.vddp) v(xdut.xcore.vssa) v(xdut.clamp) v(xdut.strong_on) v(xdut.weak_on)
+.save i(vdd) i(vclk_pin) v(VDD) v(CLK) v(READY) v(xdut.xcore.vddp) v(xdut.xcore.vssa) v(xdut.clamp)
++ v(xdut.strong_on) v(xdut.weak_on) v(xdut.clk_core)
 
+* SLEEP CURRENT
+* Taken over five whole clock periods, 42 to 92 ns. The CLK driver sits on the bench supply, so the charge
+* that each rising edge draws through the CLK pin is counted apart: charge per period times the clock rate,
+* the current that the same energy would draw from VDD.
 .control
 run
-meas tran i_avg avg i(vdd) from=50n to=100n
-let i_sleep_ua = -i_avg * 1e6
+let window = 50e-9
+let periods = 5
+meas tran i_avg avg i(vdd) from=42n to=92n
+let i_vdd_ua = -i_avg * 1e6
+print i_vdd_ua
+let i_clk_in = (i(vclk_pin) + abs(i(vclk_pin))) / 2
+meas tran q_clk integ i_clk_in from=42n to=92n
+let q_clk_fc = q_clk / periods * 1e15
+print q_clk_fc
+let i_clk_ua = q_clk / window * 1e6
+print i_clk_ua
+let i_sleep_ua = i_vdd_ua + i_clk_ua
 print i_sleep_ua
-meas tran vddp_v avg v(xdut.xcore.vddp) from=50n to=100n
-meas tran vssa_v avg v(xdut.xcore.vssa) from=50n to=100n
+meas tran vddp_v avg v(xdut.xcore.vddp) from=42n to=92n
+meas tran vssa_v avg v(xdut.xcore.vssa) from=42n to=92n
 meas tran clamp_min_v min v(xdut.clamp) from=2n to=100n
 meas tran strong_on_max_v max v(xdut.strong_on) from=2n to=100n
 meas tran weak_on_max_v max v(xdut.weak_on) from=2n to=100n
+meas tran clk_core_max_v max v(xdut.clk_core) from=2n to=100n
 .endc
 .end

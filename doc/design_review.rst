@@ -140,3 +140,14 @@ with its folder under build/signoff.
      - tests/test_generated.py and tests/test_wake.py (decks hold the pattern and save every cell, flat names);
        repairs-harness-wake-tt gave the figures of the old deck at tt (t_wake_ns 45.863 against 45.864,
        256 bits).
+   * - CLK drove the eight CLK gates of clock_phase (11.84 um) in the powered-off periphery directly. At ff_hot,
+       1.98 V and 100 MHz a running CLK drew 23.8 fC a rising edge through the pin (2.38 uA), which the sleep
+       bench did not count because its CLK driver sits on the bench supply; i_sleep_ua read 0.074.
+     - Minor
+     - An always-on latch clock gate (sky130_fd_sc_hd__dlclkp_2) beside the sequencer passes CLK to the core
+       only while READY is high. Its enable is latched while CLK is low, and the gate itself is clocked by CLK
+       and WEAK_ON, so it stands still in power-down. The sleep bench adds the charge per rising edge through
+       the 0 V source at the CLK pin, times the clock rate, to the VDD current.
+     - sleep bench at ff_hot (repairs-gate2-sleep-ff_hot): 3.76 fC a rising edge, 0.376 uA through CLK and
+       0.130 uA from VDD, i_sleep_ua 0.506. The wake benches check the first search after wake-up at every
+       corner.

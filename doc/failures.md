@@ -65,3 +65,11 @@ replica word and the high node of every cell held through the operating point. W
 wakes up during the eight idle cycles before the first write. `signoff sim signoff/easematch.toml search --corner
 sf_cold` then solved the operating point by dynamic gmin stepping within about 6 minutes and finished the bench in
 about 17, with 256 flags correct and a search time of 1.80 ns.
+
+## Clock gate whose latch ran in power-down
+The first always-on clock gate ahead of clock_phase was a kit latch clock gate clocked by CLK itself. It cut the
+charge drawn through the CLK pin from 23.8 fC to 7.2 fC a rising edge, but its own clock inverters toggled on every
+edge and drew 1.0 uA from VDD, so the sleep bench at ff_hot gave 1.72 uA in all (0.999 uA from VDD and 0.720 uA
+through CLK), against 0.074 uA from VDD before. The gate is now clocked by CLK and WEAK_ON through a kit AND, so
+in power-down only that AND's input and the sequencer's own clock gate see CLK. The same bench then gave 0.506 uA
+(0.130 uA from VDD, 0.376 uA through CLK).
