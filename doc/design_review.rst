@@ -151,3 +151,17 @@ with its folder under build/signoff.
      - sleep bench at ff_hot (repairs-gate2-sleep-ff_hot): 3.76 fC a rising edge, 0.376 uA through CLK and
        0.130 uA from VDD, i_sleep_ua 0.506. The wake benches check the first search after wake-up at every
        corner.
+   * - The wake post printed one strobe before the first edge with READY high at tt and ss_cold (early_strobes
+       1), with MATCH at 0 and every bit kept, and no row read it. While VDDP ramps in the weak step, the
+       pull-ups of the periphery lag their supply, so EV, PCH_N, WPH and the strobe chain float up part way:
+       the replica match line stays near 0 V while its sense and the strobe chain rise with VDDP.
+     - Serious
+     - Four more power_clamp instances hold EV, WPH, PCH_N and STROBE low while CLAMP is high, so every match
+       line is precharged and no strobe or write phase can rise before READY. CLK to the core is stopped
+       whenever CLAMP is high, so the phase drivers are idle low then and no clamp fights. The post counts
+       every fault it prints in its own figure, faults, and early_strobes and faults each have a row for the
+       wake and latched wake benches.
+     - wake bench at tt (repairs-v4-wake-tt) and the short weak step at ss_cold (repairs-v4-early-ss_cold):
+       early_strobes 0, faults 0, and the write phase now peaks at 0.8 % and 0.5 % of VDD (26.5 % at tt
+       before). Rows wake_no_early_strobe, wake_post_faults, wake_latched_no_early_strobe,
+       wake_latched_post_faults.

@@ -223,6 +223,9 @@ def judge(pins, cells, vdd):
     figures["bits_kept"] = judge_cells(cells, bits, [t for t in times if t >= cells.time[0]])
     if figures["bits_kept"] != len(bits):
         faults.append(f"{len(bits) - figures['bits_kept']} stored bits changed")
+
+    # Every fault printed below is counted here, so that a row fails on it.
+    figures["faults"] = len(faults)
     return figures, faults, withheld
 
 

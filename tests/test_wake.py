@@ -26,7 +26,7 @@ def level(time, rise, fall):
 
 
 def run(wake_on=25.5, ready_edge=60, strobe_delay=2.0, flag_delay=3.0, flags=None, early_match=None,
-        early_strobe=None, wake_off=95.5, sleep_steps=None, clamp_current=50e-6):
+        early_strobe=None, wake_off=95.5, sleep_steps=None, clamp_current=50e-6, dips=((52, 0.03, 1.3e-3),)):
     """Pins of a wake run on a 0.01 ns grid, times in ns, CLK edges at 10, 20, ... ns."""
     time = np.arange(0, 160, 0.01) * NS
     clock = np.zeros_like(time)
@@ -58,6 +58,11 @@ def run(wake_on=25.5, ready_edge=60, strobe_delay=2.0, flag_delay=3.0, flags=Non
         columns[f"v(match{word})"] = volts
     inside = (time > steps["clamp"] * NS) & (time < steps["strong"] * NS + 0.1 * NS)
     columns["i(vdd)"] = -np.where(inside, clamp_current, 1e-6)
+    # supply dips and current peaks, each 1 ns wide: (time in ns, dip in V, current in A)
+    columns["v(vdd)"] = np.full_like(time, VDD)
+    for at, dip, current in dips:
+        columns["v(vdd)"] -= pulse(time, at * NS, 1 * NS, high=dip)
+        columns["i(vdd)"] -= pulse(time, at * NS, 1 * NS, high=current)
     return waves.Waves(time, columns)
 
 
@@ -397,6 +402,14 @@ def test_wrong_start_pattern_fails():
         wake.judge(run(), cells_of(bits, flipped=(0, 0, "a"), at=0), VDD)
 
 
+def test_every_fault_is_counted():
+    bits = wake.stored_bits(wake.PATTERN)
+    clean = wake.judge(run(), cells_of(bits), VDD)
+    assert clean[0]["faults"] == 0 and not clean[1]
+    figures, faults, _ = wake.judge(run(early_strobe=62), cells_of(bits, flipped=(7, 2, "a"), at=3), VDD)
+    assert figures["faults"] == len(faults) == 2
+
+
 def test_bit_flipped_after_the_search_is_lost():
     bits = wake.stored_bits(wake.PATTERN)
     figures, faults, _ = wake.judge(run(), cells_of(bits, flipped=(7, 2, "a"), at=3), VDD)
@@ -427,8 +440,9 @@ def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert float(figures["t_wake_ns"]) == pytest.approx(73.09 - 25.55, abs=0.02)
     assert float(figures["bits_kept"]) == 256
     assert float(figures["t_sleep_ns"]) == pytest.approx(130.55 - 95.55, abs=0.02)
+    assert float(figures["faults"]) == 0
     for name in ("wph_peak_pct", "match_early_flags", "match_sleep_flags", "vddp_at_wake_v", "vssa_at_wake_v",
-                 "i_clamp_step_ua"):
+                 "i_clamp_step_ua", "early_strobes"):
         assert name in figures
     assert "not given" not in printed
 
@@ -439,6 +453,12 @@ def test_post_leaves_out_the_wake_time_and_says_why(tmp_path, monkeypatch, capsy
     figures, printed = post(tmp_path, monkeypatch, capsys, pins=run(flags=flags))
     assert "t_wake_ns" not in figures and "bits_kept" in figures
     assert "t_wake_ns is not given" in printed
+
+
+def test_post_counts_a_printed_fault(tmp_path, monkeypatch, capsys):
+    figures, printed = post(tmp_path, monkeypatch, capsys, pins=run(early_strobe=62))
+    assert float(figures["faults"]) == 1 and float(figures["early_strobes"]) == 1
+    assert "wake: 1 strobes came before" in printed
 
 
 def test_missing_pins_file_fails(tmp_path, monkeypatch):

@@ -94,6 +94,12 @@ def core():
     out += ["", "* CLAMPS"]
     for name in bus("WL", WORDS) + searchlines():
         out.append(f"xclamp_{name.lower()} {name} CLAMP VSS power_clamp")
+    out += ["* While VDDP ramps, the pull-ups of the periphery lag their supply, so the phases and the strobe",
+            "* chain float up part way and the replica strobe fired. These clamps hold the phases and STROBE low",
+            "* until READY. CLK to the core is stopped whenever CLAMP is high, so the drivers are idle low by",
+            "* then and nothing fights."]
+    for name in ("EV", "WPH", "PCH_N", "STROBE"):
+        out.append(f"xclamp_{name.lower()} {name} CLAMP VSS power_clamp")
     out += [".ends tcam_core", ""]
     return "\n".join(out)
 

@@ -73,3 +73,19 @@ edge and drew 1.0 uA from VDD, so the sleep bench at ff_hot gave 1.72 uA in all 
 through CLK), against 0.074 uA from VDD before. The gate is now clocked by CLK and WEAK_ON through a kit AND, so
 in power-down only that AND's input and the sequencer's own clock gate see CLK. The same bench then gave 0.506 uA
 (0.130 uA from VDD, 0.376 uA through CLK).
+
+## Replica strobe during the weak header step
+The wake bench at tt gave one strobe before READY, 5 ns after WAKE, when VDDP passed about 1 V. A copy of the
+bench that saved the phase nodes showed the cause. As VDDP rises at about 0.25 V/ns, every pull-up of the
+periphery lags its supply, so EV, PCH_N, WPH, RDYL and the strobe chain all sit at 50 to 60 % of VDDP. PCH_N
+half high left the replica match line near 0 V, and the sense and the strobe chain then rose with VDDP. The
+same lag lifted the write phase to 26.5 % of VDD at tt.
+
+Two repairs did not hold:
+- A kit AND gate that held the READY input of clock_phase low while CLAMP was high lagged like the rest, and
+  the strobe came as before.
+- Clamps on EV, WPH and PCH_N held the write phase at 0.5 % of VDD, but at ss_cold the strobe chain itself
+  floated high while VDDP passed 1.1 V, and early_strobes stayed at 1 in the wake and short-step benches.
+
+A fifth clamp on STROBE removed it. The clamps are power_clamp instances gated by the full-swing CLAMP from the
+always-on sequencer, so they do not lag, and clock_phase and match_timing keep their pins.
