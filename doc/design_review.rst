@@ -163,3 +163,40 @@ repair.
        at most 0.35 V of forward bias at ff_hot, which the stacks themselves return to 0.19 V within 35 ns.
        No circuit change. The drawn word keeps substrate ties along the match line.
      - make undershoot (benches/analysis/ml_undershoot.sp), outside CI.
+   * - The wake, latched wake, energy and sleep decks each repeated the macro instance, 33 input drivers, 64 flag
+       loads and 256 .ic lines (426 to 606 lines a deck), so a pin or a stored pattern had to be changed in four
+       places, and the storage-node names would have had to be rewritten by hand for the extracted word.
+     - Minor
+     - benches/macro.sp places the macro, one kit buffer from src_<pin> on VDRV for every input, a 0 V source
+       in series with the CLK pin, and four inverter loads on every MATCH pin. The stored patterns, the replica
+       hold and the cell saves are includes typed out by tools/gen_patterns.py, and every storage-node name
+       comes from one function (easematch.patterns.storage_node), which switches to the flat names of the
+       extracted word.
+     - tests/test_generated.py and tests/test_wake.py (decks hold the pattern and save every cell, flat names);
+       repairs-harness-wake-tt gave the figures of the old deck at tt (t_wake_ns 45.863 against 45.864,
+       256 bits).
+   * - CLK drove the eight CLK gates of clock_phase (11.84 um) in the powered-off periphery directly. At ff_hot,
+       1.98 V and 100 MHz a running CLK drew 23.8 fC a rising edge through the pin (2.38 uA), which the sleep
+       bench did not count because its CLK driver sits on the bench supply; i_sleep_ua read 0.074.
+     - Minor
+     - An always-on latch clock gate (sky130_fd_sc_hd__dlclkp_2) beside the sequencer passes CLK to the core
+       only while READY is high. Its enable is latched while CLK is low, and the gate itself is clocked by CLK
+       and WEAK_ON, so it stands still in power-down. The sleep bench adds the charge per rising edge through
+       the 0 V source at the CLK pin, times the clock rate, to the VDD current.
+     - sleep bench at ff_hot (repairs-gate2-sleep-ff_hot): 3.76 fC a rising edge, 0.376 uA through CLK and
+       0.130 uA from VDD, i_sleep_ua 0.506. The wake benches check the first search after wake-up at every
+       corner.
+   * - The wake post printed one strobe before the first edge with READY high at tt and ss_cold (early_strobes
+       1), with MATCH at 0 and every bit kept, and no row read it. While VDDP ramps in the weak step, the
+       pull-ups of the periphery lag their supply, so EV, PCH_N, WPH and the strobe chain float up part way:
+       the replica match line stays near 0 V while its sense and the strobe chain rise with VDDP.
+     - Serious
+     - Four more power_clamp instances hold EV, WPH, PCH_N and STROBE low while CLAMP is high, so every match
+       line is precharged and no strobe or write phase can rise before READY. CLK to the core is stopped
+       whenever CLAMP is high, so the phase drivers are idle low then and no clamp fights. The post counts
+       every fault it prints in its own figure, faults, and early_strobes and faults each have a row for the
+       wake and latched wake benches.
+     - wake bench at tt (repairs-v4-wake-tt) and the short weak step at ss_cold (repairs-v4-early-ss_cold):
+       early_strobes 0, faults 0, and the write phase now peaks at 0.8 % and 0.5 % of VDD (26.5 % at tt
+       before). Rows wake_no_early_strobe, wake_post_faults, wake_latched_no_early_strobe,
+       wake_latched_post_faults.

@@ -3,12 +3,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from easematch import reference, wake, waves
+from easematch import patterns, reference, wake, waves
 
 VDD = 1.8
 NS = 1e-9
 ROOT = Path(__file__).resolve().parent.parent
 EXPECTED = reference.flags(wake.PATTERN, wake.KEY)
+WAKE_DECKS = ["benches/wake.sp", "benches/wake_latched.sp"]
 
 
 def step(time, at, low, high, width=0.1 * NS):
@@ -25,7 +26,7 @@ def level(time, rise, fall):
 
 
 def run(wake_on=25.5, ready_edge=60, strobe_delay=2.0, flag_delay=3.0, flags=None, early_match=None,
-        early_strobe=None, wake_off=95.5, sleep_steps=None, clamp_current=50e-6):
+        early_strobe=None, wake_off=95.5, sleep_steps=None, clamp_current=50e-6, dips=((52, 0.03, 1.3e-3),)):
     """Pins of a wake run on a 0.01 ns grid, times in ns, CLK edges at 10, 20, ... ns."""
     time = np.arange(0, 160, 0.01) * NS
     clock = np.zeros_like(time)
@@ -57,6 +58,11 @@ def run(wake_on=25.5, ready_edge=60, strobe_delay=2.0, flag_delay=3.0, flags=Non
         columns[f"v(match{word})"] = volts
     inside = (time > steps["clamp"] * NS) & (time < steps["strong"] * NS + 0.1 * NS)
     columns["i(vdd)"] = -np.where(inside, clamp_current, 1e-6)
+    # supply dips and current peaks, each 1 ns wide: (time in ns, dip in V, current in A)
+    columns["v(vdd)"] = np.full_like(time, VDD)
+    for at, dip, current in dips:
+        columns["v(vdd)"] -= pulse(time, at * NS, 1 * NS, high=dip)
+        columns["i(vdd)"] -= pulse(time, at * NS, 1 * NS, high=current)
     return waves.Waves(time, columns)
 
 
@@ -67,20 +73,40 @@ def test_pattern_has_matches_mismatches_and_every_digit():
     assert codes == {(1, 0), (0, 1), (0, 0)}
 
 
-def test_ic_block_reads_back():
-    assert wake.read_ic(wake.ic_block(wake.PATTERN)) == wake.stored_bits(wake.PATTERN)
+def test_ic_lines_read_back():
+    text = "\n".join(patterns.ic_lines(wake.PATTERN))
+    assert wake.read_ic(text) == wake.stored_bits(wake.PATTERN)
 
 
-def test_ic_block_forces_the_high_node():
-    lines = wake.ic_block([(0x01, 0x03)] + [(0, 0)] * 15).splitlines()
+def test_ic_lines_force_the_high_node():
+    lines = patterns.ic_lines([(0x01, 0x03)] + [(0, 0)] * 15)
     assert lines[0] == ".ic v(xdut.xcore.xarray.xw0.xd0.xa.db)={vdd}"
     assert lines[1] == ".ic v(xdut.xcore.xarray.xw0.xd0.xb.d)={vdd}"
     assert lines[2] == ".ic v(xdut.xcore.xarray.xw0.xd1.xa.d)={vdd}"
 
 
-@pytest.mark.parametrize("deck", ["benches/wake.sp", "benches/wake_latched.sp"])
-def test_wake_decks_store_the_pattern(deck):
-    assert wake.read_ic((ROOT / deck).read_text()) == wake.stored_bits(wake.PATTERN)
+def test_extracted_word_names_reach_every_include(monkeypatch):
+    monkeypatch.setattr(patterns, "FLAT_WORD", True)
+    lines = patterns.ic_lines([(0x01, 0x03)] + [(0, 0)] * 15)
+    assert lines[0] == ".ic v(xdut.xcore.xarray.xw0.xd0_xa_db)={vdd}"
+    assert patterns.replica_lines()[0] == ".ic v(xdut.xcore.xtiming.xw.xd0_xa_d)={vdd}"
+    assert "v(xdut.xcore.xarray.xw15.xd7_xb_db)" in patterns.cell_vectors()
+    assert wake.cell_names(3, 5, "b") == ("v(xdut.xcore.xarray.xw3.xd5_xb_d)", "v(xdut.xcore.xarray.xw3.xd5_xb_db)")
+    assert wake.read_ic("\n".join(lines)) == wake.stored_bits([(0x01, 0x03)] + [(0, 0)] * 15)
+
+
+def test_replica_holds_a_zero_in_digit_zero_and_x_elsewhere():
+    lines = patterns.replica_lines()
+    assert len(lines) == 16
+    assert ".ic v(xdut.xcore.xtiming.xw.xd0.xa.d)={vdd}" in lines
+    assert ".ic v(xdut.xcore.xtiming.xw.xd0.xb.db)={vdd}" in lines
+    assert ".ic v(xdut.xcore.xtiming.xw.xd3.xa.db)={vdd}" in lines
+
+
+def test_a_cell_set_twice_fails():
+    lines = patterns.ic_lines(wake.PATTERN)
+    with pytest.raises(ValueError):
+        wake.read_ic("\n".join(lines + [lines[0].replace(".db)", ".d)")]))
 
 
 def deck_lines(deck):
@@ -90,13 +116,26 @@ def deck_lines(deck):
     for line in path.read_text().splitlines():
         words = line.split()
         if words[:1] == [".include"] and not words[1].startswith(".."):
-            lines += (path.parent / words[1]).read_text().splitlines()
+            lines += deck_lines(str((path.parent / words[1]).relative_to(ROOT)))
         else:
             lines.append(line)
     return lines
 
 
-@pytest.mark.parametrize("deck", ["benches/wake.sp", "benches/wake_latched.sp"])
+@pytest.mark.parametrize("deck", WAKE_DECKS)
+def test_wake_decks_store_the_pattern(deck):
+    assert wake.read_ic("\n".join(deck_lines(deck))) == wake.stored_bits(wake.PATTERN)
+
+
+@pytest.mark.parametrize("deck", WAKE_DECKS)
+def test_wake_decks_save_every_cell(deck):
+    text = "\n".join(deck_lines(deck)).lower()
+    for vector in patterns.cell_vectors():
+        assert vector.lower() in text
+    assert f"wrdata {wake.CELLS_FILE}" in text and f"wrdata {wake.PINS_FILE}" in text
+
+
+@pytest.mark.parametrize("deck", WAKE_DECKS)
 def test_wake_decks_start_from_the_operating_point(deck):
     lines = [line.lower().split() for line in deck_lines(deck) if not line.startswith("*")]
     tran = [line for line in lines if line and line[0] == ".tran"]
@@ -105,6 +144,8 @@ def test_wake_decks_start_from_the_operating_point(deck):
     assert [".ic", "v(xdut.xcore.vddp)=0"] in lines
     assert not any("xdut.xcore.vssa" in word or "vssa_down" in word for line in lines for word in line
                    if line and line[0] in (".ic", ".param"))
+
+
 # WAKE-UP
 def test_wake_time_from_wake_to_last_flag():
     figures, faults, withheld, search, period = wake.judge_wake(run(), VDD)
@@ -361,6 +402,14 @@ def test_wrong_start_pattern_fails():
         wake.judge(run(), cells_of(bits, flipped=(0, 0, "a"), at=0), VDD)
 
 
+def test_every_fault_is_counted():
+    bits = wake.stored_bits(wake.PATTERN)
+    clean = wake.judge(run(), cells_of(bits), VDD)
+    assert clean[0]["faults"] == 0 and not clean[1]
+    figures, faults, _ = wake.judge(run(early_strobe=62), cells_of(bits, flipped=(7, 2, "a"), at=3), VDD)
+    assert figures["faults"] == len(faults) == 2
+
+
 def test_bit_flipped_after_the_search_is_lost():
     bits = wake.stored_bits(wake.PATTERN)
     figures, faults, _ = wake.judge(run(), cells_of(bits, flipped=(7, 2, "a"), at=3), VDD)
@@ -391,8 +440,9 @@ def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert float(figures["t_wake_ns"]) == pytest.approx(73.09 - 25.55, abs=0.02)
     assert float(figures["bits_kept"]) == 256
     assert float(figures["t_sleep_ns"]) == pytest.approx(130.55 - 95.55, abs=0.02)
+    assert float(figures["faults"]) == 0
     for name in ("wph_peak_pct", "match_early_flags", "match_sleep_flags", "vddp_at_wake_v", "vssa_at_wake_v",
-                 "i_clamp_step_ua"):
+                 "i_clamp_step_ua", "early_strobes"):
         assert name in figures
     assert "not given" not in printed
 
@@ -403,6 +453,12 @@ def test_post_leaves_out_the_wake_time_and_says_why(tmp_path, monkeypatch, capsy
     figures, printed = post(tmp_path, monkeypatch, capsys, pins=run(flags=flags))
     assert "t_wake_ns" not in figures and "bits_kept" in figures
     assert "t_wake_ns is not given" in printed
+
+
+def test_post_counts_a_printed_fault(tmp_path, monkeypatch, capsys):
+    figures, printed = post(tmp_path, monkeypatch, capsys, pins=run(early_strobe=62))
+    assert float(figures["faults"]) == 1 and float(figures["early_strobes"]) == 1
+    assert "wake: 1 strobes came before" in printed
 
 
 def test_missing_pins_file_fails(tmp_path, monkeypatch):
