@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics sequencer sim test signoff clean
+.PHONY: all netlists schematics sequencer sim test signoff crossings clean
 
 all: netlists sequencer
 
@@ -41,6 +41,11 @@ test:
 
 signoff: all
 	signoff run -j 6 signoff/easematch.toml
+
+# Outside CI: the block benches at the crossings of the ranges, about two and a half hours on two cores.
+crossings: all
+	$(PYTHON) tools/crossings.py run
+	$(PYTHON) tools/crossings.py report
 
 clean:
 	rm -rf build
