@@ -70,17 +70,18 @@ def test_log_rows_and_figures():
     rows, figures, notes = crossings.parse_log(SLEEP_LOG, "sleep")
     assert rows["sleep_current"].met and rows["sleep_current"].value == pytest.approx(0.04038976)
     assert not rows["sleep_current_stretch"].met and rows["sleep_current_stretch"].value == 1.5
-    assert figures["i_avg"] == [-4.039e-08] and figures["vssa_v"] == [0.29688]
+    assert figures["i_avg"] == -4.039e-08 and figures["vssa_v"] == 0.29688
     assert notes == []
 
 
-def test_figures_gather_samples_and_faults_stay():
-    text = ("mlmargin ss_cold temp=-40.0 vdd=1.62 sample=1: margin_match_mv=700, margin_miss_mv=650\n"
-            "mlmargin ss_cold temp=-40.0 vdd=1.62 sample=2: margin_match_mv=710, margin_miss_mv=-20\n"
+def test_figures_over_samples_and_faults_stay():
+    text = ("mlmargin ss_cold temp=-40.0 vdd=1.62 mismatch: margin_match_mv=673.23..764.01(sigma 23.5), "
+            "margin_miss_mv=-20..808.57(sigma 31)\n"
             "mlmargin: STROBE rises 0 times in the search\n"
-            "row ml_margin_miss, missed on the schematic: -20 mV (at least 100) at ss_cold\n")
+            "row ml_margin_miss, missed on the schematic: -20 mV (at least 100) at ss_cold temp=-40.0 vdd=1.62 "
+            "sample 20; 30 values from -20 to 808.57\n")
     rows, figures, notes = crossings.parse_log(text, "mlmargin")
-    assert figures["margin_miss_mv"] == [650, -20]
+    assert figures["margin_match_mv"] == (673.23, 764.01, 23.5) and figures["margin_miss_mv"][0] == -20
     assert not rows["ml_margin_miss"].met and rows["ml_margin_miss"].value == -20
     assert notes == ["mlmargin: STROBE rises 0 times in the search"]
 
@@ -89,6 +90,7 @@ def test_figures_gather_samples_and_faults_stay():
     "row sleep_current, met on the schematic: uA (at most 3)",
     "row sleep_current, perhaps: 0.04 uA (at most 3)",
     "sleep ff_hot temp=85.0 vdd=1.62: i_sleep_ua=, vssa_v=0.3",
+    "sleep ff_hot temp=85.0 vdd=1.62 mismatch: i_sleep_ua=0.04, vssa_v=0.3..0.4(sigma 0.01)",
 ])
 def test_garbled_log_lines_fail(line):
     with pytest.raises(crossings.CrossingError):
@@ -212,3 +214,12 @@ def test_a_run_elsewhere_fails(tmp_path, first_line):
     deck(tmp_path, first_line)
     with pytest.raises(crossings.CrossingError):
         crossings.check_conditions(crossing, corner, tmp_path)
+
+
+def test_faults_printed_by_a_post_are_kept_once(tmp_path):
+    for sample in (1, 2):
+        log = tmp_path / f"spec/wake/tt_sample_{sample}/post.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("t_wake_ns = 46.5\nwake: 1 strobes came before the first edge with READY high\n")
+    assert crossings.post_remarks(tmp_path, "wake") == ["wake: 1 strobes came before the first edge with READY high"]
+    assert crossings.post_remarks(tmp_path, "sleep") == []

@@ -193,10 +193,11 @@ def bound(row):
 
 
 # RUN RESULTS
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
 ROW_LINE = re.compile(r"^row (\w+), (met|missed|failed|not met|unmet)\b([^:]*): (.*)$")
-FIGURE_LINE = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*): (.*)$")
-PAIR = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+FIGURE_LINE = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*)( mismatch)?: (.*)$")
+PAIR = re.compile(rf"(\w+)=({NUM})(?:\.\.({NUM})\(sigma ({NUM})\))?(?:,|$)")
+NUMBER = re.compile(rf"^({NUM})\b")
 
 
 @dataclass
@@ -214,7 +215,7 @@ class Run:
     state: str  # ran, failed or not run
     reason: str = ""
     rows: dict | None = None  # row name: Verdict
-    figures: dict | None = None  # figure name: values, one per sample
+    figures: dict | None = None  # figure name: value, or least, greatest and sigma over the samples
     notes: list | None = None
     finished: str = ""
     seconds: int | None = None
@@ -238,11 +239,13 @@ def parse_log(text, bench):
             continue
         found = FIGURE_LINE.match(line)
         if found and found[1] == bench:
-            pairs = PAIR.findall(found[4])
-            if not pairs or len(pairs) != found[4].count("="):
+            pairs = PAIR.findall(found[5])
+            if not pairs or len(pairs) != found[5].count("="):
                 raise CrossingError(f"unread figure line: {line}")
-            for name, value in pairs:
-                figures.setdefault(name, []).append(float(value))
+            for name, value, greatest, sigma in pairs:
+                if found[4] and not greatest:
+                    raise CrossingError(f"a figure over samples without its range: {line}")
+                figures[name] = (float(value), float(greatest), float(sigma)) if greatest else float(value)
             continue
         notes.append(line)
     return rows, figures, notes
@@ -254,7 +257,7 @@ CONDITIONS = re.compile(r"^\* run at (\w+), ([-+0-9.]+) V, ([-+0-9.]+) C(?:, res
 def run_conditions(folder):
     """Process, supply, temperature, res and cap of every simulation in a run folder, from the decks' first line."""
     found = set()
-    for deck in sorted(Path(folder).glob("spec/*/*/*.sp")):
+    for deck in sorted(Path(folder).glob("spec/*/*/*.sp*")):
         first = deck.read_text(errors="replace").split("\n", 1)[0]
         match = CONDITIONS.match(first)
         if match:
@@ -273,6 +276,16 @@ def check_conditions(crossing, corner, folder):
         raise CrossingError(f"{folder} ran at {sorted(found)}, not at {wanted}")
 
 
+def post_remarks(folder, bench):
+    """Lines other than figures that a bench's measurement printed, such as a fault it found, once each."""
+    remarks = []
+    for log in sorted(Path(folder).glob("spec/*/*/post.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith(f"{bench}: ") and line not in remarks:
+                remarks.append(line.strip())
+    return remarks
+
+
 def read_run(crossing, bench):
     folder = OUT / crossing.name
     record_path, log_path = folder / f"{bench.name}.json", folder / f"{bench.name}.log"
@@ -285,6 +298,7 @@ def read_run(crossing, bench):
     if not log_path.is_file():
         raise CrossingError(f"{log_path} is missing although {record_path} records a run")
     rows, figures, notes = parse_log(log_path.read_text(errors="replace"), bench.name)
+    notes += post_remarks(out_folder(crossing, bench), bench.name)
     run = Run(crossing.name, bench.name, "ran", rows=rows, figures=figures, notes=notes,
               finished=record["finished"][:10], seconds=record["seconds"])
     if record["exit"] != 0 and not rows:
@@ -339,7 +353,7 @@ def run_line(run, rows, goals):
     parts, missed, stretch_missed = [], [], []
     for name in distinct_rows(list(run.rows), rows):
         row, verdict = rows[name], run.rows[name]
-        label = name + (" (stretch)" if row.get("stretch") else "")
+        label = name + (" (stretch)" if row.get("stretch") and "stretch" not in name else "")
         parts.append(f"{label} {verdict.value:.4g} {row.get('unit', '')} ({bound(row)})".replace("  ", " "))
         if not verdict.met:
             (stretch_missed if row.get("stretch") else missed).append(name)
@@ -356,14 +370,13 @@ def run_line(run, rows, goals):
 
 
 def figure_summary(figures):
-    """Each printed figure, or its least, median and greatest over the samples."""
+    """Each printed figure, or its range and sigma over the samples."""
     parts = []
-    for name, values in figures.items():
-        values = np.asarray(values, dtype=float)
-        if len(values) == 1:
-            parts.append(f"{name} {values[0]:.4g}")
+    for name, value in figures.items():
+        if isinstance(value, tuple):
+            parts.append(f"{name} {value[0]:.4g} to {value[1]:.4g} (sigma {value[2]:.3g})")
         else:
-            parts.append(f"{name} {values.min():.4g} / {np.median(values):.4g} / {values.max():.4g}")
+            parts.append(f"{name} {value:.4g}")
     return ", ".join(parts)
 
 
@@ -491,7 +504,7 @@ def write_doc():
         lines.append(f"No search crossing could be chosen: {strobe_error}.")
 
     lines += ["", "## Printed figures", "",
-              "Every figure that the benches printed, with least, median and greatest where there are samples.", "",
+              "Every figure that the benches printed, with its range and sigma where there are samples.", "",
               "| Crossing | Bench | Figures |", "|---|---|---|"]
     for bench in benches:
         for crossing in CROSSINGS:
