@@ -108,7 +108,10 @@ def write_run(folder, exit_code, log):
 def test_runs_read_from_their_records(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "OUT", tmp_path)
     crossing, bench = crossings.CROSSINGS[0], crossings.Bench("sleep")
-    assert crossings.read_run(crossing, bench).state == "not run"
+    assert crossings.read_run(crossing, bench).reason == "no run was made"
+    (tmp_path / crossing.name).mkdir()
+    (tmp_path / crossing.name / "sleep.log").write_text("")
+    assert "not finished" in crossings.read_run(crossing, bench).reason
 
     write_run(tmp_path / crossing.name, 0, SLEEP_LOG)
     run = crossings.read_run(crossing, bench)

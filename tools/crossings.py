@@ -290,6 +290,8 @@ def read_run(crossing, bench):
     folder = OUT / crossing.name
     record_path, log_path = folder / f"{bench.name}.json", folder / f"{bench.name}.log"
     if not record_path.is_file():
+        if log_path.is_file():
+            return Run(crossing.name, bench.name, "not run", "the run had not finished when this table was written")
         return Run(crossing.name, bench.name, "not run", "no run was made")
     record = json.loads(record_path.read_text())
     for key in ("exit", "finished", "seconds"):
@@ -477,10 +479,8 @@ def write_doc():
     for bench in benches:
         for crossing in CROSSINGS:
             run = runs[(crossing.name, bench.name)]
-            if bench is SEARCH and run.state == "not run":
-                if crossing.name not in chosen:
-                    continue
-                run.reason = "the run was not made"
+            if bench is SEARCH and run.state == "not run" and crossing.name not in chosen:
+                continue
             figures, result = run_line(run, rows, goals)
             when = f"{run.finished}, {run.seconds / 60:.0f} min" if run.state != "not run" else ""
             samples = f" ({bench.samples} samples)" if bench.samples else ""
