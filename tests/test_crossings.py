@@ -226,3 +226,28 @@ def test_faults_printed_by_a_post_are_kept_once(tmp_path):
         log.write_text("t_wake_ns = 46.5\nwake: 1 strobes came before the first edge with READY high\n")
     assert crossings.post_remarks(tmp_path, "wake") == ["wake: 1 strobes came before the first edge with READY high"]
     assert crossings.post_remarks(tmp_path, "sleep") == []
+
+
+# QUEUE
+def test_queue_runs_short_benches_first_and_search_at_the_slowest(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    monkeypatch.setattr(crossings, "revision", lambda: "abc1234")
+    monkeypatch.setattr(crossings, "command", lambda crossing, bench: [sys.executable, "-c", "print('ran')"])
+    strobes = {crossing.name: np.array([2.0]) for crossing in crossings.CROSSINGS}
+    strobes["ss_85c_1v62"], strobes["fs_m40c_1v62"] = np.array([2.6]), np.array([2.5])
+    monkeypatch.setattr(crossings, "all_strobes", lambda: strobes)
+    started, run_one = [], crossings.run_one
+
+    def logged(crossing, bench):
+        started.append((bench.name, crossing.name))
+        run_one(crossing, bench)
+
+    monkeypatch.setattr(crossings, "run_one", logged)
+    crossings.run_all()
+
+    benches = [bench for bench, _ in started]
+    assert benches[:8] == ["sleep"] * 8 and benches[-2:] == ["search", "search"]
+    assert max(i for i, name in enumerate(benches) if name == "mlmargin") < benches.index("search")
+    assert sorted(crossing for bench, crossing in started if bench == "search") == ["fs_m40c_1v62", "ss_85c_1v62"]
+    assert len(list(tmp_path.glob("*/*.json"))) == 34
+    assert (tmp_path / "revision.txt").read_text() == "abc1234\n"
