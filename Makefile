@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot clean
+.PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot crossings clean
 
 all: netlists sequencer layout
 
@@ -72,6 +72,11 @@ signoff: all
 undershoot: netlists
 	signoff sim benches/analysis/undershoot.toml ml_undershoot --corner ff_hot,tt,ss_cold --at stagger=0,1n \
 	  --out build/analysis/undershoot
+
+# Outside CI: the block benches at the crossings of the ranges, about two and a half hours on two cores.
+crossings: all
+	$(PYTHON) tools/crossings.py run
+	$(PYTHON) tools/crossings.py report
 
 clean:
 	rm -rf build
