@@ -74,8 +74,10 @@ undershoot: netlists
 	  --out build/analysis/undershoot
 
 # Outside CI: the block benches at the crossings of the ranges, about two and a half hours on two cores.
+# CROSSING_JOBS runs go at a time, one ngspice thread each (make crossings CROSSING_JOBS=6 on a larger machine).
+CROSSING_JOBS ?= 2
 crossings: all
-	$(PYTHON) tools/crossings.py run
+	$(PYTHON) tools/crossings.py run -j $(CROSSING_JOBS)
 	$(PYTHON) tools/crossings.py report
 
 clean:

@@ -8,13 +8,13 @@ vss VSS 0 0
 vdrv VDRV 0 {vdd}
 
 .include macro.sp
-.include powered_down.sp
+.include reset_state.sp
 .include pattern_energy.sp
 
 * CLOCK AND CONTROL
-* CLK at 100 MHz with rising edges at 10, 20, ... ns. The macro starts powered down, as in the wake bench,
-* which keeps the awake operating point out of the run. RST_N rises at 2 ns and WAKE at 5.5 ns, so READY
-* rises at 40 ns and the first search is at 50 ns.
+* CLK at 100 MHz with rising edges at 10, 20, ... ns. The macro starts from the reset state, powered down,
+* and wakes up before the first search, so no operating point is solved. RST_N rises at 2 ns and WAKE at
+* 5.5 ns, so READY rises at 40 ns and the first search is at 50 ns.
 vsrc_clk src_clk 0 pulse(0 {vdd} 9.95n 0.1n 0.1n 4.9n 10n)
 vsrc_rst_n src_rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 vsrc_wake src_wake 0 pwl(0 0 5.45n 0 5.55n {vdd})
@@ -34,7 +34,9 @@ vsrc_key6 src_key6 0 pulse({vdd} 0 2.45n 0.1n 0.1n 9.9n 20n)
 vsrc_key7 src_key7 0 pulse({vdd} 0 2.45n 0.1n 0.1n 9.9n 20n)
 .include write_idle.sp
 
-.tran 0.5n 160n
+* The step is limited to tmax; doc/failures.md records the run with a tenth of it.
+.param tmax=0.5n
+.tran 0.5n 160n 0 {tmax} uic
 
 * SAVED NODES
 .save i(vdd) v(VDD) v(xdut.xcore.strobe) v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7) v(MATCH8) v(MATCH9) v(MATCH10) v(MATCH11) v(MATCH12) v(MATCH13) v(MATCH14) v(MATCH15)

@@ -37,7 +37,9 @@ vsrc_key7 src_key7 0 0
 * conductance does not set them. A start near both lets Newton converge without gmin stepping.
 .option gmin=1e-15
 .nodeset v(xdut.xcore.vddp)=0 v(xdut.xcore.vssa)=0.3
-.tran 0.5n 100n
+* The step is limited to tmax; doc/failures.md records the run with a tenth of it.
+.param tmax=0.5n
+.tran 0.5n 100n 0 {tmax}
 
 * SAVED NODES
 .save i(vdd) i(vclk_pin) v(VDD) v(CLK) v(READY) v(xdut.xcore.vddp) v(xdut.xcore.vssa) v(xdut.clamp)

@@ -1,9 +1,12 @@
-* easematch wake bench: from the powered-down state to the first search and back
+* easematch wake bench: from the powered-down state to the first search and back, at the slowest CLK
 .param vdd=1.8
 
 * SUPPLIES
-* Bench drivers and flag loads sit on their own supply, so VDD carries the macro alone.
-vdd VDD 0 {vdd}
+* VDD reaches the macro through a bench supply network of 1 ohm and 1 nH, so the strong header step shows its
+* droop. Bench drivers and flag loads sit on their own supply, so VDD carries the macro alone.
+vdd vdd_source 0 {vdd}
+rvdd vdd_source vdd_series 1
+lvdd vdd_series VDD 1n
 vss VSS 0 0
 vdrv VDRV 0 {vdd}
 
@@ -13,17 +16,19 @@ vdrv VDRV 0 {vdd}
 .include wake_inputs.sp
 
 * CLOCK AND CONTROL
-* CLK at 100 MHz with rising edges at 10, 20, ... ns. RST_N is low at the operating point and rises at
-* 2 ns. WAKE rises just after a falling CLK edge, the longest wait for the synchronizer, and falls after
-* the first searches.
-vsrc_clk src_clk 0 pulse(0 {vdd} 9.95n 0.1n 0.1n 4.9n 10n)
+* CLK at 70 MHz with the shortest high time that the pins allow (4 ns), the slowest CLK for which the
+* wake-up time is stated. Rising edges are at 10, 24.29, 38.57, ... ns and falling edges 4 ns later. RST_N
+* is low at the operating point and rises at 2 ns. WAKE rises 0.5 ns after the falling edge at 14 ns, the
+* longest wait for the synchronizer, so the first search is at the edge at 81.43 ns. WAKE falls 0.5 ns after
+* the edge at 95.71 ns, the longest wait before power-down starts.
+vsrc_clk src_clk 0 pulse(0 {vdd} 9.95n 0.1n 0.1n 3.9n 14.2857n)
 vsrc_rst_n src_rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
-vsrc_wake src_wake 0 pwl(0 0 25.45n 0 25.55n {vdd} 95.45n {vdd} 95.55n 0)
+vsrc_wake src_wake 0 pwl(0 0 14.45n 0 14.55n {vdd} 96.16n {vdd} 96.26n 0)
 
 * TRANSIENT
-* A step of at most 50 ps: with the default 0.5 ns step the array latches of the slow corner were seen to
-* land in the wrong state while the latched write phase collapsed, which a finer step does not show.
-.tran 0.5n 160n 0 50p
+* The step is limited to tmax; doc/failures.md records the run with a tenth of it.
+.param tmax=200p
+.tran 0.5n 172n 0 {tmax}
 
 * PROBES
 .include wake_probes.sp

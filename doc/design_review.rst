@@ -116,7 +116,9 @@ Review of Release 0.1
 ---------------------
 
 The review of the first release worked cases that its benches left out. Each row names the run that covers the
-repair.
+repair. A run named "signoff sim, DATE" is ``signoff sim signoff/easematch.toml BENCH --corner C`` on the revision
+that this table describes, with the extracted word in the array; "CI" is the sign-off run named under Results in
+the README.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +175,9 @@ repair.
        comes from one function (easematch.patterns.storage_node), which switches to the flat names of the
        extracted word.
      - tests/test_generated.py and tests/test_wake.py (decks hold the pattern and save every cell, flat names);
-       repairs-harness-wake-tt gave the figures of the old deck at tt (t_wake_ns 45.863 against 45.864,
-       256 bits).
+       when the harness came in, the wake bench at tt on the schematic word gave the figures of the old deck
+       (t_wake_ns 45.863 against 45.864 ns, 256 bits; that run's folder is not kept). The whole-macro benches of
+       CI use it with the extracted word.
    * - CLK drove the eight CLK gates of clock_phase (11.84 um) in the powered-off periphery directly. At ff_hot,
        1.98 V and 100 MHz a running CLK drew 23.8 fC a rising edge through the pin (2.38 uA), which the sleep
        bench did not count because its CLK driver sits on the bench supply; i_sleep_ua read 0.074.
@@ -183,8 +186,8 @@ repair.
        only while READY is high. Its enable is latched while CLK is low, and the gate itself is clocked by CLK
        and WEAK_ON, so it stands still in power-down. The sleep bench adds the charge per rising edge through
        the 0 V source at the CLK pin, times the clock rate, to the VDD current.
-     - sleep bench at ff_hot (repairs-gate2-sleep-ff_hot): 3.76 fC a rising edge, 0.376 uA through CLK and
-       0.130 uA from VDD, i_sleep_ua 0.506. The wake benches check the first search after wake-up at every
+     - sleep bench at ff_hot (signoff sim, 2026-12-25): 3.76 fC a rising edge, 0.376 uA through CLK and
+       0.130 uA from VDD, i_sleep_ua 0.506; CI. The wake benches check the first search after wake-up at every
        corner.
    * - The wake post printed one strobe before the first edge with READY high at tt and ss_cold (early_strobes
        1), with MATCH at 0 and every bit kept, and no row read it. While VDDP ramps in the weak step, the
@@ -196,7 +199,42 @@ repair.
        whenever CLAMP is high, so the phase drivers are idle low then and no clamp fights. The post counts
        every fault it prints in its own figure, faults, and early_strobes and faults each have a row for the
        wake and latched wake benches.
-     - wake bench at tt (repairs-v4-wake-tt) and the short weak step at ss_cold (repairs-v4-early-ss_cold):
-       early_strobes 0, faults 0, and the write phase now peaks at 0.8 % and 0.5 % of VDD (26.5 % at tt
-       before). Rows wake_no_early_strobe, wake_post_faults, wake_latched_no_early_strobe,
-       wake_latched_post_faults.
+     - wake bench at tt and ss_cold and the early-wake bench at ss_cold (signoff sim, 2026-12-25):
+       early_strobes 0, faults 0, and the write phase peaks at 0.76 % of VDD at tt and 0.45 % at ss_cold
+       (26.5 % at tt before); CI at every corner. Rows wake_no_early_strobe, wake_post_faults,
+       wake_latched_no_early_strobe, wake_latched_post_faults, wake_early_no_early_strobe and
+       wake_early_post_faults.
+   * - The wake benches fed VDD from an ideal source, so the droop that the weak header step exists to limit was
+       never seen, and both raised WAKE where the weak step is longest.
+     - Serious
+     - The wake and latched wake benches feed VDD through a bench network of 1 ohm in series with 1 nH. A third
+       bench, wake_early, raises WAKE 1.5 ns before CLK falls at 100 MHz, so the clock gate passes it to the
+       synchronizer as an early edge and the strong step follows the shortest weak step. The wake post prints
+       the peak supply current and the lowest VDD at the macro from the strong step to READY. Own rows:
+       wake_early_bits_kept (256 bits), wake_early_vdd_droop (at least 98 % of the supply),
+       wake_early_peak_current (at most 5 mA), with its strobe and fault rows.
+     - wake_early at ss_cold (signoff sim, 2026-12-25): EARLY_SS; CI at every corner.
+   * - The 80 ns wake-up row held only for CLK above about 58 MHz, since the sequencer counts edges, while the pins
+       allowed any CLK up to 100 MHz and the wake bench ran at 100 MHz, its most favourable case; at 50 MHz the
+       wake-up took 90.86 ns at tt.
+     - Serious
+     - The pin table states 70 MHz as the slowest CLK at which the wake-up time holds. The wake bench runs there,
+       with the 4 ns high time and WAKE 0.5 ns after a falling edge, the longest wait for the first usable edge:
+       about 10.3 ns to that edge, four periods, and the search.
+     - wake bench (signoff sim, 2026-12-25): t_wake_ns 69.34 at ss_cold and 68.51 at tt, 256 bits; CI at every
+       corner.
+   * - wake.t_sleep_ns and the supply current of the clamp step were cited as coverage, but no row read them.
+     - Serious
+     - Own rows on the wake bench: sleep_steps_time (WAKE falling to READY low, clamps on and both headers off,
+       at most 85 ns, six periods of its 70 MHz CLK, the bound of the pin table) and clamp_step_current (mean
+       supply current from the clamps turning on to the strong header turning off, at most 200 uA, where a clamp
+       that fought a driven line would draw about a milliampere).
+     - wake bench (signoff sim, 2026-12-25): t_sleep_ns 72.55 at ss_cold and 71.83 at tt; clamp step 27.0 uA at
+       ss_cold and 29.8 uA at tt; CI at every corner.
+   * - Only the search bench had its maximum time step checked; the others kept steps chosen without a check, and
+       a step artefact had once flipped 28 bits in the latched wake bench.
+     - Minor
+     - Every bench that reports a time, a bit or an energy ran at its slowest corner with its step and with a
+       tenth of it; a step stands where the tenth moves no figure by 1 % and changes no bit. The wake decks and
+       the energy and sleep decks set the step by a parameter, tmax, so the check is the same deck.
+     - doc/failures.md, Time step of the benches, with each pair of runs.

@@ -1,14 +1,28 @@
 """Stored patterns of the whole-macro benches and the names of the array's storage nodes."""
 
 import re
+import tomllib
+from pathlib import Path
 
 from . import reference
 
 ARRAY = "xdut.xcore.xarray"
 REPLICA = "xdut.xcore.xtiming.xw"
 
-# Once tcam_word is drawn and extracted, its inner nets are flat (xw0.xd0.xa.d becomes xw0.xd0_xa_d).
-FLAT_WORD = False
+CONFIG = Path(__file__).resolve().parent.parent / "signoff/easematch.toml"
+
+
+def word_is_drawn(config=CONFIG):
+    """True when the configuration simulates the drawn word from its extraction.
+
+    The extraction flattens the word, so its inner nets are flat: xw0.xd0.xa.d becomes xw0.xd0_xa_d.
+    """
+    cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
+    return "tcam_word" in cells
+
+
+# Read once: every generated include and every check of a deck uses the same names.
+FLAT_WORD = word_is_drawn()
 
 # (value, care) of words 0 to 15; a care bit of 0 stores X.
 WAKE = [

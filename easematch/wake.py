@@ -42,6 +42,40 @@ def first_crossing(wave, name, level, rising, after, before=None):
     return times[0] if times else None
 
 
+# PEAK CURRENTS
+# A peak current is the greatest mean over any 1 ns inside its step. The instant peak followed the solver's
+# step: a tenth of the wake bench's maximum step moved it by 15 % at ss_cold, and the 1 ns mean does not.
+PEAK_WINDOW = 1e-9
+
+
+def peak_mean(time, current, start, stop, window=PEAK_WINDOW):
+    """Greatest mean of current over a window-long span inside start to stop, or None if the span is shorter."""
+    if stop - start < window:
+        return None
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    begins = np.linspace(start, stop - window, max(2, int(round((stop - start - window) / window * 100)) + 1))
+    means = (np.interp(begins + window, time, charge) - np.interp(begins, time, charge)) / window
+    return float(np.max(means))
+
+
+# STRONG STEP
+STEP_FIGURES = ("i_strong_peak_ma", "vdd_min_strong_v", "vdd_min_strong_pct")
+
+
+def judge_strong_step(pins, vdd, strong, ready):
+    """Peak supply current (1 ns mean) and lowest VDD at the macro from STRONG_ON rising to READY rising."""
+    if ready is None or ready <= strong:
+        return {}, dict.fromkeys(STEP_FIGURES, "READY does not follow the strong step")
+    inside = (pins.time >= strong) & (pins.time <= ready)
+    peak = peak_mean(pins.time, -pins["i(vdd)"], strong, ready)
+    if inside.sum() < 2 or peak is None:
+        return {}, dict.fromkeys(STEP_FIGURES, "the strong step is shorter than the peak window or holds no sample")
+    lowest = float(np.min(pins["v(vdd)"][inside]))
+    return {"i_strong_peak_ma": peak * 1e3,
+            "vdd_min_strong_v": lowest,
+            "vdd_min_strong_pct": lowest / vdd * 100}, {}
+
+
 # WAKE-UP
 def judge_wake(pins, vdd, words=PATTERN, key=KEY):
     """Figures of the wake-up, the faults found, the figures withheld and why, and the first search."""
@@ -72,6 +106,10 @@ def judge_wake(pins, vdd, words=PATTERN, key=KEY):
     # first edge with READY already high
     search, period, strobe = None, None, None
     ready = first_crossing(pins, "v(ready)", vdd / 2, True, wake_on)
+    if strong is not None:
+        step, step_withheld = judge_strong_step(pins, vdd, strong, ready)
+        figures.update(step)
+        withheld.update(step_withheld)
     edges = []
     if ready is None:
         faults.append("READY never rises")
@@ -186,7 +224,11 @@ def judge_sleep(pins, vdd, after):
         return figures, faults, withheld
     current = -pins["i(vdd)"][inside]
     figures["i_clamp_step_ua"] = float(np.trapezoid(current, pins.time[inside]) / (stop - start)) * 1e6
-    figures["i_clamp_peak_ua"] = float(np.max(current)) * 1e6
+    peak = peak_mean(pins.time, -pins["i(vdd)"], start, stop)
+    if peak is None:
+        withheld["i_clamp_peak_ua"] = "the clamp step is shorter than the peak window"
+    else:
+        figures["i_clamp_peak_ua"] = peak * 1e6
     return figures, faults, withheld
 
 

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "spice"))
 
+from easematch import patterns  # noqa: E402
 import gen_levels  # noqa: E402
 import gen_patterns  # noqa: E402
 import gen_search  # noqa: E402
@@ -33,7 +34,7 @@ def test_committed_levels_equal_their_script():
 
 def test_committed_search_stimulus_equals_its_script():
     cycles = gen_search.program()
-    drawn = gen_search.word_is_drawn()
+    drawn = patterns.word_is_drawn()
     assert (ROOT / "benches/search_stimulus.sp").read_text() == gen_search.stimulus(cycles, drawn)
     assert (ROOT / "benches/search_program.json").read_text() == gen_search.book_text(cycles, drawn)
     book = json.loads((ROOT / "benches/search_program.json").read_text())
@@ -90,4 +91,5 @@ def test_search_stimulus_names_follow_the_drawn_word():
     assert "xw0.xd0.xa.d" in gen_search.stimulus(cycles, False)
     drawn = gen_search.stimulus(cycles, True)
     assert "xw0.xd0_xa_d" in drawn and "xw0.xd0.xa.d" not in drawn
-    assert "xtiming.xw.xd0_xa_d" in drawn
+    # the replica word is held by its own include, which follows the same names
+    assert "xtiming" not in drawn

@@ -9,7 +9,9 @@ VDD = 1.8
 NS = 1e-9
 ROOT = Path(__file__).resolve().parent.parent
 EXPECTED = reference.flags(wake.PATTERN, wake.KEY)
-WAKE_DECKS = ["benches/wake.sp", "benches/wake_latched.sp"]
+WAKE_DECKS = ["benches/wake.sp", "benches/wake_latched.sp", "benches/wake_early.sp"]
+# The wake benches start from the powered-down operating point; these from the reset state.
+RESET_START_DECKS = ["benches/energy.sp", "benches/search.sp"]
 
 
 def step(time, at, low, high, width=0.1 * NS):
@@ -58,11 +60,11 @@ def run(wake_on=25.5, ready_edge=60, strobe_delay=2.0, flag_delay=3.0, flags=Non
         columns[f"v(match{word})"] = volts
     inside = (time > steps["clamp"] * NS) & (time < steps["strong"] * NS + 0.1 * NS)
     columns["i(vdd)"] = -np.where(inside, clamp_current, 1e-6)
-    # supply dips and current peaks, each 1 ns wide: (time in ns, dip in V, current in A)
+    # supply dips and current peaks, each 2 ns wide: (time in ns, dip in V, current in A)
     columns["v(vdd)"] = np.full_like(time, VDD)
     for at, dip, current in dips:
-        columns["v(vdd)"] -= pulse(time, at * NS, 1 * NS, high=dip)
-        columns["i(vdd)"] -= pulse(time, at * NS, 1 * NS, high=current)
+        columns["v(vdd)"] -= pulse(time, at * NS, 2 * NS, high=dip)
+        columns["i(vdd)"] -= pulse(time, at * NS, 2 * NS, high=current)
     return waves.Waves(time, columns)
 
 
@@ -78,7 +80,8 @@ def test_ic_lines_read_back():
     assert wake.read_ic(text) == wake.stored_bits(wake.PATTERN)
 
 
-def test_ic_lines_force_the_high_node():
+def test_ic_lines_force_the_high_node(monkeypatch):
+    monkeypatch.setattr(patterns, "FLAT_WORD", False)
     lines = patterns.ic_lines([(0x01, 0x03)] + [(0, 0)] * 15)
     assert lines[0] == ".ic v(xdut.xcore.xarray.xw0.xd0.xa.db)={vdd}"
     assert lines[1] == ".ic v(xdut.xcore.xarray.xw0.xd0.xb.d)={vdd}"
@@ -95,7 +98,25 @@ def test_extracted_word_names_reach_every_include(monkeypatch):
     assert wake.read_ic("\n".join(lines)) == wake.stored_bits([(0x01, 0x03)] + [(0, 0)] * 15)
 
 
-def test_replica_holds_a_zero_in_digit_zero_and_x_elsewhere():
+def test_word_is_drawn_follows_the_configured_leaf(tmp_path):
+    drawn, schematic = tmp_path / "drawn.toml", tmp_path / "schematic.toml"
+    drawn.write_text('[library]\ncells = ["strobe_delay", "tcam_word"]\n')
+    schematic.write_text('[library]\ncells = ["tcam_cell8t", "ml_sense", "strobe_delay"]\n')
+    assert patterns.word_is_drawn(drawn) is True
+    assert patterns.word_is_drawn(schematic) is False
+
+
+def test_word_is_drawn_without_a_configuration_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        patterns.word_is_drawn(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[library\ncells = \n")
+    with pytest.raises(Exception):
+        patterns.word_is_drawn(garbled)
+
+
+def test_replica_holds_a_zero_in_digit_zero_and_x_elsewhere(monkeypatch):
+    monkeypatch.setattr(patterns, "FLAT_WORD", False)
     lines = patterns.replica_lines()
     assert len(lines) == 16
     assert ".ic v(xdut.xcore.xtiming.xw.xd0.xa.d)={vdd}" in lines
@@ -135,6 +156,18 @@ def test_wake_decks_save_every_cell(deck):
     assert f"wrdata {wake.CELLS_FILE}" in text and f"wrdata {wake.PINS_FILE}" in text
 
 
+@pytest.mark.parametrize("deck", RESET_START_DECKS)
+def test_reset_decks_start_without_an_operating_point(deck):
+    lines = [line.lower().split() for line in deck_lines(deck) if not line.startswith("*")]
+    tran = [line for line in lines if line and line[0] == ".tran"]
+    assert len(tran) == 1 and tran[0][-1] == "uic"
+    assert [".ic", "v(vdd)={vdd}"] in lines
+    # the replica word is held, and nothing holds VDDP or VSSA away from 0 V
+    assert any(".xtiming.xw." in word for line in lines if line and line[0] == ".ic" for word in line)
+    assert not any("xdut.xcore.vssa" in word or "xdut.xcore.vddp" in word for line in lines for word in line
+                   if line and line[0] in (".ic", ".nodeset"))
+
+
 @pytest.mark.parametrize("deck", WAKE_DECKS)
 def test_wake_decks_start_from_the_operating_point(deck):
     lines = [line.lower().split() for line in deck_lines(deck) if not line.startswith("*")]
@@ -160,6 +193,60 @@ def test_wake_time_from_wake_to_last_flag():
     assert figures["first_search_flags_correct"] == reference.WORDS
     assert figures["match_early_flags"] == 0 and figures["early_strobes"] == 0
     assert figures["wph_peak_pct"] == 0
+
+
+def test_strong_step_gives_peak_current_and_lowest_vdd():
+    figures, faults, withheld, _, _ = wake.judge_wake(run(), VDD)
+    assert not faults and not withheld
+    assert figures["i_strong_peak_ma"] == pytest.approx(1.301, abs=1e-4)
+    assert figures["vdd_min_strong_v"] == pytest.approx(VDD - 0.03, abs=1e-6)
+    assert figures["vdd_min_strong_pct"] == pytest.approx((VDD - 0.03) / VDD * 100, abs=1e-6)
+
+
+@pytest.mark.parametrize("dips", [((52, 0.02, 0.8e-3), (57, 0.05, 2.0e-3)), ((52, 0.05, 2.0e-3), (57, 0.02, 0.8e-3))])
+def test_strong_step_takes_the_worst_in_either_order(dips):
+    figures = wake.judge_wake(run(dips=dips), VDD)[0]
+    assert figures["i_strong_peak_ma"] == pytest.approx(2.001, abs=1e-4)
+    assert figures["vdd_min_strong_v"] == pytest.approx(VDD - 0.05, abs=1e-6)
+
+
+def test_peak_current_is_a_one_nanosecond_mean():
+    pins = run()
+    # a 0.2 ns spike of 4 mA carries 0.8 pC, a 0.8 mA mean over 1 ns, below the 2 ns dip of 1.3 mA
+    spike = (pins.time >= 57 * NS) & (pins.time < 57.2 * NS)
+    pins.columns["i(vdd)"] = np.where(spike, -4e-3, pins.columns["i(vdd)"])
+    assert wake.judge_wake(pins, VDD)[0]["i_strong_peak_ma"] == pytest.approx(1.301, abs=2e-3)
+    # 0.7 ns of 4 mA: a 2.8 mA mean, which is the peak
+    spike = (pins.time >= 57 * NS) & (pins.time < 57.7 * NS)
+    pins.columns["i(vdd)"] = np.where(spike, -4e-3, pins.columns["i(vdd)"])
+    assert wake.judge_wake(pins, VDD)[0]["i_strong_peak_ma"] == pytest.approx(2.8 + 0.3e-3, abs=0.03)
+
+
+def test_peak_mean_of_a_span_shorter_than_its_window_is_none():
+    time = np.linspace(0, 2e-9, 201)
+    assert wake.peak_mean(time, np.ones_like(time), 0.5e-9, 1.2e-9) is None
+    assert wake.peak_mean(time, np.ones_like(time), 0.5e-9, 1.6e-9) == pytest.approx(1.0)
+
+
+def test_dips_outside_the_strong_step_are_not_counted():
+    # the weak step (before 50.3 ns) and the first search (after READY at 60.3 ns) lie outside
+    figures = wake.judge_wake(run(dips=((40, 0.2, 9e-3), (52, 0.01, 0.5e-3), (70, 0.2, 9e-3))), VDD)[0]
+    assert figures["i_strong_peak_ma"] == pytest.approx(0.501, abs=1e-4)
+    assert figures["vdd_min_strong_v"] == pytest.approx(VDD - 0.01, abs=1e-6)
+
+
+def test_strong_step_without_ready_is_withheld():
+    pins = run()
+    pins.columns["v(ready)"] = np.zeros_like(pins.time)
+    figures, _, withheld, _, _ = wake.judge_wake(pins, VDD)
+    assert "i_strong_peak_ma" not in figures and "vdd_min_strong_pct" in withheld
+
+
+def test_missing_supply_vector_fails():
+    pins = run()
+    del pins.columns["v(vdd)"]
+    with pytest.raises(waves.WaveError):
+        wake.judge_wake(pins, VDD)
 
 
 def test_wake_time_follows_a_later_ready():
@@ -317,7 +404,8 @@ def test_clamp_current_peak_and_average_differ_with_a_spike():
     figures, _, _ = wake.judge_sleep(pins, VDD, 70 * NS)
     # 80 uA over the 10 ns step plus 120 uA more for 1 ns of it
     assert figures["i_clamp_step_ua"] == pytest.approx(92, rel=0.02)
-    assert figures["i_clamp_peak_ua"] == pytest.approx(200, rel=1e-3)
+    # the spike fills the 1 ns window of the peak, bar the half sample at each of its edges
+    assert figures["i_clamp_peak_ua"] == pytest.approx(200, abs=1)
 
 
 def test_ready_stuck_high_fails_the_sleep():
@@ -442,7 +530,7 @@ def test_post_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert float(figures["t_sleep_ns"]) == pytest.approx(130.55 - 95.55, abs=0.02)
     assert float(figures["faults"]) == 0
     for name in ("wph_peak_pct", "match_early_flags", "match_sleep_flags", "vddp_at_wake_v", "vssa_at_wake_v",
-                 "i_clamp_step_ua", "early_strobes"):
+                 "i_clamp_step_ua", "early_strobes", "i_strong_peak_ma", "vdd_min_strong_pct"):
         assert name in figures
     assert "not given" not in printed
 

@@ -23,7 +23,7 @@ CONFIG = Path("signoff/crossings/easematch.toml")
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 NOTES = Path("doc/crossings_notes.toml")
-JOBS = 2
+JOBS = 2  # runs at a time; -j sets it
 SEARCH_CROSSINGS = 2
 
 
@@ -100,12 +100,12 @@ def run_one(crossing, bench):
     print(f"{crossing.name} {bench.name}: exit {done.returncode}, {record['seconds']} s", flush=True)
 
 
-def run_all():
+def run_all(jobs=JOBS):
     OUT.mkdir(parents=True, exist_ok=True)
     for old in OUT.glob("*/*.json"):
         old.unlink()
     (OUT / "revision.txt").write_text(revision() + "\n")
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         queued = {(bench.name, crossing.name): pool.submit(run_one, crossing, bench)
                   for bench in BENCHES for crossing in CROSSINGS}
         for crossing in CROSSINGS:
@@ -446,16 +446,17 @@ def write_doc():
         "crossings that the specification's ranges allow. The runs use `signoff sim` on signoff/crossings/easematch.toml, "
         "which includes the sign-off configuration and adds two corners for the MIM decoupling. It lies outside "
         "the configurations that CI runs, so it adds no CI time. Each limit is the row of the sign-off "
-        "configuration, and each result is the verdict that signoff printed for that row. The transistors are "
-        "schematics with estimated wire loads, since the word is not drawn yet.",
+        "configuration, and each result is the verdict that signoff printed for that row. The array's words "
+        "are the drawn word, extracted with its wiring capacitance; the other blocks are schematics with "
+        "estimated wire loads.",
         "",
         f"Simulated revision: {simulated}.",
         "",
         "## Crossings",
         "",
         "The MIM capacitance (VDDP decoupling in power_header) and the kit resistors follow the corner's res and "
-        "cap settings, which select the kit's parameters_cap_* and rescap files. The estimated wire loads are "
-        "plain capacitors and do not move.",
+        "cap settings, which select the kit's parameters_cap_* and rescap files. The estimated wire loads and the "
+        "extracted wiring capacitance are plain capacitors and do not move.",
         "",
         "| Crossing | Process | Temperature (C) | Supply (V) | Resistors and MIM | Corner | Why |",
         "|---|---|---|---|---|---|---|",
@@ -535,11 +536,15 @@ def write_doc():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("step", choices=["run", "report"])
-    step = parser.parse_args().step
+    parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="runs at a time, one thread each")
+    args = parser.parse_args()
+    step = args.step
+    if args.jobs < 1:
+        parser.error("-j needs at least one run at a time")
     os.chdir(ROOT)
     try:
         if step == "run":
-            run_all()
+            run_all(args.jobs)
         else:
             write_doc()
     except CrossingError as error:

@@ -14,9 +14,9 @@ CELLS_FILE = "wake_cells.txt"
 def includes():
     """The text of every generated include, keyed by its path under benches/."""
     files = {
-        "pattern_wake.sp": (["* The high node of every cell of the wake pattern, held through the operating point."]
+        "pattern_wake.sp": (["* The high node of every cell of the wake pattern, at the operating point or the reset start."]
                             + patterns.ic_lines(patterns.WAKE)),
-        "pattern_energy.sp": (["* The high node of every cell of the energy pattern, held through the operating point."]
+        "pattern_energy.sp": (["* The high node of every cell of the energy pattern, at the operating point or the reset start."]
                               + patterns.ic_lines(patterns.ENERGY)),
         "replica_hold.sp": (["* Replica word latches, in the state that its tied bit lines write."]
                             + patterns.replica_lines()),

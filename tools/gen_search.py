@@ -3,12 +3,11 @@
 import json
 import random
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from easematch import reference  # noqa: E402
+from easematch import patterns, reference  # noqa: E402
 
 PERIOD_NS = 10.0
 HIGH_NS = 5.0  # CLK at 50% duty
@@ -17,29 +16,17 @@ FIRST_EDGE_NS = 10.0
 EDGE_NS = 0.1
 RESET_END_NS = 4.0
 WAKE_RISE_NS = 5.0
-WAKE_CYCLES = 8
+WAKE_CYCLES = 6  # READY rises at the edge at 40 ns and the first operation is taken at 50 ns; writes start at 70 ns
 SEED = 20261224
 LEVEL = {0: "0", 1: "{vdd}"}
 LINEAR_STEP_NS = 0.5
 MAX_STEP_NS = 0.5
-CONFIG = ROOT / "signoff/easematch.toml"
-
-
-def word_is_drawn(config=CONFIG):
-    """True once the configuration simulates the drawn word, whose inner nets are flat in the netlist."""
-    cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
-    return "tcam_word" in cells
 
 
 def cell_path(drawn):
     """Storage node d of one cell of the array, by word, digit and side."""
     inner = "xd{digit}_x{side}_d" if drawn else "xd{digit}.x{side}.d"
     return "xdut.xcore.xarray.xw{word}." + inner
-
-
-def replica_path(drawn):
-    inner = "xd{digit}_x{side}_{node}" if drawn else "xd{digit}.x{side}.{node}"
-    return "xdut.xcore.xtiming.xw." + inner
 
 
 # PROGRAM
@@ -197,13 +184,6 @@ def stimulus(cycles, drawn=False):
     lines.append(f"vsrc_clk src_clk 0 pwl({pwl(clock)})")
     lines.append(f"vsrc_rst_n src_rst_n 0 pwl(0n 0 {RESET_END_NS}n 0 {RESET_END_NS + EDGE_NS}n {{vdd}})")
     lines.append(f"vsrc_wake src_wake 0 pwl(0n 0 {WAKE_RISE_NS}n 0 {WAKE_RISE_NS + EDGE_NS}n {{vdd}})")
-    lines += ["", "* INPUT DRIVERS"]
-    for name in names + ["CLK", "RST_N", "WAKE"]:
-        lines.append(f"xdrv_{name.lower()} src_{name.lower()} VSS VSS VDRV VDRV {name} sky130_fd_sc_hd__buf_2")
-    lines += ["", "* FOUR STANDARD-CELL LOADS ON EVERY FLAG"]
-    for word in range(reference.WORDS):
-        for load in range(4):
-            lines.append(f"xload{word}_{load} MATCH{word} VSS VSS VDRV VDRV load{word}_{load} sky130_fd_sc_hd__inv_1")
 
     path = cell_path(drawn)
     pins_saved = ["v(CLK)", "v(READY)"] + [f"v(MATCH{word})" for word in range(reference.WORDS)]
@@ -222,12 +202,6 @@ def stimulus(cycles, drawn=False):
                 node = path.format(word=word, digit=digit, side=side)
                 held.append(f"v({node})={{vdd}}" if bit else f"v({node}b)={{vdd}}")
     lines += [f".ic {' '.join(group)}" for group in chunks(held, 4)]
-    lines += ["", "* REPLICA WORD",
-              "* Held in the state that its tied bit lines write: digit 0 stores 0, the others X."]
-    replica = replica_path(drawn)
-    nodes = [replica.format(digit=0, side="a", node="d"), replica.format(digit=0, side="b", node="db")]
-    nodes += [replica.format(digit=digit, side=side, node="db") for digit in range(1, 8) for side in "ab"]
-    lines += [f".ic {' '.join(f'v({node})={{vdd}}' for node in group)}" for group in chunks(nodes, 4)]
     lines += ["", f".param tstop={end + 2:.4g}n", f".tran {LINEAR_STEP_NS}n {{tstop}} 0 {MAX_STEP_NS}n uic",
               "", "* SAVED NODES"]
     lines += [f".save {' '.join(group)}" for group in chunks(pins_saved + cells, 8)]
@@ -257,7 +231,7 @@ def book_text(cycles, drawn=False):
 
 def main():
     cycles = program()
-    drawn = word_is_drawn()
+    drawn = patterns.word_is_drawn()
     (ROOT / "benches/search_stimulus.sp").write_text(stimulus(cycles, drawn))
     (ROOT / "benches/search_program.json").write_text(book_text(cycles, drawn))
 

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from easematch import butterfly, waves  # noqa: E402
+from easematch import butterfly, retention, waves  # noqa: E402
 
 OUT = Path(__file__).resolve().parent.parent / "doc" / "plots"
 
@@ -32,9 +32,18 @@ def search_plot(folder, label):
     figure.savefig(OUT / "search.png", dpi=80)
 
 
+def butterfly_curve(path):
+    """The curve by the storage-node names of the drawn word if the file has them, else by the schematic's."""
+    names = [retention.storage(*retention.BUTTERFLY_CELL, node, True) for node in ("d", "db")]
+    header = Path(path).read_text().split("\n", 1)[0].lower() if Path(path).is_file() else ""
+    if f"v({names[0]})".lower() in header:
+        return butterfly.read_curve(path, *names)
+    return butterfly.read_curve(path)
+
+
 def butterfly_plot(folder, label):
-    forced_d = butterfly.read_curve(Path(folder) / butterfly.FORCED_D)
-    forced_db = butterfly.read_curve(Path(folder) / butterfly.FORCED_DB)
+    forced_d = butterfly_curve(Path(folder) / butterfly.FORCED_D)
+    forced_db = butterfly_curve(Path(folder) / butterfly.FORCED_DB)
     margin = butterfly.snm(forced_d, forced_db)
     figure, axis = plt.subplots(figsize=(4.5, 4.5))
     axis.plot(forced_d[0], forced_d[1], label="d forced")

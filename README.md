@@ -94,9 +94,9 @@ the retention bench at ss_cold).
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, always on |
-| CLK | input | operation and sequencer clock, at most 100 MHz, high and low times at least 4 ns each |
+| CLK | input | operation and sequencer clock, at most 100 MHz, high and low times at least 4 ns each; at least 70 MHz where the 80 ns wake-up time must hold; may run in power-down |
 | RST_N | input | asynchronous reset of the sequencer, leaves the macro powered down |
-| WAKE | input | asynchronous level: high requests operation, low requests power-down |
+| WAKE | input | asynchronous level: high requests operation, low requests power-down; power-down is complete (READY low, clamps on, headers and footer off) at most six CLK periods after WAKE falls |
 | READY | output | operations are accepted |
 | SE, KEY[7:0] | input | search enable and key, captured at the CLK rising edge |
 | WE, ADDR[3:0] | input | write enable and row |
@@ -104,6 +104,12 @@ the retention bench at ss_cold).
 | MATCH[15:0] | output | 1 where the word matches, changed once per search and held until the next one, 0 from power-down until the first search after wake-up |
 
 SE and WE on the same edge perform the write alone, and a cycle with neither moves no line and no flag.
+
+The sequencer counts CLK edges, so the wake-up time is the wait from WAKE to the first usable rising edge, four CLK
+periods, and the search. At 70 MHz with WAKE just after a falling edge, the worst case, that is about 66.9 ns before
+the search; the wake bench runs there, with the shortest high time that the pins allow (4 ns). Below about 58 MHz
+the 80 ns wake-up time is not met. A running CLK in power-down reaches only an always-on gate ahead of the
+periphery, and the sleep current counts the charge that it draws through the CLK pin.
 
 ## Running it
 
@@ -115,9 +121,24 @@ The tests of the measurement code and of the generators:
 
     make test
 
-`make all` builds the xschem netlists of the leaf cells and the sequencer's gate netlist into build/. CI
+`make all` builds the xschem netlists of the leaf cells, the sequencer's gate netlist and the drawn word (Magic, from
+layout/tcam_word.tcl, with the word's schematic for LVS) into build/. CI
 (`.ci/run`) installs what it needs, runs the tests, then `signoff run` on every configuration in signoff/ and prints
 signoff/pending.
+
+Outside CI:
+
+    make layout-plot     # redraws doc/plots/word_layout.png from the drawn word
+    make undershoot      # the match-line undershoot analysis of the design review
+    make crossings       # the block benches at the crossings of the ranges, written to doc/crossings.md
+
+`make crossings` runs `CROSSING_JOBS` simulations at a time (2 unless given), one ngspice thread each; it takes
+about two and a half hours on two cores. No other simulation should run beside CI.
+
+There are two sign-off configurations: signoff/easematch.toml for the macro, with the extracted word in every bench,
+and signoff/word.toml for the drawn word alone (DRC, LVS, extraction and one bench). The planted faults that CI
+applies to a copy are the patches in tests/faults/ (a circuit), tests/layout/ (the layout script) and tests/logic/
+(the sequencer).
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice, xschem and Yosys.
 The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -129,10 +150,11 @@ everything that failed is listed in signoff/pending, which CI prints.
 |---|---|
 | cells/ | leaf cells: xschem schematics and the scripts that type them out |
 | spice/ | the SPICE levels above the leaves; tcam_array, tcam_core and input_stage are typed out by scripts |
+| layout/ | the Magic script of the drawn word and the script of its plot |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice decks, one for each bench of the configuration |
+| benches/ | ngspice decks, one for each bench of the configuration, and their shared includes (macro.sp with its drivers and loads, the start states, and the stored patterns typed out by tools/gen_patterns.py) |
 | easematch/ | measurement code read by the benches' post scripts |
 | tools/ | generators and the synthesis script |
-| tests/ | pytest tests |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the notes on design failures, and the plots of the results |
+| tests/ | pytest tests, and the planted faults (faults/, layout/, logic/) |
+| signoff/ | the sign-off configurations (easematch.toml, word.toml), the locked limits, the pending list, and crossings/ for make crossings |
+| doc/ | the design review table, the notes on design failures, the crossings table, and the plots of the results |

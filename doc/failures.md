@@ -75,6 +75,7 @@ tenth of it, on 2026-12-25; its step stands where the tenth moved no figure by 1
 | mlmargin, schematic word | ss_cold | 10 ps, 1 ps | margin_match 714.48, 714.46 mV; margin_miss 768.71, 768.43 mV | 10 ps kept |
 | mlmargin, schematic word | ff_hot | 10 ps, 1 ps | margin_match 775.12, 775.29 mV; margin_miss 960.4, 957.4 mV (0.3%) | 10 ps kept |
 | search, schematic word | ss_cold | 0.5 ns, 50 ps | t_search 2.0325, 2.0262 ns (0.3%); 256 and 256 flags; 0 and 0 cells wrong | 0.5 ns kept |
+| wake, extracted word | ss_cold | 200 ps, 20 ps | t_wake 69.338, 69.329 ns; t_sleep 72.546, 72.538 ns; clamp step 27.01, 27.07 uA (0.2%); peaks (1 ns mean) 0.1106, 0.1103 mA and 221.2, 219.3 uA (0.9%); lowest VDD 1.6182, 1.6175 V; 256 and 256 bits | 200 ps kept |
 
 ## Word layout: transistors placed off their marks
 The layout script aligns each kit transistor by the diffusion that Magic finds inside it. It chose between n- and
@@ -130,3 +131,18 @@ Two repairs did not hold:
 
 A fifth clamp on STROBE removed it. The clamps are power_clamp instances gated by the full-swing CLAMP from the
 always-on sequencer, so they do not lag, and clock_phase and match_timing keep their pins.
+
+## Wake benches from the reset state
+To save the operating point (about 1.6 minutes of a 6-minute run at ss_cold), the early-wake and latched wake
+benches were tried from the reset state without one, as the search bench starts. With every node at 0 V at the
+start, the header gates start at 0 V too, so both header steps conduct until the always-on drivers charge them:
+VDDP stood at 0.20 V when WAKE rose in the early-wake bench and at 0.82 V in the latched wake bench, whose input
+latches then came up at 0 (wel_peak_v 0.003 V against 0.51 V). Both benches judge the wake-up itself, so they
+start from the powered-down operating point again. The energy bench, which wakes the macro before it measures
+anything, starts from the reset state and gave the same energy (6.5417 against 6.5416 pJ at tt).
+
+## Peak currents that followed the time step
+The wake bench at ss_cold gave a peak supply current in the strong step of 0.249 mA with a 200 ps maximum step and
+0.288 mA with 20 ps, and a clamp-step peak of 451 and 415 uA: the instant peak is set by where the solver put its
+points. Both peaks are now the greatest mean over 1 ns, which gave 0.1106 and 0.1103 mA and 221.2 and 219.3 uA
+from the same two runs.
