@@ -1,5 +1,7 @@
 * easematch search bench: pattern written through the write path, sixteen searches
 .param vdd=1.8
+* The step is limited to tmax; doc/failures.md records the run with a tenth of it.
+.param tmax=0.5n
 
 * SUPPLIES
 * Bench drivers and flag loads sit on their own supply, so VDD carries the macro alone.

@@ -41,26 +41,40 @@ vsrc_key7 src_key7 0 0
 .param tmax=0.5n
 .tran 0.5n 100n 0 {tmax}
 
+* CHARGE COUNTERS
+* Bench elements outside the macro. Over five whole clock periods, 42 to 92 ns (the window source), each
+* counter puts a current into 1 fF, so its voltage is the charge in fC: qvdd the charge that VDD delivers,
+* qclk the charge that flows into the CLK pin while CLK rises and stays high (the rising source: 50 ps
+* before each rising edge to 50 ps before the falling one). The capacitors integrate with the solver's own
+* rule, the same as every charge inside the macro, and the counted currents keep their sign, so the
+* solver's ripple about zero cancels.
+vwindow window 0 pwl(0 0 41.99n 0 42n 1 92n 1 92.01n 0)
+vrising rising 0 pulse(0 1 9.9n 1p 1p 5n 10n)
+bqvdd 0 qvdd i=-i(vdd)*v(window)
+cqvdd qvdd 0 1f
+rqvdd qvdd 0 1e12
+bqclk 0 qclk i=i(vclk_pin)*v(window)*v(rising)
+cqclk qclk 0 1f
+rqclk qclk 0 1e12
+
 * SAVED NODES
 .save i(vdd) i(vclk_pin) v(VDD) v(CLK) v(READY) v(xdut.xcore.vddp) v(xdut.xcore.vssa) v(xdut.clamp)
-+ v(xdut.strong_on) v(xdut.weak_on) v(xdut.clk_core)
++ v(xdut.strong_on) v(xdut.weak_on) v(xdut.clk_core) v(qvdd) v(qclk)
 
 * SLEEP CURRENT
-* Taken over five whole clock periods, 42 to 92 ns. The CLK driver sits on the bench supply, so the charge
-* that each rising edge draws through the CLK pin is counted apart: charge per period times the clock rate,
-* the current that the same energy would draw from VDD.
+* The CLK driver sits on the bench supply, so the charge that each rising edge draws through the CLK pin is
+* counted apart: charge per period times the clock rate, the current that the same energy would draw from VDD.
 .control
 run
 let window = 50e-9
 let periods = 5
-meas tran i_avg avg i(vdd) from=42n to=92n
-let i_vdd_ua = -i_avg * 1e6
+meas tran q_vdd_fc find v(qvdd) at=92n
+let i_vdd_ua = q_vdd_fc * 1e-15 / window * 1e6
 print i_vdd_ua
-let i_clk_in = (i(vclk_pin) + abs(i(vclk_pin))) / 2
-meas tran q_clk integ i_clk_in from=42n to=92n
-let q_clk_fc = q_clk / periods * 1e15
+meas tran q_clk_total_fc find v(qclk) at=92n
+let q_clk_fc = q_clk_total_fc / periods
 print q_clk_fc
-let i_clk_ua = q_clk / window * 1e6
+let i_clk_ua = q_clk_total_fc * 1e-15 / window * 1e6
 print i_clk_ua
 let i_sleep_ua = i_vdd_ua + i_clk_ua
 print i_sleep_ua

@@ -19,16 +19,17 @@ vdrv VDRV 0 {vdd}
 * CLK at 100 MHz with rising edges at 10, 20, ... ns. WAKE rises 1.5 ns before CLK falls at 15 ns. The
 * sequencer's clock gate passes that as an early edge to the synchronizer, so the strong step comes two
 * edges later, at 30 ns, and VDDP has the shortest weak step to rise. At the slow corner a WAKE 0.25 ns
-* before the fall came too late for the early edge, so 1.5 ns is used at every corner. WAKE falls 0.5 ns
-* after the edge at 60 ns, one period after the first search.
+* before the fall came too late for the early edge, so 1.5 ns is used at every corner. WAKE stays high: the
+* run ends after the edge at 60 ns that follows the first search, and the post is run with --wake-only.
+* Power-down is judged by the wake bench.
 vsrc_clk src_clk 0 pulse(0 {vdd} 9.95n 0.1n 0.1n 4.9n 10n)
 vsrc_rst_n src_rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
-vsrc_wake src_wake 0 pwl(0 0 13.45n 0 13.55n {vdd} 60.45n {vdd} 60.55n 0)
+vsrc_wake src_wake 0 pwl(0 0 13.45n 0 13.55n {vdd})
 
 * TRANSIENT
 * The step is limited to tmax; doc/failures.md records the run with a tenth of it.
 .param tmax=200p
-.tran 0.5n 116n 0 {tmax}
+.tran 0.5n 64n 0 {tmax}
 
 * PROBES
 .include wake_probes.sp

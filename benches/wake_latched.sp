@@ -19,16 +19,14 @@ vdrv VDRV 0 {vdd}
 * CLK has 40 ns high phases and 10 ns low phases (rising edges at 10, 60, ... 210 ns) through the wake-up,
 * so the input latches would hold their power-up state through a high phase that outlasts the VDDP ramp.
 * RST_N is low at the operating point and rises at 2 ns. WAKE rises just after the edge at 10 ns, which the
-* sequencer takes as an early edge. From the first search at 210 ns CLK runs at 100 MHz, only to shorten
-* the power-down part of the run, and WAKE falls 0.5 ns after the next edge, at 220 ns.
+* sequencer takes as an early edge. From the first search at 210 ns CLK runs at 100 MHz, and the run ends
+* after the edge at 220 ns that follows it. WAKE stays high and the post is run with --wake-only; power-down
+* is judged by the wake bench.
 vsrc_clk src_clk 0 pwl(0 0 9.95n 0 10.05n {vdd} 49.95n {vdd} 50.05n 0 59.95n 0 60.05n {vdd}
 + 99.95n {vdd} 100.05n 0 109.95n 0 110.05n {vdd} 149.95n {vdd} 150.05n 0 159.95n 0 160.05n {vdd}
-+ 199.95n {vdd} 200.05n 0 209.95n 0 210.05n {vdd} 214.95n {vdd} 215.05n 0 219.95n 0 220.05n {vdd}
-+ 224.95n {vdd} 225.05n 0 229.95n 0 230.05n {vdd} 234.95n {vdd} 235.05n 0 239.95n 0 240.05n {vdd}
-+ 244.95n {vdd} 245.05n 0 249.95n 0 250.05n {vdd} 254.95n {vdd} 255.05n 0 259.95n 0 260.05n {vdd}
-+ 264.95n {vdd} 265.05n 0 269.95n 0 270.05n {vdd} 274.95n {vdd} 275.05n 0)
++ 199.95n {vdd} 200.05n 0 209.95n 0 210.05n {vdd} 214.95n {vdd} 215.05n 0 219.95n 0 220.05n {vdd})
 vsrc_rst_n src_rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
-vsrc_wake src_wake 0 pwl(0 0 10.45n 0 10.55n {vdd} 220.45n {vdd} 220.55n 0)
+vsrc_wake src_wake 0 pwl(0 0 10.45n 0 10.55n {vdd})
 
 * LATCHES AT 1
 * The SE, WE and READY input latches start holding 1. VDDP is at 0 V, so a full-swing node would
@@ -41,7 +39,7 @@ vsrc_wake src_wake 0 pwl(0 0 10.45n 0 10.55n {vdd} 220.45n {vdd} 220.55n 0)
 * TRANSIENT
 * The step is limited to tmax; doc/failures.md records the run with a tenth of it.
 .param tmax=200p
-.tran 0.5n 272n 0 {tmax}
+.tran 0.5n 224n 0 {tmax}
 
 * PROBES
 .include wake_probes.sp

@@ -133,9 +133,11 @@ the README.
      - Serious
      - The retention bench solves VSSA on the array, the replica word, the footer and the clamps and drivers that
        hold the array's lines in power-down, since the periphery sits on VDDP at 0 V and does not set VSSA (about
-       24 s a sample at ss_cold against about 100 s). The search bench starts without an operating point from the
-       reset state (RST_N low, VDDP and VSSA at 0 V, the power-up pattern by .ic) and runs 45 cycles in place of
-       57. .ci/run prints the simulation core-minutes of every bench and their sum.
+       24 s a sample at ss_cold against about 100 s). The search and energy benches start without an operating point
+       from the reset state (RST_N low, VDDP and VSSA at 0 V, the power-up pattern by .ic), and the search
+       program runs 43 cycles in place of 57. The early-wake and latched wake benches end one period after the first search with WAKE still high,
+       since the wake bench judges power-down at every corner; in their earlier runs at ss_cold that took 55 %
+       and 33 % of the time points. .ci/run prints the simulation core-minutes of every bench and their sum.
      - .ci/run: the core-minute table at its end.
    * - The search program always put an idle or write cycle between two searches, ran CLK at 50% duty only and
        kept word 15 all X, so no search followed another, none ran with the 4 ns CLK low time that is the whole
@@ -185,9 +187,10 @@ the README.
      - An always-on latch clock gate (sky130_fd_sc_hd__dlclkp_2) beside the sequencer passes CLK to the core
        only while READY is high. Its enable is latched while CLK is low, and the gate itself is clocked by CLK
        and WEAK_ON, so it stands still in power-down. The sleep bench adds the charge per rising edge through
-       the 0 V source at the CLK pin, times the clock rate, to the VDD current.
-     - sleep bench at ff_hot (signoff sim, 2026-12-25): 3.76 fC a rising edge, 0.376 uA through CLK and
-       0.130 uA from VDD, i_sleep_ua 0.506; CI. The wake benches check the first search after wake-up at every
+       the 0 V source at the CLK pin, times the clock rate, to the VDD current; both charges are counted by
+       bench capacitors (doc/failures.md, Sleep current that followed the time step).
+     - sleep bench at ff_hot (signoff sim, 2026-12-25): 3.06 fC a rising edge, 0.306 uA through CLK and
+       0.065 uA from VDD, i_sleep_ua 0.371; CI. The wake benches check the first search after wake-up at every
        corner.
    * - The wake post printed one strobe before the first edge with READY high at tt and ss_cold (early_strobes
        1), with MATCH at 0 and every bit kept, and no row read it. While VDDP ramps in the weak step, the

@@ -1,4 +1,8 @@
-"""Wake bench: first search after a wake from the powered-down state, kept bits, and the power-down steps."""
+"""Wake benches: first search after a wake from the powered-down state, kept bits, and the power-down steps.
+
+Run as a bench post: python3 -m easematch.wake [--wake-only]. --wake-only judges a bench that ends before
+power-down (WAKE high to the end) and withholds the power-down figures.
+"""
 
 import sys
 
@@ -244,22 +248,35 @@ def judge_cells(cells, bits, times):
     return len(kept)
 
 
-def judge(pins, cells, vdd):
-    """Every figure of a run, the faults found, and the figures withheld with the reason."""
+SLEEP_FIGURES = ("t_sleep_ns", "match_sleep_flags", "i_clamp_step_ua", "i_clamp_peak_ua")
+WAKE_ONLY = "--wake-only"
+
+
+def judge(pins, cells, vdd, sleep=True):
+    """Every figure of a run, the faults found, and the figures withheld with the reason.
+
+    A run judged without its power-down (sleep False) must keep WAKE high to its end; its power-down figures are
+    withheld, so any row that reads one fails.
+    """
     bits = stored_bits(PATTERN)
     start = bits_read(cells, cells.time[0], bits)
     if start != len(bits):
         raise WakeError(f"only {start} of {len(bits)} cells hold the pattern at the start; check the .ic lines")
     figures, faults, withheld, search, period = judge_wake(pins, vdd)
     wake_on = first_crossing(pins, "v(wake)", vdd / 2, True, pins.time[0])
-    sleep, sleep_faults, sleep_withheld = judge_sleep(pins, vdd, wake_on)
-    figures.update(sleep)
-    faults += sleep_faults
-    withheld.update(sleep_withheld)
+    wake_off = first_crossing(pins, "v(wake)", vdd / 2, False, wake_on)
+    if sleep:
+        sleep_figures, sleep_faults, sleep_withheld = judge_sleep(pins, vdd, wake_on)
+        figures.update(sleep_figures)
+        faults += sleep_faults
+        withheld.update(sleep_withheld)
+    elif wake_off is not None:
+        raise WakeError("WAKE falls in a run that is judged for its wake-up alone")
+    else:
+        withheld.update(dict.fromkeys(SLEEP_FIGURES, "this bench ends before power-down"))
 
     # bits at wake, first search, WAKE falling and the end
-    wake_off = first_crossing(pins, "v(wake)", vdd / 2, False, wake_on)
-    times = [wake_on, wake_off, cells.time[-1]]
+    times = [wake_on, cells.time[-1]] + ([wake_off] if wake_off is not None else [])
     if search is not None:
         times.append(min(search + SAMPLE_AT * period, cells.time[-1]))
     figures["bits_kept"] = judge_cells(cells, bits, [t for t in times if t >= cells.time[0]])
@@ -271,12 +288,16 @@ def judge(pins, cells, vdd):
     return figures, faults, withheld
 
 
-def main():
+def main(arguments=None):
+    """Judges the run folder; with --wake-only, a bench that ends before power-down."""
+    arguments = sys.argv[1:] if arguments is None else arguments
     try:
+        if arguments not in ([], [WAKE_ONLY]):
+            raise WakeError(f"unknown arguments {' '.join(arguments)}; the only option is {WAKE_ONLY}")
         folder = waves.run_folder()
         pins = waves.read(folder / PINS_FILE)
         cells = waves.read(folder / CELLS_FILE)
-        figures, faults, withheld = judge(pins, cells, supply(pins))
+        figures, faults, withheld = judge(pins, cells, supply(pins), sleep=WAKE_ONLY not in arguments)
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise WakeError(f"{name} has no finite value")

@@ -512,13 +512,13 @@ def write_waves(path, wave):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows))
 
 
-def post(tmp_path, monkeypatch, capsys, pins=None, cells=None):
+def post(tmp_path, monkeypatch, capsys, pins=None, cells=None, arguments=()):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     bits = wake.stored_bits(wake.PATTERN)
     write_waves(tmp_path / wake.PINS_FILE, pins if pins is not None else run())
     write_waves(tmp_path / wake.CELLS_FILE, cells if cells is not None else cells_of(bits))
-    wake.main()
+    wake.main(list(arguments))
     printed = capsys.readouterr().out
     return dict(line.split(" = ") for line in printed.splitlines() if " = " in line), printed
 
@@ -549,10 +549,46 @@ def test_post_counts_a_printed_fault(tmp_path, monkeypatch, capsys):
     assert "wake: 1 strobes came before" in printed
 
 
+def test_wake_only_run_withholds_the_power_down(tmp_path, monkeypatch, capsys):
+    pins = run()
+    pins.columns["v(wake)"] = step(pins.time, 25.5 * NS, 0, VDD)
+    figures, printed = post(tmp_path, monkeypatch, capsys, pins=pins, arguments=[wake.WAKE_ONLY])
+    assert float(figures["t_wake_ns"]) == pytest.approx(73.09 - 25.55, abs=0.02)
+    assert float(figures["bits_kept"]) == 256 and float(figures["faults"]) == 0
+    for name in wake.SLEEP_FIGURES:
+        assert name not in figures and f"{name} is not given" in printed
+
+
+def test_wake_only_run_still_loses_a_flipped_bit():
+    pins = run()
+    pins.columns["v(wake)"] = step(pins.time, 25.5 * NS, 0, VDD)
+    bits = wake.stored_bits(wake.PATTERN)
+    figures, faults, _ = wake.judge(pins, cells_of(bits, flipped=(7, 2, "a"), at=3), VDD, sleep=False)
+    assert figures["bits_kept"] == 255 and figures["faults"] == 1
+
+
+def test_wake_falling_in_a_wake_only_run_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    bits = wake.stored_bits(wake.PATTERN)
+    write_waves(tmp_path / wake.PINS_FILE, run())
+    write_waves(tmp_path / wake.CELLS_FILE, cells_of(bits))
+    with pytest.raises(SystemExit) as stop:
+        wake.main([wake.WAKE_ONLY])
+    assert stop.value.code != 0 and "WAKE falls" in capsys.readouterr().out
+
+
+def test_unknown_post_argument_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        wake.main(["--sleep-only"])
+    assert stop.value.code != 0 and "unknown arguments" in capsys.readouterr().out
+
+
 def test_missing_pins_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
-        wake.main()
+        wake.main([])
     assert stop.value.code != 0
 
 
@@ -565,7 +601,7 @@ def test_garbled_pins_file_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / wake.PINS_FILE).write_text("\n".join(text))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
-        wake.main()
+        wake.main([])
     assert stop.value.code != 0
 
 

@@ -20,7 +20,6 @@ WAKE_CYCLES = 6  # READY rises at the edge at 40 ns and the first operation is t
 SEED = 20261224
 LEVEL = {0: "0", 1: "{vdd}"}
 LINEAR_STEP_NS = 0.5
-MAX_STEP_NS = 0.5
 
 
 def cell_path(drawn):
@@ -202,7 +201,7 @@ def stimulus(cycles, drawn=False):
                 node = path.format(word=word, digit=digit, side=side)
                 held.append(f"v({node})={{vdd}}" if bit else f"v({node}b)={{vdd}}")
     lines += [f".ic {' '.join(group)}" for group in chunks(held, 4)]
-    lines += ["", f".param tstop={end + 2:.4g}n", f".tran {LINEAR_STEP_NS}n {{tstop}} 0 {MAX_STEP_NS}n uic",
+    lines += ["", f".param tstop={end + 2:.4g}n", f".tran {LINEAR_STEP_NS}n {{tstop}} 0 {{tmax}} uic",
               "", "* SAVED NODES"]
     lines += [f".save {' '.join(group)}" for group in chunks(pins_saved + cells, 8)]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "run",

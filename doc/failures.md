@@ -76,6 +76,14 @@ tenth of it, on 2026-12-25; its step stands where the tenth moved no figure by 1
 | mlmargin, schematic word | ff_hot | 10 ps, 1 ps | margin_match 775.12, 775.29 mV; margin_miss 960.4, 957.4 mV (0.3%) | 10 ps kept |
 | search, schematic word | ss_cold | 0.5 ns, 50 ps | t_search 2.0325, 2.0262 ns (0.3%); 256 and 256 flags; 0 and 0 cells wrong | 0.5 ns kept |
 | wake, extracted word | ss_cold | 200 ps, 20 ps | t_wake 69.338, 69.329 ns; t_sleep 72.546, 72.538 ns; clamp step 27.01, 27.07 uA (0.2%); peaks (1 ns mean) 0.1106, 0.1103 mA and 221.2, 219.3 uA (0.9%); lowest VDD 1.6182, 1.6175 V; 256 and 256 bits | 200 ps kept |
+| wake_early, extracted word | ss_cold | 200 ps, 20 ps | weak step 17.296, 17.288 ns; t_wake 38.936, 38.901 ns; strong-step peak (1 ns mean) 0.9665, 0.9726 mA (0.6%); lowest VDD 1.6179, 1.6171 V; write phase 0.448, 0.448 % of VDD; WE latch peak 0.502, 0.508 V (1.1%, a voltage that no row reads: 0.3% of VDD); 256 and 256 bits | 200 ps kept |
+| wake_latched, extracted word | ss_cold | 200 ps, 20 ps | t_wake 201.91, 201.90 ns; write phase 0.4466, 0.4479 % of VDD (0.3%); WE latch peak 1.1688, 1.1718 V (0.3%); strong-step peak 0.0633, 0.0629 mA (0.6%); lowest VDD 1.6179, 1.6176 V; 256 and 256 bits | 200 ps kept |
+| sleep, extracted word | ff_hot | 0.5 ns, 50 ps | i_sleep 0.37067, 0.37073 uA; from VDD 0.064792, 0.064845 uA (0.08%); through CLK 3.0588, 3.0588 fC a rising edge | 0.5 ns kept |
+| energy, extracted word | ss_cold | 0.5 ns, 50 ps | e_search 5.1338, 5.1707 pJ (0.7%); strobe span 69.983, 70.003 ns; no flag high | 0.5 ns kept |
+
+The two early and latched wake runs above ran on to power-down (WAKE falling at 60.5 and 220.5 ns). Both decks
+now end one period after the first search; rerun so at 200 ps the same day, they gave the same wake-up figures
+to the last printed digit.
 
 ## Word layout: transistors placed off their marks
 The layout script aligns each kit transistor by the diffusion that Magic finds inside it. It chose between n- and
@@ -146,3 +154,11 @@ The wake bench at ss_cold gave a peak supply current in the strong step of 0.249
 0.288 mA with 20 ps, and a clamp-step peak of 451 and 415 uA: the instant peak is set by where the solver put its
 points. Both peaks are now the greatest mean over 1 ns, which gave 0.1106 and 0.1103 mA and 221.2 and 219.3 uA
 from the same two runs.
+
+## Sleep current that followed the time step
+The sleep bench took the VDD current as the mean of the saved points and the CLK charge as the integral of the
+positive part of the pin current. At ff_hot that gave 0.506 uA with a 0.5 ns step and with 50 ps, but 0.386 uA with
+5 ps (0.130, 0.138 and 0.067 uA from VDD; 3.76, 3.69 and 3.19 fC a rising edge): the pin current ripples about
+zero between the solver's points while CLK stands still, and the positive part kept every ripple. Both charges are
+now counted by bench capacitors that integrate with the solver's own rule, the CLK current with its sign and only
+while CLK rises and stays high, which gave 0.3707 uA at both steps (0.0648 uA from VDD and 3.06 fC a rising edge).
