@@ -239,5 +239,9 @@ the README.
      - Minor
      - Every bench that reports a time, a bit or an energy ran at its slowest corner with its step and with a
        tenth of it; a step stands where the tenth moves no figure by 1 % and changes no bit. The wake decks and
-       the energy and sleep decks set the step by a parameter, tmax, so the check is the same deck.
+       the energy, sleep and search decks set the step by a parameter, tmax, so the check is the same deck. On
+       the extracted word the search time moved by 1.1 % against its tenth, from cell edges that ngspice's
+       default truncation tolerance resolved late; the search deck sets trtol 2, which gave 2.444 and 2.445 ns
+       at ss_cold. The sleep bench counts its charges with bench capacitors, since the mean of the saved
+       points followed the step.
      - doc/failures.md, Time step of the benches, with each pair of runs.

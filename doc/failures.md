@@ -75,6 +75,9 @@ tenth of it, on 2026-12-25; its step stands where the tenth moved no figure by 1
 | mlmargin, schematic word | ss_cold | 10 ps, 1 ps | margin_match 714.48, 714.46 mV; margin_miss 768.71, 768.43 mV | 10 ps kept |
 | mlmargin, schematic word | ff_hot | 10 ps, 1 ps | margin_match 775.12, 775.29 mV; margin_miss 960.4, 957.4 mV (0.3%) | 10 ps kept |
 | search, schematic word | ss_cold | 0.5 ns, 50 ps | t_search 2.0325, 2.0262 ns (0.3%); 256 and 256 flags; 0 and 0 cells wrong | 0.5 ns kept |
+| word (ml_miss_fall), extracted word | ss_cold | 5 ps, 1 ps (the signoff sim deck rerun by hand with `.tran 5p 4n 0 1p`) | t_miss 0.37541, 0.37544 ns | 5 ps kept |
+| search, extracted word, trtol 7 | ss_cold | 0.5 ns, 50 ps | t_search 2.5110, 2.4825 ns (1.1%); 256 and 256 flags; 0 and 0 cells wrong | not kept: see Search time that followed the truncation tolerance |
+| search, extracted word, trtol 2 | ss_cold | 0.5 ns, 50 ps | t_search 2.4438, 2.4453 ns (0.06%); 256 and 256 flags; 0 and 0 cells wrong | 0.5 ns and trtol 2 kept |
 | wake, extracted word | ss_cold | 200 ps, 20 ps | t_wake 69.338, 69.329 ns; t_sleep 72.546, 72.538 ns; clamp step 27.01, 27.07 uA (0.2%); peaks (1 ns mean) 0.1106, 0.1103 mA and 221.2, 219.3 uA (0.9%); lowest VDD 1.6182, 1.6175 V; 256 and 256 bits | 200 ps kept |
 | wake_early, extracted word | ss_cold | 200 ps, 20 ps | weak step 17.296, 17.288 ns; t_wake 38.936, 38.901 ns; strong-step peak (1 ns mean) 0.9665, 0.9726 mA (0.6%); lowest VDD 1.6179, 1.6171 V; write phase 0.448, 0.448 % of VDD; WE latch peak 0.502, 0.508 V (1.1%, a voltage that no row reads: 0.3% of VDD); 256 and 256 bits | 200 ps kept |
 | wake_latched, extracted word | ss_cold | 200 ps, 20 ps | t_wake 201.91, 201.90 ns; write phase 0.4466, 0.4479 % of VDD (0.3%); WE latch peak 1.1688, 1.1718 V (0.3%); strong-step peak 0.0633, 0.0629 mA (0.6%); lowest VDD 1.6179, 1.6176 V; 256 and 256 bits | 200 ps kept |
@@ -162,3 +165,17 @@ positive part of the pin current. At ff_hot that gave 0.506 uA with a 0.5 ns ste
 zero between the solver's points while CLK stands still, and the positive part kept every ripple. Both charges are
 now counted by bench capacitors that integrate with the solver's own rule, the CLK current with its sign and only
 while CLK rises and stays high, which gave 0.3707 uA at both steps (0.0648 uA from VDD and 3.06 fC a rising edge).
+
+## Search time that followed the truncation tolerance
+On the extracted word the search bench at ss_cold gave t_search 2.511 ns with a 0.5 ns maximum step, 2.511 with
+0.2 ns, 2.483 with 50 ps, 2.443 with 20 ps and 2.427 with 10 ps, with 256 flags and no cell wrong in every run
+(signoff sim, 2026-12-25): the 0.5 ns step missed the 1% bound against its tenth. Hand runs of the same deck cut
+after the search at 300 ns, with the clock gate, the phases, the replica word and the strobe saved, put the
+difference in the digital edges: CLK to the gated core clock took 396.6 ps with 0.5 ns and 367.9 ps with 20 ps,
+the strobe came at 1772.7 and 1726.9 ps, and MATCH15 fell at 2437.4 and 2401.7 ps, while the match line and its
+sense moved by the same amount as the clock that started them. The word bench alone, which has no such gate,
+moved by less than 1% between 5 ps and 0.5 ns. ngspice's default truncation-error tolerance (trtol 7) lets the
+solver take the steps of a fast cell edge too long; with trtol 2 and the 0.5 ns step the cut deck gave 374.9 ps,
+1727.5 ps and 2398.9 ps, the figures of the 20 ps run, from 4496 points against 2782 (0.5 ns, trtol 7) and 15783
+(20 ps). trtol 1 gave 2.435 ns on the whole bench but took 22 minutes against 11.5. The search bench now sets
+trtol 2: 2.444 ns with the 0.5 ns step and 2.445 ns with 50 ps, in 16.7 minutes against 11.5.
