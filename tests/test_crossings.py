@@ -219,6 +219,46 @@ def test_a_run_elsewhere_fails(tmp_path, first_line):
         crossings.check_conditions(crossing, corner, tmp_path)
 
 
+def header(folder, corner="ss", temp="85.0", vdd="1.62", rescap="res_high__cap_high"):
+    path = folder / "spec/retention/ss_cold_temp_85.0_vdd_1.62_sample_1/header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* ss_cold temp=85.0 vdd=1.62 sample 1\n"
+                    f".include /kit/combined/corners/{corner}.spice\n"
+                    f".include /kit/combined/corners/{corner}/specialized_cells.spice\n"
+                    f".include /kit/combined/rescap/{rescap}.spice\n"
+                    f".include /kit/combined/rescap/{rescap}__lin.spice\n"
+                    f".temp {temp}\n.param vdd={vdd}\n")
+
+
+def test_a_command_run_at_the_crossing_passes(tmp_path):
+    crossing = crossings.Crossing("ss_85c_1v62", "ss_cold", 85, 1.62, "")
+    header(tmp_path)
+    crossings.check_conditions(crossing, {"process": "ss", "res": "high", "cap": "high"}, tmp_path)
+
+
+def test_a_command_run_at_typical_res_and_cap_passes(tmp_path):
+    crossing = crossings.Crossing("fs_m40c_1v62", "fs_hot", -40, 1.62, "")
+    header(tmp_path, corner="fs", temp="-40.0", rescap="res_typical__cap_typical")
+    crossings.check_conditions(crossing, {"process": "fs"}, tmp_path)
+
+
+@pytest.mark.parametrize("change", [{"temp": "-40.0"}, {"vdd": "1.98"}, {"corner": "ff"},
+                                    {"rescap": "res_low__cap_low"}])
+def test_a_command_run_elsewhere_fails(tmp_path, change):
+    crossing = crossings.Crossing("ss_85c_1v62", "ss_cold", 85, 1.62, "")
+    header(tmp_path, **change)
+    with pytest.raises(crossings.CrossingError):
+        crossings.check_conditions(crossing, {"process": "ss", "res": "high", "cap": "high"}, tmp_path)
+
+
+def test_a_header_without_its_temperature_fails(tmp_path):
+    header(tmp_path)
+    path = next(tmp_path.rglob("header.spice"))
+    path.write_text(path.read_text().replace(".temp 85.0\n", ""))
+    with pytest.raises(crossings.CrossingError):
+        crossings.run_conditions(tmp_path)
+
+
 def test_faults_printed_by_a_post_are_kept_once(tmp_path):
     for sample in (1, 2):
         log = tmp_path / f"spec/wake/tt_sample_{sample}/post.log"

@@ -254,14 +254,36 @@ def parse_log(text, bench):
 CONDITIONS = re.compile(r"^\* run at (\w+), ([-+0-9.]+) V, ([-+0-9.]+) C(?:, res (\w+), cap (\w+))?")
 
 
+HEADER_PROCESS = re.compile(r"^\.include \S*/corners/(\w+)\.spice$", re.M)
+HEADER_TEMP = re.compile(r"^\.temp ([-+0-9.eE]+)$", re.M)
+HEADER_VDD = re.compile(r"^\.param vdd=([-+0-9.eE]+)$", re.M)
+HEADER_RESCAP = re.compile(r"^\.include \S*/rescap/res_([a-z]+)__cap_([a-z]+)\.spice$", re.M)
+
+
+def header_conditions(text, path):
+    """Conditions of the header that signoff writes for a command bench (header.spice): the kit's corner, res and
+    cap includes, .temp and the supply parameter, each exactly once."""
+    found = []
+    for pattern in (HEADER_PROCESS, HEADER_VDD, HEADER_TEMP, HEADER_RESCAP):
+        matches = pattern.findall(text)
+        if len(matches) != 1:
+            raise CrossingError(f"{path} names {len(matches)} values where one is wanted ({pattern.pattern})")
+        found.append(matches[0])
+    process, vdd, temp, (res, cap) = found
+    return process, float(vdd), float(temp), res, cap
+
+
 def run_conditions(folder):
-    """Process, supply, temperature, res and cap of every simulation in a run folder, from the decks' first line."""
+    """Process, supply, temperature, res and cap of every simulation in a run folder, from the decks' first line,
+    or for a command bench from the header that signoff wrote for it."""
     found = set()
     for deck in sorted(Path(folder).glob("spec/*/*/*.sp*")):
-        first = deck.read_text(errors="replace").split("\n", 1)[0]
-        match = CONDITIONS.match(first)
+        text = deck.read_text(errors="replace")
+        match = CONDITIONS.match(text.split("\n", 1)[0])
         if match:
             found.add((match[1], float(match[2]), float(match[3]), match[4] or "typical", match[5] or "typical"))
+        elif deck.name == "header.spice":
+            found.add(header_conditions(text, deck))
     if not found:
         raise CrossingError(f"no deck in {folder} says where it ran")
     return found
