@@ -39,16 +39,16 @@ vsrc_key7 src_key7 0 0
 .nodeset v(xdut.xcore.vddp)=0 v(xdut.xcore.vssa)=0.3
 * The step is limited to tmax; doc/failures.md records the run with a tenth of it.
 .param tmax=0.5n
-.tran 0.5n 100n 0 {tmax}
+.tran 0.5n 80n 0 {tmax}
 
 * CHARGE COUNTERS
-* Bench elements outside the macro. Over five whole clock periods, 42 to 92 ns (the window source), each
+* Bench elements outside the macro. Over five whole clock periods, 22 to 72 ns (the window source), each
 * counter puts a current into 1 fF, so its voltage is the charge in fC: qvdd the charge that VDD delivers,
 * qclk the charge that flows into the CLK pin while CLK rises and stays high (the rising source: 50 ps
 * before each rising edge to 50 ps before the falling one). The capacitors integrate with the solver's own
 * rule, the same as every charge inside the macro, and the counted currents keep their sign, so the
 * solver's ripple about zero cancels.
-vwindow window 0 pwl(0 0 41.99n 0 42n 1 92n 1 92.01n 0)
+vwindow window 0 pwl(0 0 21.99n 0 22n 1 72n 1 72.01n 0)
 vrising rising 0 pulse(0 1 9.9n 1p 1p 5n 10n)
 bqvdd 0 qvdd i=-i(vdd)*v(window)
 cqvdd qvdd 0 1f
@@ -68,21 +68,21 @@ rqclk qclk 0 1e12
 run
 let window = 50e-9
 let periods = 5
-meas tran q_vdd_fc find v(qvdd) at=92n
+meas tran q_vdd_fc find v(qvdd) at=72n
 let i_vdd_ua = q_vdd_fc * 1e-15 / window * 1e6
 print i_vdd_ua
-meas tran q_clk_total_fc find v(qclk) at=92n
+meas tran q_clk_total_fc find v(qclk) at=72n
 let q_clk_fc = q_clk_total_fc / periods
 print q_clk_fc
 let i_clk_ua = q_clk_total_fc * 1e-15 / window * 1e6
 print i_clk_ua
 let i_sleep_ua = i_vdd_ua + i_clk_ua
 print i_sleep_ua
-meas tran vddp_v avg v(xdut.xcore.vddp) from=42n to=92n
-meas tran vssa_v avg v(xdut.xcore.vssa) from=42n to=92n
-meas tran clamp_min_v min v(xdut.clamp) from=2n to=100n
-meas tran strong_on_max_v max v(xdut.strong_on) from=2n to=100n
-meas tran weak_on_max_v max v(xdut.weak_on) from=2n to=100n
-meas tran clk_core_max_v max v(xdut.clk_core) from=2n to=100n
+meas tran vddp_v avg v(xdut.xcore.vddp) from=22n to=72n
+meas tran vssa_v avg v(xdut.xcore.vssa) from=22n to=72n
+meas tran clamp_min_v min v(xdut.clamp) from=2n to=80n
+meas tran strong_on_max_v max v(xdut.strong_on) from=2n to=80n
+meas tran weak_on_max_v max v(xdut.weak_on) from=2n to=80n
+meas tran clk_core_max_v max v(xdut.clk_core) from=2n to=80n
 .endc
 .end

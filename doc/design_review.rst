@@ -133,11 +133,15 @@ the README.
      - Serious
      - The retention bench solves VSSA on the array, the replica word, the footer and the clamps and drivers that
        hold the array's lines in power-down, since the periphery sits on VDDP at 0 V and does not set VSSA (about
-       24 s a sample at ss_cold against about 100 s). The search and energy benches start without an operating point
-       from the reset state (RST_N low, VDDP and VSSA at 0 V, the power-up pattern by .ic), and the search
-       program runs 43 cycles in place of 57. The early-wake and latched wake benches end one period after the first search with WAKE still high,
-       since the wake bench judges power-down at every corner; in their earlier runs at ss_cold that took 55 %
-       and 33 % of the time points. .ci/run prints the simulation core-minutes of every bench and their sum.
+       24 s a sample at ss_cold against about 100 s). The search and energy benches start without an operating
+       point from the reset state (RST_N low, VDDP and VSSA at 0 V, the power-up pattern by .ic), and the
+       search program runs 41 cycles in place of 57. The early-wake and latched wake benches end one period
+       after the first search with WAKE still high, since the wake bench judges power-down at every corner; in
+       their earlier runs at ss_cold that took 55 % and 33 % of the time points. The latched wake rows, own rows
+       of a power-up race against the VDDP ramp, run at ss_cold and ff_hot, the slowest and the fastest ramp, in
+       place of three corners; the wake and early-wake benches raise WAKE 7 and 8 ns sooner, and the search
+       program takes its first write at 50 ns, as soon as READY allows at every corner. .ci/run prints the
+       simulation core-minutes of every bench and their sum.
      - .ci/run: the core-minute table at its end.
    * - The search program always put an idle or write cycle between two searches, ran CLK at 50% duty only and
        kept word 15 all X, so no search followed another, none ran with the 4 ns CLK low time that is the whole

@@ -16,7 +16,13 @@ class CostError(ValueError):
 
 
 def runs(report):
-    """(bench, run folder) for every simulation run below a sign-off report folder."""
+    """(bench, run folder, command file) for every simulation run below a sign-off report folder.
+
+    A planted fault has its own folder, faults/NAME. A fault judged by benches holds signoff's run of the patched
+    copy (run.log.cmd) with the simulations below it in run/spec/BENCH/RUN, which are counted there, and none
+    when layout checks judge it; a fault judged by a command holds that command (command.log.cmd), counted as
+    faults/NAME.
+    """
     report = Path(report)
     if not report.is_dir():
         raise CostError(f"{report} is not a folder")
@@ -25,10 +31,22 @@ def runs(report):
         for command in report.rglob(marker):
             folder = command.parent
             parts = folder.relative_to(report).parts
+            if len(parts) == 2 and parts[0] == "faults":
+                if marker == "command.log.cmd":
+                    found.append((f"faults/{parts[1]}", folder, command))
+                continue
             if len(parts) < 3 or parts[-3] != "spec":
                 raise CostError(f"{folder} is not a spec/BENCH/RUN folder")
             found.append((parts[-2], folder, command))
     return found
+
+
+def seconds_of_command(folder, command):
+    """A command fault writes its log beside other files of the fault; only its own log ends its time."""
+    log = command.with_suffix("")
+    if not log.is_file():
+        raise CostError(f"{command} has no log beside it")
+    return log.stat().st_mtime - command.stat().st_mtime
 
 
 def seconds(folder, command):
@@ -42,7 +60,8 @@ def minutes_by_bench(reports):
     count = 0
     for report in reports:
         for bench, folder, command in runs(report):
-            totals[f"{Path(report).name}:{bench}"] += seconds(folder, command) / 60
+            spent = seconds_of_command(folder, command) if bench.startswith("faults/") else seconds(folder, command)
+            totals[f"{Path(report).name}:{bench}"] += spent / 60
             count += 1
     if not count:
         raise CostError("no simulation run was found in " + ", ".join(str(report) for report in reports))

@@ -132,8 +132,9 @@ Outside CI:
     make undershoot      # the match-line undershoot analysis of the design review
     make crossings       # the block benches at the crossings of the ranges, written to doc/crossings.md
 
-`make crossings` runs `CROSSING_JOBS` simulations at a time (2 unless given), one ngspice thread each; it takes
-about two and a half hours on two cores. No other simulation should run beside CI.
+`make crossings` runs `CROSSING_JOBS` simulations at a time (2 unless given), one ngspice thread each. Its runs of
+2026-12-25 (doc/crossings.md) took 179 simulation core-minutes in all, so about an hour and a half on two cores.
+No other simulation should run beside CI.
 
 There are two sign-off configurations: signoff/easematch.toml for the macro, with the extracted word in every bench,
 and signoff/word.toml for the drawn word alone (DRC, LVS, extraction and one bench). The planted faults that CI
