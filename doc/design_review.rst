@@ -233,11 +233,13 @@ the README.
    * - wake.t_sleep_ns and the supply current of the clamp step were cited as coverage, but no row read them.
      - Serious
      - Own rows on the wake bench: sleep_steps_time (WAKE falling to READY low, clamps on and both headers off,
-       at most 85 ns, six periods of its 70 MHz CLK, the bound of the pin table) and clamp_step_current (mean
-       supply current from the clamps turning on to the strong header turning off, at most 200 uA, where a clamp
-       that fought a driven line would draw about a milliampere).
-     - wake bench (signoff sim, 2026-12-25): t_sleep_ns 72.55 at ss_cold and 71.83 at tt; clamp step 27.0 uA at
-       ss_cold and 29.8 uA at tt; CI at every corner.
+       at most six CLK periods, the bound of the pin table: 60 ns, since the wake bench runs CLK at 100 MHz
+       through power-down, where the analog steps have the least time) and clamp_step_current (mean supply
+       current from the clamps turning on to the strong header turning off, at most 200 uA, where a clamp that
+       fought a driven line would draw about a milliampere).
+     - wake bench (signoff sim, 2026-12-25, 100 MHz through power-down): t_sleep_ns 51.12 at ss_cold, 50.40 at
+       tt and 50.12 at ff_hot; clamp step 40.8, 44.0 and 74.4 uA; CI at every corner. With 70 MHz through
+       power-down the deck had given 72.55 and 71.83 ns at ss_cold and tt against 85 ns.
    * - Only the search bench had its maximum time step checked; the others kept steps chosen without a check, and
        a step artefact had once flipped 28 bits in the latched wake bench.
      - Minor

@@ -107,8 +107,9 @@ SE and WE on the same edge perform the write alone, and a cycle with neither mov
 
 The sequencer counts CLK edges, so the wake-up time is the wait from WAKE to the first usable rising edge, four CLK
 periods, and the search. At 70 MHz with WAKE just after a falling edge, the worst case, that is about 66.9 ns before
-the search; the wake bench runs there, with the shortest high time that the pins allow (4 ns). Below about 58 MHz
-the 80 ns wake-up time is not met. A running CLK in power-down reaches only an always-on gate ahead of the
+the search; the wake bench runs there, with the shortest high time that the pins allow (4 ns), and then at 100 MHz
+through power-down, where the six periods of the pin table leave the analog steps the least time. Below about
+58 MHz the 80 ns wake-up time is not met. A running CLK in power-down reaches only an always-on gate ahead of the
 periphery, and the sleep current counts the charge that it draws through the CLK pin.
 
 ## Running it
@@ -126,7 +127,8 @@ layout/tcam_word.tcl, with the word's schematic for LVS) into build/. CI
 (`.ci/run`) installs what it needs, runs the tests, then `signoff run` on every configuration in signoff/ and prints
 signoff/pending.
 
-Outside CI:
+Outside CI (doc/crossings.md was made on revision c049248, whose wake bench kept CLK at 70 MHz through power-down
+and bounded sleep_steps_time at 85 ns, six of those periods; its wake-up differs only in starting 7 ns later):
 
     make layout-plot     # redraws doc/plots/word_layout.png from the drawn word
     make undershoot      # the match-line undershoot analysis of the design review

@@ -84,9 +84,11 @@ tenth of it, on 2026-12-25; its step stands where the tenth moved no figure by 1
 | sleep, extracted word | ff_hot | 0.5 ns, 50 ps | i_sleep 0.37067, 0.37073 uA; from VDD 0.064792, 0.064845 uA (0.08%); through CLK 3.0588, 3.0588 fC a rising edge | 0.5 ns kept |
 | energy, extracted word | ss_cold | 0.5 ns, 50 ps | e_search 5.1338, 5.1707 pJ (0.7%); strobe span 69.983, 70.003 ns; no flag high | 0.5 ns kept |
 
-The two early and latched wake runs above ran on to power-down (WAKE falling at 60.5 and 220.5 ns). Both decks
-now end one period after the first search; rerun so at 200 ps the same day, they gave the same wake-up figures
-to the last printed digit.
+The wake pair ran power-down at 70 MHz; the wake deck now runs CLK at 100 MHz from the first search on, and the
+early-wake pair, which then ran on to power-down at 100 MHz (WAKE falling at 60.5 ns), gave t_sleep 51.119 and
+51.104 ns at the two steps. The early and latched wake pairs ran on to power-down (WAKE falling at 60.5 and
+220.5 ns). Both decks now end one period after the first search; rerun so at 200 ps the same day, they gave the
+same wake-up figures to the last printed digit.
 
 ## Word layout: transistors placed off their marks
 The layout script aligns each kit transistor by the diffusion that Magic finds inside it. It chose between n- and
