@@ -70,7 +70,8 @@ Smaller points
    * - CLK to the evaluate phase at 16 drivers takes about 1 ns at the slow corner with kit gates.
      - clock_phase is a custom cell; search_time is measured at every corner by the search bench.
    * - CLK low time was unbounded.
-     - The pin table asks for at least 4 ns high and 4 ns low; the benches run at 100 MHz with 5 ns phases.
+     - The pin table asks for at least 4 ns high and 4 ns low. The search bench runs at 100 MHz, its last nine
+       searches with 6 ns high and 4 ns low; the wake bench wakes the macro at 70 MHz with 4 ns high.
    * - The energy budget missed the 31 input latches.
      - The energy bench simulates the whole macro, latches included.
    * - Source bias does not reduce the leakage of an off PMOS.
@@ -220,7 +221,10 @@ the README.
        the peak supply current and the lowest VDD at the macro from the strong step to READY. Own rows:
        wake_early_bits_kept (256 bits), wake_early_vdd_droop (at least 98 % of the supply),
        wake_early_peak_current (at most 5 mA), with its strobe and fault rows.
-     - wake_early at ss_cold (signoff sim, 2026-12-25): EARLY_SS; CI at every corner.
+     - wake_early at ss_cold (signoff sim, 2026-12-25): a weak step of 17.3 ns, VDDP at 1.12 V when the strong
+       step starts, a peak of 0.966 mA (greatest 1 ns mean) and VDD at least 1.618 V (99.87 %) at the macro
+       during the strong step, 256 bits kept. CI at every corner: 0.140 to 0.966 mA and 99.58 to 99.88 %, 256
+       bits at each.
    * - The 80 ns wake-up row held only for CLK above about 58 MHz, since the sequencer counts edges, while the pins
        allowed any CLK up to 100 MHz and the wake bench ran at 100 MHz, its most favourable case; at 50 MHz the
        wake-up took 90.86 ns at tt.

@@ -44,50 +44,83 @@ periphery is off.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/easematch.toml`, made by `.ci/run` on a clean clone of
-revision 148a77f on 2026-12-25, on the schematic: first-cut transistors, estimated wire loads, no drawn or extracted
-layout. The sign-off step of that run took 2483 s on 8 cores, and its verdict was SIGNOFF OPEN: every failed row is
-one whose part is not built yet, listed in signoff/pending. The worst corner of each row is named; mismatch rows
-give the sample count.
+Every figure below is from one run of `.ci/run` on a clean clone of revision 818b2d4 on 2026-12-25, on 8 cores with
+six simulations at a time: `signoff run signoff/easematch.toml` and `signoff run signoff/word.toml`. In every bench
+of the macro, the 16 words of the array and the replica word of match_timing are the drawn word, extracted with its
+wiring capacitance (Magic, capacitance only); every other block is its schematic with estimated wire loads. The
+verdicts were SIGNOFF OPEN for easematch, where every failed row is a part of Release 0.3 listed in signoff/pending,
+and SIGNOFF PASS for word. The run printed 174.3 simulation core-minutes in all (search 75.0, wake 31.7, retention
+21.7, wake_early 18.2, mlmargin with its fault 10.8, wake_latched 10.7, energy 4.0, sleep 2.0, word 0.1); the
+easematch sign-off took 1858 s. Each row gives its worst corner and, where it ran more than once, the range over
+the corners or samples.
 
-| Row | Limit | Figure | Worst corner, samples | Status |
+### Rows of the specification (extracted word in the array)
+
+| Row | Limit | Figure | Worst corner; range | Status |
 |---|---|---|---|---|
 | function_tt | at least 256 flags | 256 flags | tt | met |
-| function | at least 256 flags | 256 flags at every corner | 5 corners | met |
-| search_time | at most 5 ns | 2.047 ns (1.027 at ff_hot) | ss_cold | met on the schematic; the extracted word is not built |
-| search_time_stretch | at most 3 ns | 2.047 ns | ss_cold | met on the schematic |
-| ml_margin_match | at least 100 mV | 731.6 mV | ff_hot, 30 samples | met |
-| ml_margin_miss | at least 100 mV | 700.9 mV | ss_cold, 30 samples | met |
-| retention_snm_mean_ss | at least 60 mV | 533.3 mV | ss_cold at 1.62 V, 40 samples | met |
-| retention_snm_sigma_ss | at most 187.5 mV | 16.4 mV | ss_cold at 1.62 V, 40 samples | met |
-| retention_snm_mean_ff | at least 60 mV | 538.8 mV | ff_hot at 1.62 V, 40 samples | met |
-| retention_snm_sigma_ff | at most 187.5 mV | 11.2 mV | ff_hot at 1.62 V, 40 samples | met |
-| retention mean - 4 sigma (goals) | at least 60 mV | 467.8 mV (ss_cold), 494.0 mV (ff_hot) | 40 samples each | met |
-| sleep_current | at most 3 uA | 0.074 uA | ff_hot | met |
-| sleep_current_stretch | at most 1 uA | 0.074 uA | ff_hot | met |
-| wake_time | at most 80 ns | 46.58 ns | ss_cold | met |
+| function | at least 256 flags | 256 flags | 5 corners, 256 at each | met |
+| search_time | at most 5 ns | 2.449 ns | ss_cold; 1.230 to 2.449 ns over 5 corners | met |
+| search_time_stretch | at most 3 ns | 2.449 ns | ss_cold | met (stretch) |
+| ml_margin_match | at least 100 mV | 737.8 mV | ff_hot, 30 samples, 737.8 to 880.4 mV | met |
+| ml_margin_miss | at least 100 mV | 704.4 mV | ss_cold, 30 samples, 704.4 to 808.9 mV | met |
+| retention_snm_mean_ss | at least 60 mV | 533.4 mV | ss_cold at 1.62 V, 40 samples | met |
+| retention_snm_sigma_ss | at most 187.5 mV | 19.4 mV | ss_cold at 1.62 V, 40 samples | met |
+| retention_snm_mean_ff | at least 60 mV | 538.4 mV | ff_hot at 1.62 V, 40 samples | met |
+| retention_snm_sigma_ff | at most 187.5 mV | 12.9 mV | ff_hot at 1.62 V, 40 samples | met |
+| retention mean - 4 sigma (goals) | at least 60 mV | 456.0 mV (ss_cold), 486.7 mV (ff_hot) | 40 samples each | met |
+| sleep_current | at most 3 uA | 0.371 uA (0.065 from VDD, 0.306 through CLK) | ff_hot | met |
+| sleep_current_stretch | at most 1 uA | 0.371 uA | ff_hot | met (stretch) |
+| wake_time | at most 80 ns | 69.34 ns | ss_cold; 68.17 to 69.34 ns over 5 corners, CLK at 70 MHz | met |
 | wake_bits_kept | at least 256 bits | 256 bits | 5 corners | met |
-| search_energy | at most 12 pJ | 5.27 pJ | tt | met |
-| wake_match_low | at most 0 flags | 0 | 5 corners | met |
-| sleep_match_low | at most 0 flags | 0 | 5 corners | met |
-| wake_no_write | at most 50 % of VDD | 36.6 % | ss_cold | met |
-| wake_latched_bits_kept | at least 256 bits | 256 bits | tt, ss_cold, ff_hot | met |
-| wake_latched_no_write | at most 50 % of VDD | 37.7 % | ss_cold | met |
-| wake_latched_match_low | at most 0 flags | 0 | tt, ss_cold, ff_hot | met |
+| search_energy | at most 12 pJ | 6.54 pJ | tt | met |
 | model_search_time | at most 15 % | no run | - | open: the model is not built |
 | logic_bench | at most 0 checks | no run | - | open: the sequencer's bench is not built |
 | logic_reset | at most 0 outputs | no run | - | open: the reset test is not built |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 ns | no run | - | open: the flow is not built |
 
-The planted fault of the sequencer's clock gate (a copy of wake_seq whose clock is enabled only by WAKE or not
-asleep) was caught by its test in the same run.
+### Own rows of the configuration (extracted word in the array)
+
+| Row | Limit | Figure | Worst corner; range | Status |
+|---|---|---|---|---|
+| search_cells_kept | at most 0 bits | 0 bits | 5 corners | met |
+| sl_rise | at most 0.4 ns | 0.338 ns | ss_cold, 10 samples, 0.327 to 0.338 ns | met |
+| wake_match_low, sleep_match_low | at most 0 flags | 0 flags | 5 corners | met |
+| wake_no_write | at most 50 % of VDD | 1.33 % | fs_hot; 0.31 to 1.33 % | met |
+| wake_no_early_strobe, wake_post_faults | at most 0 | 0 strobes, 0 faults | 5 corners | met |
+| sleep_steps_time | at most 60 ns (six periods at 100 MHz) | 51.12 ns | ss_cold; 50.12 to 51.12 ns | met |
+| clamp_step_current | at most 200 uA | 74.4 uA | ff_hot; 35.4 to 74.4 uA | met |
+| wake_early_bits_kept | at least 256 bits | 256 bits | 5 corners | met |
+| wake_early_vdd_droop (lowest VDD at the macro in the strong step, 1 ohm and 1 nH supply) | at least 98 % of VDD | 99.58 % | fs_hot; 99.58 to 99.88 % | met |
+| wake_early_peak_current (greatest 1 ns mean in the strong step) | at most 5 mA | 0.966 mA | ss_cold; 0.140 to 0.966 mA | met |
+| wake_early_no_early_strobe, wake_early_post_faults | at most 0 | 0 strobes, 0 faults | 5 corners | met |
+| wake_latched_bits_kept | at least 256 bits | 256 bits | ss_cold, ff_hot | met |
+| wake_latched_no_write | at most 50 % of VDD | 0.92 % | ff_hot; 0.45 to 0.92 % | met |
+| wake_latched_match_low, wake_latched_no_early_strobe, wake_latched_post_faults | at most 0 | 0 | ss_cold, ff_hot | met |
+
+### The drawn word alone (signoff/word.toml)
+
+| Item | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| DRC (KLayout deck and Magic's full rules) | 0 errors | 0 | - | pass |
+| LVS against the word's schematic | match | match | - | pass |
+| ml_miss_fall, extracted word and bench drivers only | at most 0.6 ns | 0.375 ns | ss_cold; 0.179 to 0.375 ns over tt, ss_cold, ff_hot | met |
+| tcam_word.area_um2 | binds nothing | 529.4 um2 | - | figure |
+
+The planted faults were caught in the same run: the search-line driver with its widths swapped fails sl_rise
+(0.766 ns at ss_cold, all 10 samples outside), the read stacks left without their contact to the match line fail
+the word's LVS, and the sequencer's old clock gate fails its Icarus test. The crossings of the supply, temperature
+and MIM ranges are in doc/crossings.md (outside CI, revision c049248).
 
 ![Search bench at tt: CLK and four of the sixteen MATCH pins](doc/plots/search.png)
 
 ![Hold butterfly of one mismatch sample at ss_cold, 1.62 V](doc/plots/butterfly.png)
 
-Both plots were drawn by `tools/plots.py` from the folders of the same run (the search bench at tt, and sample 1 of
-the retention bench at ss_cold).
+Both plots were drawn by `tools/plots.py` from the folders of the same CI run (the search bench at tt, and sample 1
+of the retention bench at ss_cold). The short step on every MATCH pin at 0 ns is the start of the search bench
+without an operating point, where VDD is at full supply while every other node starts at 0 V; the first edge comes
+at 10 ns, and the bench checks that no flag moves from there to the first search. The layout plot,
+doc/plots/word_layout.png, is drawn by `make layout-plot`.
 
 ## Pins
 
