@@ -160,8 +160,9 @@ layout/tcam_word.tcl, with the word's schematic for LVS) into build/. CI
 (`.ci/run`) installs what it needs, runs the tests, then `signoff run` on every configuration in signoff/ and prints
 signoff/pending.
 
-Outside CI (doc/crossings.md was made on revision c049248, whose wake bench kept CLK at 70 MHz through power-down
-and bounded sleep_steps_time at 85 ns, six of those periods; its wake-up differs only in starting 7 ns later):
+Outside CI (doc/crossings.md was made on revision c049248 and not rerun since: its wake bench kept CLK at 70 MHz
+through power-down and bounded sleep_steps_time at 85 ns, six of those periods, and started 7 ns later; its sleep
+window was 20 ns later; its search program had two more idle cycles before the first write):
 
     make layout-plot     # redraws doc/plots/word_layout.png from the drawn word
     make undershoot      # the match-line undershoot analysis of the design review
