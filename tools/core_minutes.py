@@ -41,7 +41,7 @@ def runs(report):
     return found
 
 
-def seconds_of_command(folder, command):
+def seconds_of_command(command):
     """A command fault writes its log beside other files of the fault; only its own log ends its time."""
     log = command.with_suffix("")
     if not log.is_file():
@@ -60,7 +60,7 @@ def minutes_by_bench(reports):
     count = 0
     for report in reports:
         for bench, folder, command in runs(report):
-            spent = seconds_of_command(folder, command) if bench.startswith("faults/") else seconds(folder, command)
+            spent = seconds_of_command(command) if bench.startswith("faults/") else seconds(folder, command)
             totals[f"{Path(report).name}:{bench}"] += spent / 60
             count += 1
     if not count:
