@@ -181,3 +181,25 @@ solver take the steps of a fast cell edge too long; with trtol 2 and the 0.5 ns 
 1727.5 ps and 2398.9 ps, the figures of the 20 ps run, from 4496 points against 2782 (0.5 ns, trtol 7) and 15783
 (20 ps). trtol 1 gave 2.435 ns on the whole bench but took 22 minutes against 11.5. The search bench now sets
 trtol 2: 2.444 ns with the 0.5 ns step and 2.445 ns with 50 ps, in 16.7 minutes against 11.5.
+
+## Crossings report stopped at the retention bench
+`make crossings` of 2026-12-25 ran every bench, but its report stopped with "no deck in
+build/crossings/ss_m40c_1v62/retention says where it ran". The report took the conditions of a run from the
+first line of its deck, and signoff writes a command bench's conditions in a header (header.spice) whose first
+line names the corner, not the process and the res and cap files. The report now reads the kit's corner, rescap,
+.temp and supply lines of that header, each exactly once, and fails a run at any other crossing.
+
+## Core-minute table stopped at the planted faults
+The first CI run of 2026-12-25 ended its core-minute table with "faults/sl_driver_widths_swapped is not a
+spec/BENCH/RUN folder": a planted fault keeps signoff's run of the patched copy (run.log.cmd) in faults/NAME, with
+its simulations below it in run/spec/BENCH/RUN. The table now counts those simulations where they lie, skips the
+wrapper, and counts a fault judged by a command by its own log.
+
+## CI over its simulation budget
+That CI run printed 206.8 simulation core-minutes against 200: search 84.1 (trtol 2, five corners of 15 to 19
+minutes), wake 36.3, wake_early 22.9, retention 22.8, wake_latched 17.8, mlmargin with its fault 12.9, sleep 5.8,
+energy 4.2. The search program now takes its first write at 50 ns (READY rose at 40.4 to 40.8 ns at every corner
+in that run), the wake bench starts 7 ns sooner and runs power-down at 100 MHz, the early-wake bench starts 8 ns
+sooner, the sleep window starts 20 ns sooner, and the latched wake rows run at the two extremes of the VDDP ramp.
+The next CI run printed 174.3. The same early-wake run took 6.7 minutes alone and 3.9 to 4.4 beside five others,
+so the total moves from run to run.
