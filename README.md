@@ -44,15 +44,17 @@ periphery is off.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of revision 818b2d4 on 2026-12-25, on 8 cores with
-six simulations at a time: `signoff run signoff/easematch.toml` and `signoff run signoff/word.toml`. In every bench
-of the macro, the 16 words of the array and the replica word of match_timing are the drawn word, extracted with its
-wiring capacitance (Magic, capacitance only); every other block is its schematic with estimated wire loads. The
-verdicts were SIGNOFF OPEN for easematch, where every failed row is a part of Release 0.3 listed in signoff/pending,
-and SIGNOFF PASS for word. The run printed 174.3 simulation core-minutes in all (search 75.0, wake 31.7, retention
-21.7, wake_early 18.2, mlmargin with its fault 10.8, wake_latched 10.7, energy 4.0, sleep 2.0, word 0.1); the
-easematch sign-off took 1858 s. Each row gives its worst corner and, where it ran more than once, the range over
-the corners or samples.
+Every figure below is from one run of `.ci/run` on a clean clone of revision f79ba0e on 2026-12-25, beside the
+shared folder as CI has it (signoff compared the locked limits: lock passed), on 8 cores with six simulations at a
+time: `signoff run signoff/easematch.toml` and `signoff run signoff/word.toml`. In every bench of the macro, the
+16 words of the array and the replica word of match_timing are the drawn word, extracted with its wiring
+capacitance (Magic, capacitance only); every other block is its schematic with estimated wire loads. The verdicts
+were SIGNOFF OPEN for easematch, where every failed row is a part of Release 0.3 listed in signoff/pending, and
+SIGNOFF PASS for word. The run printed 188.8 simulation core-minutes in all (search 79.6, wake 34.0, retention
+23.4, wake_early 21.2, wake_latched 12.5, mlmargin with its fault 10.2, energy 4.5, sleep 3.3, word 0.1); the
+easematch sign-off took 2019 s. An earlier CI run of 818b2d4, whose benches are the same, gave every figure of
+both reports to the last digit and printed 174.3 core-minutes: run times on this machine vary. Each row gives its
+worst corner and, where it ran more than once, the range over the corners or samples.
 
 ### Rows of the specification (extracted word in the array)
 
@@ -116,8 +118,8 @@ and MIM ranges are in doc/crossings.md (outside CI, revision c049248).
 
 ![Hold butterfly of one mismatch sample at ss_cold, 1.62 V](doc/plots/butterfly.png)
 
-Both plots were drawn by `tools/plots.py` from the folders of the same CI run (the search bench at tt, and sample 1
-of the retention bench at ss_cold). The short step on every MATCH pin at 0 ns is the start of the search bench
+Both plots were drawn by `tools/plots.py` from the folders of the CI run of 818b2d4 (the search bench at tt, and
+sample 1 of the retention bench at ss_cold). The short step on every MATCH pin at 0 ns is the start of the search bench
 without an operating point, where VDD is at full supply while every other node starts at 0 V; the first edge comes
 at 10 ns, and the bench checks that no flag moves from there to the first search. The layout plot,
 doc/plots/word_layout.png, is drawn by `make layout-plot`.

@@ -201,5 +201,5 @@ minutes), wake 36.3, wake_early 22.9, retention 22.8, wake_latched 17.8, mlmargi
 energy 4.2. The search program now takes its first write at 50 ns (READY rose at 40.4 to 40.8 ns at every corner
 in that run), the wake bench starts 7 ns sooner and runs power-down at 100 MHz, the early-wake bench starts 8 ns
 sooner, the sleep window starts 20 ns sooner, and the latched wake rows run at the two extremes of the VDDP ramp.
-The next CI run printed 174.3. The same early-wake run took 6.7 minutes alone and 3.9 to 4.4 beside five others,
+The next CI runs printed 174.3 (818b2d4) and 188.8 (f79ba0e), with the same figures. The same early-wake run took 6.7 minutes alone and 3.9 to 4.4 beside five others,
 so the total moves from run to run.
