@@ -22,3 +22,6 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5
+
+# REPORT STEP
+export POST_FINAL_REPORT_TCL = $(WAKE_SEQ_FLOW)/final_report_end.tcl
