@@ -4,6 +4,7 @@ Run as a command bench: python3 -m easematch.flow [--out FOLDER]. It works in $S
 """
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -77,10 +78,22 @@ def slacks(output):
             found[name] = float(value)
         except ValueError:
             raise FlowError(f"{name} is not a number: {value!r}") from None
+        # OpenSTA gives an infinite slack where no path is constrained
+        if not math.isfinite(found[name]):
+            raise FlowError(f"{name} is {value}: no constrained path")
     for name in ("setup_slack", "hold_slack"):
         if name not in found:
             raise FlowError(f"the timing script printed no {name}")
     return found["setup_slack"], found["hold_slack"]
+
+
+def corner_figures(timings):
+    """Worst setup, hold and either slack over the (setup, hold) pairs of one corner's Liberty files."""
+    if not timings:
+        raise FlowError("a corner was not timed")
+    setup = min(setup for setup, _ in timings)
+    hold = min(hold for _, hold in timings)
+    return {"setup": setup, "hold": hold, "worst": min(setup, hold)}
 
 
 # RUNS
@@ -148,15 +161,15 @@ def main(argv=None):
         print(f"route_violations = {route_violations(report.read_text(), router_log.read_text())}")
 
         for corner, files in CORNERS.items():
-            worst = {"setup": [], "hold": []}
+            timings = []
             for name in files:
                 setup, hold = run_sta(results, liberty / name, work / f"sta_{Path(name).stem}.log")
                 print(f"# {name}: setup {setup:.4f} ns, hold {hold:.4f} ns")
-                worst["setup"].append(setup)
-                worst["hold"].append(hold)
-            print(f"setup_slack_{corner}_ns = {min(worst['setup']):.4f}")
-            print(f"hold_slack_{corner}_ns = {min(worst['hold']):.4f}")
-            print(f"worst_slack_{corner}_ns = {min(worst['setup'] + worst['hold']):.4f}")
+                timings.append((setup, hold))
+            figures = corner_figures(timings)
+            print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
+            print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")
+            print(f"worst_slack_{corner}_ns = {figures['worst']:.4f}")
     except FlowError as error:
         print(f"error: {error}")
         return 1

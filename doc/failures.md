@@ -203,3 +203,24 @@ in that run), the wake bench starts 7 ns sooner and runs power-down at 100 MHz, 
 sooner, the sleep window starts 20 ns sooner, and the latched wake rows run at the two extremes of the VDDP ramp.
 The next CI runs printed 174.3 (818b2d4) and 188.8 (f79ba0e), with the same figures. The same early-wake run took 6.7 minutes alone and 3.9 to 4.4 beside five others,
 so the total moves from run to run.
+
+## Sequencer flow stopped in clock-tree synthesis
+The first run of the sequencer through the stock OpenROAD flow ended with a segmentation fault in repair_timing
+after clock-tree synthesis, while it tried to repair four setup misses of about 4.3 ns. The misses were in the
+constraints: WAKE to WEAK_ON and FOOT_ON had a 2 ns bound, and a bound that ends at an output also takes that
+output's 4 ns budget, so the path was asked to take -2 ns. The bound to those two outputs is now the budget plus
+the 3 ns allowed inside. The flow then needs no setup repair, and it has not crashed since.
+
+## Register paths through the clock-gate enable untimed
+In OpenSTA the clock gate of wake_seq closes a loop: its enable is an OR of WAKE, the synchronizer and STRONG_ON,
+whose registers are clocked by the gate's own output. The timer cut the loop at the three register inputs of that
+OR, so the paths from the registers to WEAK_ON and FOOT_ON had no check at all. set_disable_timing on the gate's
+enable arc does not change where the loop is cut, because OpenSTA finds loops before it applies that constraint.
+The sign-off timing script now disconnects the enable pin of the gate in its own session, after reading the routed
+database and before reading the constraints. The register paths to WEAK_ON and FOOT_ON are then timed (1.84 ns of
+setup slack at the slow corner). The flow itself still times the design with the loop cut inside the OR.
+
+## Flow report step hung in the image step
+A later flow run stopped for over ten minutes in the last report step, after "Timing pin clkload0/X has a null net"
+from the GUI that draws the report images, with no display attached. The images are not used, so the report step
+now ends at its POST_FINAL_REPORT_TCL hook, after the parasitics and the final database are written.
