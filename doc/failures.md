@@ -221,6 +221,6 @@ database and before reading the constraints. The register paths to WEAK_ON and F
 setup slack at the slow corner). The flow itself still times the design with the loop cut inside the OR.
 
 ## Flow report step hung in the image step
-A later flow run stopped for over ten minutes in the last report step, after "Timing pin clkload0/X has a null net"
+A later flow run stood still for about ten minutes in the last report step, after "Timing pin clkload0/X has a null net"
 from the GUI that draws the report images, with no display attached. The images are not used, so the report step
 now ends at its POST_FINAL_REPORT_TCL hook, after the parasitics and the final database are written.
