@@ -38,14 +38,15 @@ class Waves:
         return self.time[index] + fraction * (self.time[index + 1] - self.time[index])
 
 
-def read(path):
+def read(path, scale="time"):
+    """Vectors of a wrdata file against its scale: time for a transient, v-sweep for a DC sweep."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path} is missing")
     lines = path.read_text().split("\n")
     names = [word.lower() for word in lines[0].split()]
-    if len(names) < 2 or names[0] != "time":
-        raise WaveError(f"{path}: the first line must name time and the vectors")
+    if len(names) < 2 or names[0] != scale:
+        raise WaveError(f"{path}: the first line must name {scale} and the vectors")
     try:
         rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
     except ValueError as error:
@@ -57,7 +58,7 @@ def read(path):
         raise WaveError(f"{path}: holds a value that is not a number")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise WaveError(f"{path}: time runs backwards")
+        raise WaveError(f"{path}: {scale} runs backwards")
     return Waves(time, {name: data[:, at] for at, name in enumerate(names) if at})
 
 
