@@ -1,9 +1,10 @@
-* model bench path: CLK to evaluate, replica search line, trip to strobe, and strobe to MATCH
+* model bench path: CLK to evaluate, search line, replica trip to strobe, and strobe to MATCH
 .include ../spice/tcam_word.sp
 .include ../spice/tcam_digit.sp
 .include ../spice/match_timing.sp
 
 .param vdd=1.8
+* The search bench found the strobe chain's edges late with ngspice's default truncation-error tolerance.
 .option trtol=2
 
 * SUPPLIES
@@ -33,8 +34,8 @@ xphase CLK SEL WEL RDYL STROBE EV WPH PCH_N LATCH_N VDDP VSS clock_phase
 xtiming EV PCH_N STROBE VDD VDDP VSSA VSS match_timing
 
 * EVALUATE LOAD
-* Sixteen search-line drivers, the true lines rising, each loaded as in the array: 16 stack gates in one device
-* and the estimated wire of 16 words.
+* Sixteen search-line drivers, the true lines rising, each loaded as in the array: 16 stack gates in one device,
+* the estimated wire of 16 words and its clamp.
 xsl0 high EV SL0 VDDP VSS sl_driver
 xslb0 low EV SLB0 VDDP VSS sl_driver
 xsl1 high EV SL1 VDDP VSS sl_driver
@@ -86,6 +87,23 @@ cwire_slb6 SLB6 VSS 22f
 cwire_sl7 SL7 VSS 22f
 cwire_slb7 SLB7 VSS 22f
 
+xclamp_sl0 SL0 CLAMP VSS power_clamp
+xclamp_slb0 SLB0 CLAMP VSS power_clamp
+xclamp_sl1 SL1 CLAMP VSS power_clamp
+xclamp_slb1 SLB1 CLAMP VSS power_clamp
+xclamp_sl2 SL2 CLAMP VSS power_clamp
+xclamp_slb2 SLB2 CLAMP VSS power_clamp
+xclamp_sl3 SL3 CLAMP VSS power_clamp
+xclamp_slb3 SLB3 CLAMP VSS power_clamp
+xclamp_sl4 SL4 CLAMP VSS power_clamp
+xclamp_slb4 SLB4 CLAMP VSS power_clamp
+xclamp_sl5 SL5 CLAMP VSS power_clamp
+xclamp_slb5 SLB5 CLAMP VSS power_clamp
+xclamp_sl6 SL6 CLAMP VSS power_clamp
+xclamp_slb6 SLB6 CLAMP VSS power_clamp
+xclamp_sl7 SL7 CLAMP VSS power_clamp
+xclamp_slb7 SLB7 CLAMP VSS power_clamp
+
 * PRECHARGE LOAD
 * Precharge gates of the 16 words of the array, as one device.
 xgates_pch VDDP PCH_N VDDP VDDP sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -108,13 +126,13 @@ xload_other3 MATCH_OTHER VSS VSS VDRV VDRV load_other3 sky130_fd_sc_hd__inv_1
 xclocks_p clocks_n STROBE VDDP VDDP sky130_fd_pr__pfet_01v8_hvt w=8.96 l=0.15 ad=2.6 as=2.6 pd=18.5 ps=18.5
 xclocks_n clocks_n STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.71 as=1.71 pd=12.3 ps=12.3
 
-.tran 10p 20n
-.save v(CLK) v(EV) v(xtiming.sl0) v(xtiming.ml) v(STROBE) v(MATCH)
+.tran 50p 20n
+.save v(CLK) v(EV) v(SL0) v(xtiming.ml) v(STROBE) v(MATCH)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata model_path.txt v(CLK) v(EV) v(xtiming.sl0) v(xtiming.ml) v(STROBE) v(MATCH)
+wrdata model_path.txt v(CLK) v(EV) v(SL0) v(xtiming.ml) v(STROBE) v(MATCH)
 .endc
 .end

@@ -4,6 +4,7 @@
 .include ../spice/match_timing.sp
 
 .param vdd=1.8
+* The search bench found the strobe chain's edges late with ngspice's default truncation-error tolerance.
 .option trtol=2
 
 * SUPPLIES
@@ -177,7 +178,7 @@ xload_second3 MATCH_SECOND VSS VSS VDRV VDRV load_second3 sky130_fd_sc_hd__inv_1
 xclocks_p clocks_n STROBE VDDP VDDP sky130_fd_pr__pfet_01v8_hvt w=8.96 l=0.15 ad=2.6 as=2.6 pd=18.5 ps=18.5
 xclocks_n clocks_n STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.71 as=1.71 pd=12.3 ps=12.3
 
-.tran 10p 22n
+.tran 50p 22n
 .save v(VDDP) v(CLK) v(MATCH_FIRST) v(MATCH_SECOND)
 
 .control

@@ -69,7 +69,10 @@ def ramp_capacitance(time, volts, current_in, low, high):
     down_current = np.interp(grid, down_volts, current_in[peak:][falling][::-1])
     up_slope = np.interp(grid, up_volts, slope[:peak][rising])
     down_slope = np.interp(grid, down_volts, slope[peak:][falling][::-1])
-    return float(np.mean((up_current - down_current) / (up_slope - down_slope)))
+    capacitance = float(np.mean((up_current - down_current) / (up_slope - down_slope)))
+    if capacitance <= 0:
+        raise ModelError(f"the ramp gives a capacitance of {capacitance:.4g} F; the current is taken the wrong way")
+    return capacitance
 
 
 def device(volts, current, supply, toward):
@@ -103,15 +106,18 @@ def clock_edges(wave, supply, count):
 
 
 def path_delays(path, trip, supply):
-    """CLK to EV, EV to the replica SL, replica ML at the trip to STROBE (each the worst of two searches), and
-    STROBE to MATCH settled, rising in the first search and falling in the second."""
+    """CLK to EV, EV to a search line at half supply, replica ML at the trip to STROBE (each the worst of two
+    searches), and STROBE to MATCH settled, rising in the first search and falling in the second.
+
+    The search line is one of the array's, with its array load. The replica's own line is loaded to match it.
+    """
     half = supply / 2
     edges = clock_edges(path, supply, 2)
     delays = {"t_clk_ev": 0.0, "t_sl": 0.0, "t_strobe": 0.0}
     for number, edge in enumerate(edges):
         evaluate = first_crossing(path, "v(ev)", half, True, edge)
-        line = first_crossing(path, "v(xtiming.sl0)", half, True, evaluate)
-        tripped = first_crossing(path, "v(xtiming.ml)", trip, False, line)
+        line = first_crossing(path, "v(sl0)", half, True, evaluate)
+        tripped = first_crossing(path, "v(xtiming.ml)", trip, False, evaluate)
         strobe = first_crossing(path, "v(strobe)", half, True, tripped)
         for name, delay in (("t_clk_ev", evaluate - edge), ("t_sl", line - evaluate), ("t_strobe", strobe - tripped)):
             delays[name] = max(delays[name], delay)

@@ -20,7 +20,7 @@ module easematch_model #(
 
   // PATH DELAYS
   parameter real t_clk_ev = 0.35e-9,     // CLK to evaluate phase (s)
-  parameter real t_sl = 0.15e-9,         // evaluate phase to the replica search line at half VDDP (s)
+  parameter real t_sl = 0.15e-9,         // evaluate phase to a search line at half VDDP (s)
   parameter real t_strobe = 0.35e-9,     // replica ML at the trip to STROBE (s)
   parameter real t_flag_rise = 0.3e-9,   // STROBE to a rising MATCH settled (s)
   parameter real t_flag_fall = 0.25e-9   // STROBE to a falling MATCH settled (s)
