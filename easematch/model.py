@@ -241,14 +241,16 @@ UNITS = {"i": ("ua", 1e6), "g": ("ms", 1e3), "c": ("ff", 1e15), "v": ("v", 1), "
 def main():
     folder, header, netlist, netlist_text, vdd = environment()
     parameters = measure_blocks(folder, header, netlist, netlist_text, vdd)
-    model = model_search_time(parameters, vdd, folder)
-    transistor = transistor_search_time(folder, header, netlist, netlist_text, vdd)
-    waves.report("t_search_model_ns", model * 1e9)
-    waves.report("t_search_transistor_ns", transistor * 1e9)
-    waves.report("t_search_error_pct", error_pct(model, transistor))
     for name, value in parameters.items():
         unit, scale = UNITS[name[0]]
         waves.report(f"{name}_{unit}", value * scale)
+    model = model_search_time(parameters, vdd, folder)
+    waves.report("t_search_model_ns", model * 1e9)
+
+    # The model's figures stand printed when the transistor search fails.
+    transistor = transistor_search_time(folder, header, netlist, netlist_text, vdd)
+    waves.report("t_search_transistor_ns", transistor * 1e9)
+    waves.report("t_search_error_pct", error_pct(model, transistor))
 
 
 if __name__ == "__main__":
