@@ -1,29 +1,31 @@
 // Real-number model of the easematch macro at its pins, with the analog timing from block parameters.
 `timescale 1ns / 1fs
 module easematch_model #(
+  // Defaults are the figures of the model bench at tt (1.8 V, 25 C, extracted word).
+
   // SUPPLY AND HEADER
   parameter real vdd = 1.8,              // V
-  parameter real i_weak = 0.8e-3,        // weak step at VDDP = 0 (A)
-  parameter real g_weak = 2.0e-3,        // weak step near VDD (S)
-  parameter real i_strong = 35e-3,       // strong step at VDDP = 0 (A)
-  parameter real g_strong = 80e-3,       // strong step near VDD (S)
-  parameter real i_hold = 60e-6,         // VDDP hold device at VDDP = VDD (A)
-  parameter real g_hold = 0.3e-3,        // VDDP hold device near 0 V (S)
-  parameter real c_vddp = 1.9e-12,       // F
+  parameter real i_weak = 640e-6,        // weak step at VDDP = 0 (A)
+  parameter real g_weak = 1.01e-3,       // weak step near VDD (S)
+  parameter real i_strong = 26.1e-3,     // strong step at VDDP = 0 (A)
+  parameter real g_strong = 41.5e-3,     // strong step near VDD (S)
+  parameter real i_hold = 174e-6,        // VDDP hold device at VDDP = VDD (A)
+  parameter real g_hold = 0.328e-3,      // VDDP hold device near 0 V (S)
+  parameter real c_vddp = 1.89e-12,      // header decoupling and drains (F)
 
   // MATCH LINE
-  parameter real i_stack = 75e-6,        // one read stack over the swing (A)
-  parameter real i_keeper = 4e-6,        // keeper while MISS is low (A)
-  parameter real i_precharge = 150e-6,   // precharge device over the swing (A)
-  parameter real c_ml = 28e-15,          // F
-  parameter real v_trip = 1.1,           // sense trip (V)
+  parameter real i_stack = 229e-6,       // one read stack over the swing (A)
+  parameter real i_keeper = 6.5e-6,      // keeper while MISS is low (A)
+  parameter real i_precharge = 123e-6,   // precharge device over the swing (A)
+  parameter real c_ml = 36.4e-15,        // F
+  parameter real v_trip = 0.929,         // sense trip (V)
 
   // PATH DELAYS
-  parameter real t_clk_ev = 0.35e-9,     // CLK to evaluate phase (s)
-  parameter real t_sl = 0.15e-9,         // evaluate phase to a search line at half VDDP (s)
-  parameter real t_strobe = 0.35e-9,     // replica ML at the trip to STROBE (s)
-  parameter real t_flag_rise = 0.3e-9,   // STROBE to a rising MATCH settled (s)
-  parameter real t_flag_fall = 0.25e-9   // STROBE to a falling MATCH settled (s)
+  parameter real t_clk_ev = 0.206e-9,    // CLK to evaluate phase (s)
+  parameter real t_sl = 0.140e-9,        // evaluate phase to a search line at half VDDP (s)
+  parameter real t_strobe = 0.343e-9,    // replica ML at the trip to STROBE (s)
+  parameter real t_flag_rise = 0.419e-9, // STROBE to a rising MATCH settled (s)
+  parameter real t_flag_fall = 0.412e-9  // STROBE to a falling MATCH settled (s)
 ) (
   input  logic        CLK, RST_N, WAKE,
   input  logic        SE, WE,
@@ -101,9 +103,13 @@ module easematch_model #(
     return c_vddp_run * vdd_run / current / STEPS;
   endfunction
 
+  function automatic logic vddp_settled();
+    return vddp < vddp_target() + vdd_run / STEPS / STEPS && vddp > vddp_target() - vdd_run / STEPS / STEPS;
+  endfunction
+
   always begin
     real step;
-    while (vddp > vddp_target() + vdd_run / STEPS / STEPS || vddp < vddp_target() - vdd_run / STEPS / STEPS) begin
+    while (!vddp_settled()) begin
       step = vddp_step();
       #(step / NS);
       vddp += header_current(vddp) * step / c_vddp_run;
@@ -217,14 +223,12 @@ module easematch_model #(
     int stacks [16];
     logic [15:0] miss;
     real start = vddp, to_strobe, elapsed, step;
-    realtime began;
 
     foreach (stacks[word]) stacks[word] = mismatches(word, key);
     searching = 1'b1;
     #((t_clk_ev_run + t_sl_run) / NS);
 
     // EVALUATE
-    began = $realtime;
     to_strobe = trip_time(1, start) + t_strobe_run;
     step = to_strobe / STEPS;
     for (int count = 1; count <= STEPS; count++) begin
@@ -233,7 +237,8 @@ module easematch_model #(
       foreach (ml[word]) ml[word] = ml_after((stacks[word] > 0) ? stacks[word] : 0, start, elapsed);
       ml_replica = ml_after(1, start, elapsed);
     end
-    foreach (miss[word]) miss[word] = (stacks[word] == 0) ? 1'b0 : (stacks[word] > 0) ? 1'b1 : 1'bx;
+    // SENSE AT THE STROBE
+    foreach (miss[word]) miss[word] = (stacks[word] < 0) ? 1'bx : (ml[word] < v_trip_run);
     fork
       drive_flags(miss);
       precharge(start);
