@@ -203,3 +203,30 @@ in that run), the wake bench starts 7 ns sooner and runs power-down at 100 MHz, 
 sooner, the sleep window starts 20 ns sooner, and the latched wake rows run at the two extremes of the VDDP ramp.
 The next CI runs printed 174.3 (818b2d4) and 188.8 (f79ba0e), with the same figures. The same early-wake run took 6.7 minutes alone and 3.9 to 4.4 beside five others,
 so the total moves from run to run.
+
+## Model bench block deck in gmin stepping
+The first model bench ran its DC sweeps of the match line and the header in the same deck as the search path, so
+every sweep point solved the flag registers, the replica word and sixteen search-line drivers as well, and each of
+the 1086 points went through dynamic gmin stepping: the deck took 3 minutes at tt. The sweeps now run in a deck of
+their own with the forced word and the header alone, and the path in another, 2 s and 4 s at ss_cold.
+
+## Match-line capacitance ramp short of the swing
+The capacitance ramp of the model bench first topped out at VDDP, so its falling slope began a step below VDDP
+and did not cover the swing up to VDDP, and the bench stopped. The triangle now tops out 5% above VDDP.
+
+## Strobe-chain faults that failed no row
+A planted fault was to shorten the strobe delay by one inverter pair. In a patched copy, signoff sim of mlmargin at
+ss_cold without mismatch gave ml_margin_miss 664 mV, against 765 mV without the fault: at the slow corner the
+replica's own sense takes about 160 ps from the trip to half swing, and the strobe buffer about 150 ps more, while a
+one-digit miss falls from the trip to about 0.1 V in about 250 ps, so the ML is far below the trip at the strobe
+with or without the margin pair. Other single slips in the strobe path gave 616 mV (the replica's sense output as
+the strobe, no delay cell), 652 mV (the replica's search line taken from EV) and 655 mV (every digit of the
+replica mismatched). The planted fault now takes both of the first two: 170 mV without mismatch, and 39.8 mV in the
+worst of 30 samples, 4 below the 100 mV of the specification.
+
+## Match-line margin above the flag's need
+With that fault, the model bench's transistor search at ss_cold without mismatch read the one-digit miss as a match,
+while the mlmargin bench gave its ML 170 mV below the trip at the strobe. The margin is judged at the ML, but the
+flag register samples MISS, which follows the ML through the sense inverter and must meet the register's setup
+time. A margin near the specification's 100 mV therefore does not show a correct flag; the design holds about
+700 mV at ss_cold, so nothing was changed.
