@@ -216,17 +216,17 @@ and did not cover the swing up to VDDP, and the bench stopped. The triangle now 
 
 ## Strobe-chain faults that failed no row
 A planted fault was to shorten the strobe delay by one inverter pair. In a patched copy, signoff sim of mlmargin at
-ss_cold without mismatch gave ml_margin_miss 664 mV, against 765 mV without the fault: at the slow corner the
+ss_cold without mismatch gave ml_margin_miss 664 mV, against 765 mV without the fault. At the slow corner the
 replica's own sense takes about 160 ps from the trip to half swing, and the strobe buffer about 150 ps more, while a
-one-digit miss falls from the trip to about 0.1 V in about 250 ps, so the ML is far below the trip at the strobe
-with or without the margin pair. Other single slips in the strobe path gave 616 mV (the replica's sense output as
-the strobe, no delay cell), 652 mV (the replica's search line taken from EV) and 655 mV (every digit of the
-replica mismatched). The planted fault now takes both of the first two: 170 mV without mismatch, and 39.8 mV in the
-worst of 30 samples, 4 below the 100 mV of the specification.
+one-digit miss falls from the trip to 0.2 V in about 250 ps, so the ML is far below the trip at the strobe with or
+without the margin pair. Other single slips in the strobe path gave 616 mV (the replica's sense output as the
+strobe, no delay cell), 652 mV (the replica's search line taken from EV) and 655 mV (every digit of the replica
+mismatched). The planted fault now takes both of the first two and drops the replica's search-line driver. It gave
+167 mV without mismatch, and 39.8 mV in the worst of 30 samples, 4 of them below the 100 mV of the specification.
 
 ## Match-line margin above the flag's need
 With that fault, the model bench's transistor search at ss_cold without mismatch read the one-digit miss as a match,
-while the mlmargin bench gave its ML 170 mV below the trip at the strobe. The margin is judged at the ML, but the
+while the mlmargin bench gave its ML 167 mV below the trip at the strobe. The margin is judged at the ML, but the
 flag register samples MISS, which follows the ML through the sense inverter and must meet the register's setup
 time. A margin near the specification's 100 mV therefore does not show a correct flag; the design holds about
 700 mV at ss_cold, so nothing was changed.
