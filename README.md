@@ -76,7 +76,7 @@ worst corner and, where it ran more than once, the range over the corners or sam
 | wake_time | at most 80 ns | 69.34 ns | ss_cold; 68.17 to 69.34 ns over 5 corners, CLK at 70 MHz | met |
 | wake_bits_kept | at least 256 bits | 256 bits | 5 corners | met |
 | search_energy | at most 12 pJ | 6.54 pJ | tt | met |
-| model_search_time | at most 15 % | no run | - | open: the model is not built |
+| model_search_time | at most 15 % | no run | - | not in this run: the model came later; doc/model.md gives 2.7 to 3.6 % from signoff sim |
 | logic_bench | at most 0 checks | no run | - | open: the sequencer's bench is not built |
 | logic_reset | at most 0 outputs | no run | - | open: the reset test is not built |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 ns | no run | - | open: the flow is not built |
@@ -190,10 +190,10 @@ everything that failed is listed in signoff/pending, which CI prints.
 | cells/ | leaf cells: xschem schematics and the scripts that type them out |
 | spice/ | the SPICE levels above the leaves; tcam_array, tcam_core and input_stage are typed out by scripts |
 | layout/ | the Magic script of the drawn word and the script of its plot |
-| rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice decks, one for each bench of the configuration, and their shared includes (macro.sp with its drivers and loads, the start states, and the stored patterns typed out by tools/gen_patterns.py) |
-| easematch/ | measurement code read by the benches' post scripts |
+| rtl/ | the wake-up sequencer in SystemVerilog, and the real-number model of the macro (rtl/model/) |
+| benches/ | ngspice decks for the benches of the configuration (with the model bench's search sequence in SystemVerilog), and their shared includes (macro.sp with its drivers and loads, the start states, and the stored patterns typed out by tools/gen_patterns.py) |
+| easematch/ | measurement code read by the benches' post scripts, and the command benches (retention, model) |
 | tools/ | generators and the synthesis script |
 | tests/ | pytest tests, and the planted faults (faults/, layout/, logic/) |
 | signoff/ | the sign-off configurations (easematch.toml, word.toml), the locked limits, the pending list, and crossings/ for make crossings |
-| doc/ | the design review table, the notes on design failures, the crossings table, and the plots of the results |
+| doc/ | the design review table, the notes on design failures, the crossings table, the model's notes, and the plots of the results |
