@@ -1,6 +1,7 @@
 """Model bench: block parameters from transistor runs, the real-number model in Icarus, and a transistor search."""
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -195,6 +196,8 @@ def measure_blocks(folder, header, netlist, netlist_text, vdd):
 def model_search_time(parameters, vdd, folder):
     """Search time of the model in Icarus with the block parameters, in seconds."""
     program = folder / "model.vvp"
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        raise ModelError("Icarus Verilog (iverilog, vvp) is not on the PATH")
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, MODEL_SOURCES)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:

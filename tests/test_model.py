@@ -267,15 +267,11 @@ def expected_search(parameters, vdd=VDD):
             + max(parameters["t_flag_rise"], parameters["t_flag_fall"]))
 
 
-needs_icarus = pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus Verilog is not installed")
-
-
-@needs_icarus
 def test_model_search_time_follows_its_equations(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed for the model"
     assert model.model_search_time(PARAMETERS, VDD, tmp_path) == pytest.approx(expected_search(PARAMETERS), rel=1e-4)
 
 
-@needs_icarus
 def test_model_with_twice_the_stack_current(tmp_path):
     faster = dict(PARAMETERS, i_stack=2 * PARAMETERS["i_stack"] - PARAMETERS["i_keeper"])
     slow = model.model_search_time(PARAMETERS, VDD, tmp_path)
@@ -284,7 +280,6 @@ def test_model_with_twice_the_stack_current(tmp_path):
     assert slow - fast == pytest.approx(fall / 2, rel=1e-3)
 
 
-@needs_icarus
 def test_model_takes_the_slower_flag_edge(tmp_path):
     swapped = dict(PARAMETERS, t_flag_rise=PARAMETERS["t_flag_fall"], t_flag_fall=PARAMETERS["t_flag_rise"])
     assert model.model_search_time(swapped, VDD, tmp_path) == pytest.approx(expected_search(PARAMETERS), rel=1e-4)
