@@ -283,3 +283,88 @@ def test_model_with_twice_the_stack_current(tmp_path):
 def test_model_takes_the_slower_flag_edge(tmp_path):
     swapped = dict(PARAMETERS, t_flag_rise=PARAMETERS["t_flag_fall"], t_flag_fall=PARAMETERS["t_flag_rise"])
     assert model.model_search_time(swapped, VDD, tmp_path) == pytest.approx(expected_search(PARAMETERS), rel=1e-4)
+
+
+# DC SWEEP FILES
+def test_sweep_file_reads_against_its_scale(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("v-sweep v(miss_forced) i(vmlsweep)\n0 1.8 -1e-6\n0.9 0.9 -3e-6\n1.8 0 -5e-6\n")
+    sweep = waves.read(path, "v-sweep")
+    assert list(sweep.time) == [0, 0.9, 1.8]
+    assert sweep["i(vmlsweep)"][2] == pytest.approx(-5e-6)
+    with pytest.raises(waves.WaveError):
+        waves.read(path)
+
+
+@pytest.mark.parametrize("text", [
+    "v-sweep i(vheader)\n0 1e-3\n0.9 nan\n1.8 0\n",
+    "v-sweep i(vheader)\n0 1e-3\n0.9\n",
+    "v-sweep i(vheader)\n0.9 1e-3\n0 2e-3\n",
+])
+def test_garbled_sweep_file_fails(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(waves.WaveError):
+        waves.read(path, "v-sweep")
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        waves.read(tmp_path / "model_ml_stack.txt", "v-sweep")
+
+
+# BLOCK FILES TO PARAMETERS
+def write_columns(path, scale, columns, name="v-sweep"):
+    names = list(columns)
+    rows = np.column_stack([scale] + [columns[name] for name in names])
+    lines = [" ".join([name] + names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def block_files(folder):
+    """Files of the line and path decks as ngspice writes them, for currents and delays of known size.
+
+    Source currents follow ngspice: positive into the source's positive node, so a device that pulls its node up
+    pushes a positive current into the bench source that holds the node.
+    """
+    volts = np.linspace(0, VDD, 181)
+    miss = sense_sweep(TRIP)[1]
+    keeper = np.full_like(volts, 6e-6)
+    write_columns(folder / "model_ml_keeper.txt", volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper})
+    write_columns(folder / "model_ml_stack.txt", volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper - 200e-6})
+    write_columns(folder / "model_ml_precharge.txt", volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper + 150e-6})
+    weak = np.minimum(600e-6, 1e-3 * (VDD - volts))
+    write_columns(folder / "model_header_weak.txt", volts, {"i(vheader)": weak})
+    write_columns(folder / "model_header_both.txt", volts, {"i(vheader)": weak + np.minimum(25e-3, 40e-3 * (VDD - volts))})
+    write_columns(folder / "model_header_hold.txt", volts, {"i(vheader)": -np.minimum(170e-6, 0.3e-3 * volts)})
+    time, line, line_in = triangle(36e-15, lambda v: 6e-6 + 0 * v)
+    _, supply, supply_in = triangle(1.9e-12, lambda v: -np.minimum(170e-6, 0.3e-3 * v))
+    write_columns(folder / "model_ramps.txt", time, {"v(ml_forced)": line, "i(vmlramp)": -line_in,
+                                                    "v(vddp_header)": supply, "i(vheader)": -supply_in}, "time")
+    path = path_waves((0.3 * NS, 0.2 * NS, 0.5 * NS), (0.3 * NS, 0.2 * NS, 0.5 * NS))
+    write_columns(folder / "model_path.txt", path.time, path.columns, "time")
+
+
+def test_block_files_give_the_parameters(tmp_path, monkeypatch):
+    block_files(tmp_path)
+    monkeypatch.setattr(model, "run_deck", lambda text, folder, name: "")
+    monkeypatch.setattr(model, "deck_text", lambda *arguments, **options: "")
+    found = model.measure_blocks(tmp_path, "header", "netlist", "", str(VDD))
+    expected = {
+        "i_stack": 200e-6, "i_keeper": 6e-6, "i_precharge": 150e-6, "c_ml": 36e-15, "v_trip": TRIP,
+        "i_weak": 600e-6, "g_weak": 1e-3, "i_strong": 25e-3, "g_strong": 40e-3, "i_hold": 170e-6, "g_hold": 0.3e-3,
+        "c_vddp": 1.9e-12, "t_clk_ev": 0.3 * NS, "t_sl": 0.2 * NS, "t_strobe": 0.5 * NS, "t_flag_rise": 0.4 * NS,
+        "t_flag_fall": 0.3 * NS,
+    }
+    assert set(found) == set(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_block_files_with_a_missing_sweep_fail(tmp_path, monkeypatch):
+    block_files(tmp_path)
+    (tmp_path / "model_header_hold.txt").unlink()
+    monkeypatch.setattr(model, "run_deck", lambda text, folder, name: "")
+    monkeypatch.setattr(model, "deck_text", lambda *arguments, **options: "")
+    with pytest.raises(waves.WaveError):
+        model.measure_blocks(tmp_path, "header", "netlist", "", str(VDD))
