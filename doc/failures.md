@@ -224,3 +224,30 @@ setup slack at the slow corner). The flow itself still times the design with the
 A later flow run stood still for about ten minutes in the last report step, after "Timing pin clkload0/X has a null net"
 from the GUI that draws the report images, with no display attached. The images are not used, so the report step
 now ends at its POST_FINAL_REPORT_TCL hook, after the parasitics and the final database are written.
+
+## Model bench block deck in gmin stepping
+The first model bench ran its DC sweeps of the match line and the header in the same deck as the search path, so
+every sweep point solved the flag registers, the replica word and sixteen search-line drivers as well, and each of
+the 1086 points went through dynamic gmin stepping: the deck took 3 minutes at tt. The sweeps now run in a deck of
+their own with the forced word and the header alone, and the path in another, 2 s and 4 s at ss_cold.
+
+## Match-line capacitance ramp short of the swing
+The capacitance ramp of the model bench first topped out at VDDP, so its falling slope began a step below VDDP
+and did not cover the swing up to VDDP, and the bench stopped. The triangle now tops out 5% above VDDP.
+
+## Strobe-chain faults that failed no row
+A planted fault was to shorten the strobe delay by one inverter pair. In a patched copy, signoff sim of mlmargin at
+ss_cold without mismatch gave ml_margin_miss 664 mV, against 765 mV without the fault. At the slow corner the
+replica's own sense takes about 160 ps from the trip to half swing, and the strobe buffer about 150 ps more, while a
+one-digit miss falls from the trip to 0.2 V in about 250 ps, so the ML is far below the trip at the strobe with or
+without the margin pair. Other single slips in the strobe path gave 616 mV (the replica's sense output as the
+strobe, no delay cell), 652 mV (the replica's search line taken from EV) and 655 mV (every digit of the replica
+mismatched). The planted fault now takes both of the first two and drops the replica's search-line driver. It gave
+167 mV without mismatch, and 39.8 mV in the worst of 30 samples, 4 of them below the 100 mV of the specification.
+
+## Match-line margin above the flag's need
+With that fault, the model bench's transistor search at ss_cold without mismatch read the one-digit miss as a match,
+while the mlmargin bench gave its ML 167 mV below the trip at the strobe. The margin is judged at the ML, but the
+flag register samples MISS, which follows the ML through the sense inverter and must meet the register's setup
+time. A margin near the specification's 100 mV therefore does not show a correct flag; the design holds about
+700 mV at ss_cold, so nothing was changed.
