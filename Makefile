@@ -3,7 +3,8 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot crossings clean
+.PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot crossings timing \
+	wake-period datasheet clean
 
 all: netlists sequencer layout
 
@@ -79,6 +80,23 @@ CROSSING_JOBS ?= 2
 crossings: all
 	$(PYTHON) tools/crossings.py run -j $(CROSSING_JOBS)
 	$(PYTHON) tools/crossings.py report
+
+# Outside CI: setup and hold of every input bus and CLK to MATCH by bisection, two corners at a time, gathered
+# into doc/timing.json. About 25 minutes a corner on one core.
+TIMING_CORNERS ?= ss_cold,ff_hot
+TIMING_COMMAND = signoff sim benches/analysis/timing.toml timing --corner $(TIMING_CORNERS) -j 2 --out build/analysis/timing
+timing: all
+	$(TIMING_COMMAND)
+	$(PYTHON) tools/timing_report.py build/analysis/timing "$(TIMING_COMMAND)"
+
+# The wake-up time against the CLK period from the real-number model; WAKE_RUN names a signoff folder whose
+# wake_time anchors it (for example build/signoff/easematch after CI).
+wake-period:
+	$(PYTHON) tools/wake_period.py $(if $(WAKE_RUN),--anchor $(WAKE_RUN))
+
+# The datasheet's and the README's tables from signoff folders: make datasheet RUNS="build/signoff/easematch ..."
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUNS)
 
 clean:
 	rm -rf build

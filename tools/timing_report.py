@@ -1,0 +1,63 @@
+"""Gather the timing bench's corners into doc/timing.json: python3 tools/timing_report.py RUN_FOLDER COMMAND."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "doc" / "timing.json"
+ORDER = ["ss_cold", "tt", "ff_hot", "sf_cold", "fs_hot"]
+NEEDED = ["corner", "date", "runs", "steps", "resolution_ns", "simulation_s", "clk_match_rise_min_ns",
+          "clk_match_rise_max_ns", "clk_match_fall_min_ns", "clk_match_fall_max_ns"] + [
+    f"{kind}_{bus}_ns" for kind in ("setup", "hold") for bus in ("se", "we", "key", "addr", "wdata", "wcare")]
+
+
+class TimingReportError(RuntimeError):
+    pass
+
+
+def corners(folder):
+    found = sorted(Path(folder).glob("spec/timing/*/timing.json"))
+    if not found:
+        raise TimingReportError(f"{folder} holds no spec/timing/CORNER/timing.json")
+    result = []
+    for path in found:
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise TimingReportError(f"{path}: {error}") from None
+        missing = [key for key in NEEDED if key not in data]
+        if missing:
+            raise TimingReportError(f"{path} lacks {', '.join(missing)}")
+        result.append(data)
+    return sorted(result, key=lambda data: ORDER.index(data["corner"]) if data["corner"] in ORDER else len(ORDER))
+
+
+def revision():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise TimingReportError("git rev-parse failed")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise TimingReportError("usage: tools/timing_report.py RUN_FOLDER COMMAND")
+    folder, command = arguments
+    report = {"generated_by": "tools/timing_report.py", "command": command, "folder": folder,
+              "revision": revision(), "corners": corners(folder)}
+    OUT.write_text(json.dumps(report, indent=1) + "\n")
+    for data in report["corners"]:
+        print(f"{data['corner']}: hold up to {max(data[key] for key in NEEDED if key.startswith('hold_')):.3f} ns, "
+              f"CLK to MATCH {data['clk_match_rise_min_ns']:.3f} to {data['clk_match_fall_max_ns']:.3f} ns")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except TimingReportError as error:
+        print(f"timing_report: {error}")
+        sys.exit(1)
