@@ -1,4 +1,9 @@
-"""Draw the datasheet plots from signoff run folders: python3 tools/plots.py SEARCH_RUN RETENTION_RUN."""
+"""Draw the datasheet plots from signoff run folders.
+
+    python3 tools/plots.py search=FOLDER:LABEL retention=FOLDER:LABEL margin=FOLDER:LABEL wake=FOLDER:LABEL
+
+Each FOLDER is one run of that bench (the folder that holds its waveform files). Any subset may be given.
+"""
 
 import sys
 from pathlib import Path
@@ -9,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from easematch import butterfly, retention, waves  # noqa: E402
+from easematch import butterfly, margin, retention, waves  # noqa: E402
 
 OUT = Path(__file__).resolve().parent.parent / "doc" / "plots"
 
@@ -57,13 +62,79 @@ def butterfly_plot(folder, label):
     figure.savefig(OUT / "butterfly.png", dpi=80)
 
 
+def margin_plot(folder, label):
+    search = waves.read(Path(folder) / margin.SEARCH_FILE)
+    vddp = margin.supply(search)
+    strobe = margin.strobe_time(search)
+    ns = search.time * 1e9
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(ns, search["v(ml_match)"], label="ML, all digits matching")
+    axis.plot(ns, search["v(ml_miss)"], label="ML, one digit mismatched")
+    axis.plot(ns, search["v(strobe)"], color="grey", linewidth=0.8, label="STROBE")
+    axis.axvline(strobe * 1e9, color="black", linestyle=":", linewidth=0.8)
+    axis.set_ylim(-0.4, vddp + 0.3)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("V")
+    axis.legend(loc="center right", fontsize=7)
+    axis.set_title(f"Match lines at the strobe, {label}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "margin.png", dpi=80)
+
+
+WAKE_TRACES = [("v(wake)", "WAKE"), ("v(xdut.xcore.vddp)", "VDDP"), ("v(ready)", "READY")]
+
+
+def wake_plot(folder, label):
+    pins = waves.read(Path(folder) / "wake_pins.txt")
+    ns = pins.time * 1e9
+    flags = [f"v(match{word})" for word in range(16) if f"v(match{word})" in pins]
+    if not flags:
+        raise waves.WaveError(f"{folder}: no MATCH pin in wake_pins.txt")
+    figure, axes = plt.subplots(len(WAKE_TRACES) + 2, 1, sharex=True, figsize=(8, 5.5))
+    axes[0].plot(ns, pins["v(clk)"], color="black", linewidth=0.6)
+    axes[0].set_ylabel("CLK")
+    for axis, (name, title) in zip(axes[1:], WAKE_TRACES):
+        axis.plot(ns, pins[name], linewidth=0.8)
+        axis.set_ylabel(title)
+    for name in flags:
+        axes[-1].plot(ns, pins[name], linewidth=0.6)
+    axes[-1].set_ylabel("MATCH")
+    for axis in axes:
+        axis.set_ylim(-0.2, 2.2)
+        axis.set_yticks([0, 1.8])
+    axes[-1].set_xlabel("time (ns)")
+    figure.suptitle(f"Wake bench, {label}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(OUT / "wake.png", dpi=80)
+
+
+PLOTS = {"search": search_plot, "retention": butterfly_plot, "margin": margin_plot, "wake": wake_plot}
+
+
+def parse(arguments):
+    chosen = {}
+    for argument in arguments:
+        kind, _, rest = argument.partition("=")
+        folder, _, label = rest.partition(":")
+        if kind not in PLOTS or not folder or not label:
+            raise SystemExit(f"plots: cannot read '{argument}'; give KIND=FOLDER:LABEL with KIND one of "
+                             f"{', '.join(PLOTS)}")
+        chosen[kind] = (folder, label)
+    if not chosen:
+        raise SystemExit("usage: tools/plots.py KIND=FOLDER:LABEL ...")
+    return chosen
+
+
 def main():
-    if len(sys.argv) != 5:
-        sys.exit("usage: tools/plots.py SEARCH_RUN SEARCH_LABEL RETENTION_RUN RETENTION_LABEL")
+    chosen = parse(sys.argv[1:])
     OUT.mkdir(parents=True, exist_ok=True)
-    search_plot(sys.argv[1], sys.argv[2])
-    butterfly_plot(sys.argv[3], sys.argv[4])
+    for kind, (folder, label) in chosen.items():
+        PLOTS[kind](folder, label)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (waves.WaveError, margin.MarginError, butterfly.ButterflyError) as error:
+        print(f"plots: {error}")
+        sys.exit(1)

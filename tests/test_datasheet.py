@@ -1,0 +1,200 @@
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import datasheet  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+ROWS, GOALS, CORNERS = datasheet.load_rows()
+
+
+def runs(*names):
+    return [datasheet.read_run(f"{name}={CASES / name}", ROWS, CORNERS) for name in names]
+
+
+def table_row(lines, name):
+    found = [line for line in lines if line.startswith(f"| {name} |")]
+    assert len(found) == 1, found
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+# FOLDERS
+def test_where_with_samples_and_conditions():
+    assert datasheet.parse_where("ff_hot sample 12", CORNERS) == ("ff_hot", 12, "")
+    assert datasheet.parse_where("ss_cold vdd=1.62 sample 3", CORNERS) == ("ss_cold", 3, "vdd=1.62")
+    assert datasheet.parse_where("tt", CORNERS) == ("tt", None, "")
+
+
+@pytest.mark.parametrize("where", ["nokit_hot", "ss_cold sample x", "", "tt; rm"])
+def test_garbled_where_fails(where):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_where(where, CORNERS)
+
+
+def test_table_spread_and_status():
+    lines = datasheet.electrical_table(ROWS, datasheet.gather(runs("run", "sim")))
+    search = table_row(lines, "search_time")
+    # judged, min, typ, max
+    assert search[2:6] == ["2.5", "1.1", "1.3", "2.5"]
+    assert search[-1] == "met"
+    margin = table_row(lines, "ml_margin_match")
+    assert margin[3:6] == ["740", "-", "880"]
+    assert margin[7] == "3"
+    wake = table_row(lines, "wake_time")
+    assert wake[2:6] == ["69.3", "68.2", "68.5", "69.3"]
+    assert wake[-1] == "met on the schematic"
+    assert table_row(lines, "model_search_time")[-1] == "not met"
+    assert table_row(lines, "search_energy")[-1] == "no run"
+
+
+def test_source_follows_the_extraction(tmp_path):
+    rows = {row["name"]: row for row in ROWS}
+    plain = datasheet.read_run(str(copy_case(tmp_path, "sim")), ROWS, CORNERS)
+    assert datasheet.source(rows["wake_time"], plain["values"]) == "schematic word and periphery"
+    (tmp_path / "sim" / "cells" / "tcam_word").mkdir(parents=True)
+    drawn = datasheet.read_run(str(tmp_path / "sim"), ROWS, CORNERS)
+    assert datasheet.source(rows["wake_time"], drawn["values"]) == "extracted word, schematic periphery"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source({"name": "x", "figure": "nokit.figure"}, [])
+
+
+def test_runs_add_up_and_later_value_wins(tmp_path):
+    later = copy_case(tmp_path, "sim")
+    (later / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                               "wake_time,ss_cold,70.1,ns,schematic\n"
+                                               "wake_time,sf_cold,69.9,ns,schematic\n")
+    first = runs("sim")[0]
+    second = datasheet.read_run(f"late={later}", ROWS, CORNERS)
+    both = datasheet.gather([first, second])["wake_time"]
+    values = {value["corner"]: (value["value"], value["run"]) for value in both["values"]}
+    assert values == {"tt": (68.5, "sim"), "ss_cold": (70.1, "late"), "ff_hot": (68.2, "sim"),
+                      "sf_cold": (69.9, "late")}
+    assert both["run"] == "sim, late"
+
+
+def test_goal_read_from_the_report():
+    lines = datasheet.goal_table(GOALS, runs("run"))
+    assert table_row(lines, "retention_snm_m4s_ss_mv")[2] == "456"
+    assert table_row(lines, "retention_snm_m4s_ff_mv")[2] == "no run"
+
+
+def test_model_table_without_run():
+    lines = datasheet.model_table(datasheet.gather(runs("run")), CORNERS)
+    assert "no run" in lines[-1]
+
+
+def copy_case(tmp_path, name):
+    target = tmp_path / name
+    shutil.copytree(CASES / name, target)
+    return target
+
+
+def test_missing_values_fail(tmp_path):
+    folder = copy_case(tmp_path, "run")
+    (folder / "spec" / "values.csv").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_run(str(folder), ROWS, CORNERS)
+
+
+def test_garbled_value_fails(tmp_path):
+    folder = copy_case(tmp_path, "sim")
+    path = folder / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("68.5", "sixty"))
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.read_run(str(folder), ROWS, CORNERS)
+
+
+def test_report_without_spec_fails(tmp_path):
+    folder = copy_case(tmp_path, "run")
+    (folder / "report.json").write_text(json.dumps({"figures": {}, "checks": {}}))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_run(str(folder), ROWS, CORNERS)
+
+
+def test_table_row_of_unknown_about_fails(tmp_path):
+    folder = copy_case(tmp_path, "sim")
+    path = folder / "spec" / "table.md"
+    path.write_text(path.read_text().replace("Wake pin", "Sleep pin"))
+    with pytest.raises(datasheet.DatasheetError, match="no row is about"):
+        datasheet.read_run(str(folder), ROWS, CORNERS)
+
+
+# BLOCKS
+def test_block_replaced_once():
+    text = "a\n<!-- x begin -->\nold\n<!-- x end -->\nb\n"
+    assert datasheet.replace_block(text, "x", ["new"], "doc") == "a\n<!-- x begin -->\nnew\n<!-- x end -->\nb\n"
+
+
+@pytest.mark.parametrize("text", ["a\n", "<!-- x end -->\n<!-- x begin -->\n", "<!-- x begin -->\n" * 2 + "<!-- x end -->"])
+def test_block_markers_missing_or_twisted_fail(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.replace_block(text, "x", ["new"], "doc")
+
+
+# AREA
+def test_area_estimate_parts():
+    cells = {"easematch": [("tcam_word", {}), ("tcam_word", {}), ("periphery", {}), ("sky130_fd_sc_hd__inv_1", {})],
+             "periphery": [("sky130_fd_pr__nfet_01v8", {}), ("sky130_fd_pr__pfet_01v8", {}),
+                           ("sky130_fd_pr__cap_mim_m3_1", {"w": "30", "l": "20"})],
+             "tcam_word": [("sky130_fd_pr__nfet_01v8", {})] * 4}
+    total, parts = datasheet.area_estimate(100.0, cells, {"sky130_fd_sc_hd__inv_1": 3.75}, 4)
+    assert parts == {"words": 200.0, "kit cells": 3.75, "MIM": 600.0, "devices": 50.0}
+    assert total == pytest.approx(853.75)
+
+
+def test_area_unknown_cell_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no netlist"):
+        datasheet.area_estimate(100.0, {"easematch": [("nokit_cell", {})]}, {}, 4)
+
+
+def test_lef_sizes():
+    text = "MACRO a\n  SIZE 1.0 BY 2.5 ;\nEND a\nMACRO b\n  SIZE 0.46 BY 2.72 ;\n"
+    assert datasheet.lef_sizes(text) == {"a": 2.5, "b": pytest.approx(1.2512)}
+
+
+# TIMING AND WAKE FILES
+def timing_corner(name, hold):
+    figures = {f"{kind}_{bus}_ns": 0.1 for kind in ("setup", "hold") for bus in ("se", "we", "key", "addr", "wdata",
+                                                                                   "wcare")}
+    figures["hold_key_ns"] = hold
+    figures.update({key: 1.0 for key in ("clk_match_rise_min_ns", "clk_match_rise_max_ns", "clk_match_fall_min_ns",
+                                         "clk_match_fall_max_ns")})
+    return {"corner": name, "date": "2026-12-25", "runs": 20, "steps": 8, "resolution_ns": 0.0137,
+            "simulation_s": 600.0, **figures}
+
+
+def test_timing_lines_order_of_corners(tmp_path):
+    path = tmp_path / "timing.json"
+    path.write_text(json.dumps({"command": "make timing", "revision": "abc",
+                                "corners": [timing_corner("ss_cold", 0.45), timing_corner("ff_hot", 0.2)]}))
+    lines = datasheet.timing_lines(path)
+    assert table_row(lines, "KEY")[3:5] == ["0.450", "0.200"]
+
+
+def test_timing_missing_figure_fails(tmp_path):
+    corner = timing_corner("ss_cold", 0.45)
+    del corner["hold_wcare_ns"]
+    path = tmp_path / "timing.json"
+    path.write_text(json.dumps({"corners": [corner]}))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.timing_lines(path)
+
+
+def test_wake_lines_mark_the_limit(tmp_path):
+    path = tmp_path / "wake.json"
+    points = [{"period_ns": 14.286, "formula_ns": 69.9, "model_ns": 69.0},
+              {"period_ns": 20.0, "formula_ns": 98.5, "model_ns": None}]
+    path.write_text(json.dumps({"points": points, "slowest_mhz": 61.3, "slowest_from": "the edge count"}))
+    lines = datasheet.wake_lines(path)
+    assert lines[2].endswith("| 69.0 | yes |")
+    assert lines[3].endswith("| no run | no |")
+
+
+def test_wake_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.wake_lines(tmp_path / "none.json")

@@ -1,0 +1,377 @@
+# easematch datasheet
+
+easematch is a 16-word by 8-digit ternary CAM hard macro for SKY130, built from 1.8 V devices only. A search
+compares an 8-digit key with all 16 words at once and returns 16 match flags a few nanoseconds after the CLK
+rising edge. Each stored digit is 0, 1 or X (matches either key bit). The macro keeps its contents in a power-down
+mode that cuts the periphery off its supply, and a wake-up sequencer brings it back in a weak and a strong header
+step.
+
+Each ternary digit is two read-decoupled 8T cells. Their read stacks, gated by the search lines, form the NOR
+pulldown of the word's match line, so a search never touches a storage node. The periphery sits behind a PMOS
+header, the array latches sit on a source-biased NMOS footer, and always-on NMOS clamps hold the wordlines, search
+lines and MATCH pins low while the periphery is off.
+
+## Block diagram
+
+```
+            CLK SE WE KEY ADDR WDATA WCARE                  WAKE RST_N
+                       |                                        |
+              +--------v---------+    LATCH_N           +-------v--------+
+              | input_stage      |<-------------+       | wake_seq       |
+              | latches, decode, |              |       | synchronizer,  |
+              | data encoding    |  SEL WEL RDYL|       | steps, READY,  |
+              +--+----+-----+----+--------->+---+----+  | clock gate     |
+                 |    |     |               |clock_  |  +--+--+--+--+---+
+             KEYL/N  ROW  DA/DB        CLK->|phase   |     |  |  |  |
+                 |    |     |               +-+--+--++  WEAK STRONG FOOT CLAMP
+           +-----v+ +-v----+ +v--------+  EV  |  |  |      |  |  |  |
+           |sl_   | |wl_   | |bl_      |<-----+ WPH PCH_N  |  |  |  |
+           |driver| |driver| |driver   |                   |  |  |  |
+           +--+---+ +--+---+ +--+------+        +----------v--v-+|  |
+              |SL/SLB  |WL      |BL/BLB        | power_header  ||  |
+           +--v--------v--------v-----------+  | VDD -> VDDP   ||  |
+           | tcam_array: 16 x tcam_word     |  +---------------+|  |
+           |  8 x tcam_digit (2 x 8T cell)  |  +----------------v+ |
+           |  match line, ml_sense -> MISS  |  | power_footer    | |
+           +---------------+----------------+  | VSSA -> VSS     | |
+                           | MISS[15:0]        +-----------------+ |
+           +---------------v---+  STROBE  +--------------+         |
+           | match_flag x 16   |<---------| match_timing |   power_clamp on
+           +---------+---------+          | replica word |   WL, SL, SLB
+                     |                    +--------------+
+                 MATCH[15:0]
+```
+
+CLK reaches clock_phase through an always-on clock gate beside the sequencer (an AND with WEAK_ON and a kit
+clock-gating latch enabled by READY), so a running CLK charges no gate of the powered-off periphery.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, always on |
+| CLK | input | operation and sequencer clock, at most 100 MHz, high and low times at least 4 ns each; may run in power-down |
+| RST_N | input | asynchronous reset of the sequencer; leaves the macro powered down |
+| WAKE | input | asynchronous level: high requests operation, low requests power-down |
+| READY | output | operations are accepted |
+| SE | input | search enable, captured at the CLK rising edge |
+| KEY[7:0] | input | search key, captured at the CLK rising edge |
+| WE | input | write enable, captured at the CLK rising edge |
+| ADDR[3:0] | input | row to write |
+| WDATA[7:0] | input | digit values to write |
+| WCARE[7:0] | input | care bits to write (a care bit of 0 stores X) |
+| MATCH[15:0] | output | 1 where the word matches; changes once per search and holds until the next one; 0 from power-down until the first search after wake-up |
+
+Every synchronous input passes a transparent-low latch (sky130_fd_sc_hd__dlxtn_1) that closes on the rising CLK
+edge, so its setup and hold are taken against that edge. RST_N and WAKE are asynchronous. WAKE is synchronized
+by two flip-flops in the sequencer, and RST_N clears the sequencer at once, so neither has a setup or hold time.
+
+## Operation
+
+| Edge with READY high | SE | WE | Result |
+|---|---|---|---|
+| search | 1 | 0 | MATCH[15:0] take the result of KEY against all 16 words |
+| write | x | 1 | word ADDR takes WDATA and WCARE; MATCH holds |
+| idle | 0 | 0 | no line moves, MATCH holds |
+
+SE and WE on the same edge perform the write alone. An operation is performed only at an edge at which READY was
+already high before the edge.
+
+### Search
+
+```
+CLK     ______/~~~~~~~~~~~~~~~\______________/~~~~~~~~
+SE,KEY  --X=========X---------------------------------   (X: may change)
+               tsu  |  th
+                    |<->|
+EV      ____________/~~~~~\___________________________   (internal, evaluate phase)
+MATCH   ============X=======================X==========
+                    |<-- tCM -->|              held until the next search
+```
+
+The key is latched at the rising edge. The evaluate phase raises the search lines, every mismatching word
+discharges its match line, and the replica word's strobe clocks the 16 flag registers. MATCH changes once, tCM
+(CLK to MATCH) after the edge, and holds until the next search.
+
+### Write
+
+```
+CLK     ______/~~~~~~~~~~~~~~~\___________
+WE,ADDR --X=========X---------------------
+WDATA,WCARE
+WPH     _______/~~~~~~~~~~~~~~~\__________   (internal, write phase, ends with CLK low)
+WL[ADDR]________/~~~~~~~~~~~~~~~\_________
+MATCH   ==================================   (unchanged)
+```
+
+The write phase lasts the CLK high time, so a high time of at least 4 ns is needed at every corner.
+
+### Wake-up
+
+```
+WAKE    ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+CLK     ~~~\___/~~~\___/~~~\___/~~~\___/~~~\___/~~~\___/~~~
+edge           1       2       3       4       5
+WEAK,FOOT  ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~   (at once, no clock)
+VDDP    ___/''''''''''''''''''~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~   (weak step ramp)
+STRONG  ___________________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~   (edge 3)
+READY   ___________________________________/~~~~~~~~~~~~~~~~~~~~~   (edge 4, clamps released)
+SE=1    ==================================================X=====   search at edge 5
+MATCH   ___________________________________________________X====
+```
+
+A rising WAKE turns the footer and the weak header on at once. The sequencer synchronizes WAKE at edges 1 and 2,
+turns the strong header on at edge 3, and raises READY and releases the clamps at edge 4. Edge 5 is the first
+edge at which READY is already high, so a user can hold SE high through wake-up and the first search happens
+there. The wake-up time is therefore the wait for edge 1, four CLK periods and the search, and it grows with the
+CLK period (see the section on the wake-up time below).
+
+### Power-down
+
+```
+WAKE    ~~~\_______________________________________________
+CLK     ~\___/~~~\___/~~~\___/~~~\___/~~~\___/~~~\___/~~~
+edge         1       2       3       4       5
+READY   ~~~~~~~~~~~~~~~~~~~~~~~~~\_________________________   (edge 3)
+CLAMP   _________________________________/~~~~~~~~~~~~~~~~   (edge 4, MATCH driven to 0)
+STRONG,WEAK,FOOT ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______   (edge 5, VDDP decays)
+```
+
+Power-down runs only through the synchronized WAKE: READY falls, the clamps turn on one edge later (MATCH goes
+to 0 and is held there), then both headers and the footer turn off. It is complete at most six CLK periods after
+WAKE falls, and CLK must run until then. In power-down CLK may keep running; the sequencer stops its own clock
+and the always-on gate keeps CLK away from the periphery.
+
+## Electrical characteristics
+
+Every row of the specification table and every own row of the configurations follows, with its limit, the figure
+that signoff judged (the worst value, or the statistic of a mean or sigma row), and the least, typical and
+greatest value over the corners and mismatch samples of the named run. Corners: tt (1.8 V, 25 C), ss_cold
+(1.62 V, -40 C, resistors and MIM high), ff_hot (1.98 V, 85 C, low), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V,
+85 C). A source of "extracted word, schematic periphery" means that the 16 words of the array and the replica
+word are the drawn word, extracted with its wiring capacitance, and every other block is its schematic with
+estimated wire loads.
+
+<!-- electrical begin -->
+Generated by tools/datasheet.py from the runs named below; edit the generator, not this table.
+
+- search ss_cold, earlier release: `signoff sim` folder /work/main/build/work/searcht2_500p, values written 2026-12-25 17:29 UTC
+- wake tt: `signoff sim` folder /work/main/build/work/v2_wake_tt, values written 2026-12-25 18:48 UTC
+- wake ss_cold: `signoff sim` folder /work/main/build/work/v2_wake_ss, values written 2026-12-25 18:48 UTC
+- wake ff_hot: `signoff sim` folder /work/main/build/work/v2_wake_ff, values written 2026-12-25 18:46 UTC
+- wake_early: `signoff sim` folder /work/main/build/work/solo_early, values written 2026-12-25 18:40 UTC
+- wake_latched: `signoff sim` folder /work/main/build/work/latched2_ss, values written 2026-12-25 15:50 UTC
+- sleep: `signoff sim` folder /work/main/build/work/sleepr_500p, values written 2026-12-25 16:21 UTC
+- energy: `signoff sim` folder /work/main/build/work/energy_ss, values written 2026-12-25 15:42 UTC
+- mlmargin: `signoff sim` folder build/work/mlm_s3, values written 2026-12-25 20:56 UTC
+- word: `signoff run` report build/signoff/word, values written 2026-12-25 20:54 UTC
+
+| Row | Limit | Judged | Min | Typ (tt) | Max | Corners | Samples | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | at least 256 flags | 256 | 256 | - | 256 | ss_cold | none | extracted word, schematic periphery | search ss_cold, earlier release | met on the schematic |
+| function | at least 256 flags | 256 | 256 | - | 256 | ss_cold | none | extracted word, schematic periphery | search ss_cold, earlier release | met on the schematic |
+| search_time | at most 5 ns | 2.4438 | 2.444 | - | 2.444 | ss_cold | none | extracted word, schematic periphery | search ss_cold, earlier release | met on the schematic |
+| search_time_stretch | at most 3 ns (stretch) | 2.4438 | 2.444 | - | 2.444 | ss_cold | none | extracted word, schematic periphery | search ss_cold, earlier release | met on the schematic (stretch) |
+| ml_margin_match | at least 100 mV | 777.7 | 777.7 | - | 869.3 | ff_hot | 3 | extracted word, schematic periphery | mlmargin | met on the schematic |
+| ml_margin_miss | at least 100 mV | 882.38 | 882.4 | - | 969.1 | ff_hot | 3 | extracted word, schematic periphery | mlmargin | met on the schematic |
+| retention_snm_mean_ss (mean) | at least 60 mV | - | - | - | - | - | - | extracted word, schematic periphery | - | no run |
+| retention_snm_sigma_ss (sigma) | at most 187.5 mV | - | - | - | - | - | - | extracted word, schematic periphery | - | no run |
+| retention_snm_mean_ff (mean) | at least 60 mV | - | - | - | - | - | - | extracted word, schematic periphery | - | no run |
+| retention_snm_sigma_ff (sigma) | at most 187.5 mV | - | - | - | - | - | - | extracted word, schematic periphery | - | no run |
+| sleep_current | at most 3 uA | 0.37067 | 0.3707 | - | 0.3707 | ff_hot | none | extracted word, schematic periphery | sleep | met on the schematic |
+| sleep_current_stretch | at most 1 uA (stretch) | 0.37067 | 0.3707 | - | 0.3707 | ff_hot | none | extracted word, schematic periphery | sleep | met on the schematic (stretch) |
+| wake_time | at most 80 ns | 68.513, 69.338, 68.171 | 68.17 | 68.51 | 69.34 | tt, ss_cold, ff_hot | none | extracted word, schematic periphery | wake tt, wake ss_cold, wake ff_hot | met on the schematic |
+| wake_bits_kept | at least 256 bits | 256 | 256 | 256 | 256 | tt, ss_cold, ff_hot | none | extracted word, schematic periphery | wake tt, wake ss_cold, wake ff_hot | met on the schematic |
+| search_energy | at most 12 pJ | 5.1338 | 5.134 | - | 5.134 | ss_cold | none | extracted word, schematic periphery | energy | met on the schematic |
+| model_search_time | at most 15 % | - | - | - | - | - | - | model against a transistor search | - | no run |
+| logic_bench | at most 0 checks | - | - | - | - | - | - | sequencer RTL in Icarus | - | no run |
+| logic_reset | at most 0 outputs | - | - | - | - | - | - | sequencer RTL in Icarus | - | no run |
+| flow_routing | at most 0 violations | - | - | - | - | - | - | sequencer gates, OpenROAD | - | no run |
+| flow_slack_slow | at least 0 ns | - | - | - | - | - | - | sequencer gates, OpenROAD | - | no run |
+| flow_slack_fast | at least 0 ns | - | - | - | - | - | - | sequencer gates, OpenROAD | - | no run |
+| search_cells_kept | at most 0 bits | 0 | 0 | - | 0 | ss_cold | none | extracted word, schematic periphery | search ss_cold, earlier release | met on the schematic |
+| sl_rise | at most 0.4 ns | 0.19185 | 0.188 | - | 0.1918 | ff_hot | 3 | extracted word, schematic periphery | mlmargin | met on the schematic |
+| wake_match_low | at most 0 flags | 0 | 0 | 0 | 0 | tt, ss_cold, ff_hot | none | extracted word, schematic periphery | wake tt, wake ss_cold, wake ff_hot | met on the schematic |
+| sleep_match_low | at most 0 flags | 0 | 0 | 0 | 0 | tt, ss_cold, ff_hot | none | extracted word, schematic periphery | wake tt, wake ss_cold, wake ff_hot | met on the schematic |
+| wake_no_write | at most 50 % | 0.76697, 0.44704, 0.92531 | 0.447 | 0.767 | 0.9253 | tt, ss_cold, ff_hot | none | extracted word, schematic periphery | wake tt, wake ss_cold, wake ff_hot | met on the schematic |
+| wake_latched_bits_kept | at least 256 bits | 256 | 256 | - | 256 | ss_cold | none | extracted word, schematic periphery | wake_latched | met on the schematic |
+| wake_latched_no_write | at most 50 % | 0.44656 | 0.4466 | - | 0.4466 | ss_cold | none | extracted word, schematic periphery | wake_latched | met on the schematic |
+| wake_latched_match_low | at most 0 flags | 0 | 0 | - | 0 | ss_cold | none | extracted word, schematic periphery | wake_latched | met on the schematic |
+| sleep_steps_time | at most 60 ns | 50.395, 51.119, 50.12 | 50.12 | 50.4 | 51.12 | tt, ss_cold, ff_hot | none | extracted word, schematic periphery | wake tt, wake ss_cold, wake ff_hot | met on the schematic |
+| clamp_step_current | at most 200 uA | 43.983, 40.781, 74.418 | 40.78 | 43.98 | 74.42 | tt, ss_cold, ff_hot | none | extracted word, schematic periphery | wake tt, wake ss_cold, wake ff_hot | met on the schematic |
+| wake_early_bits_kept | at least 256 bits | 256 | 256 | - | 256 | ss_cold | none | extracted word, schematic periphery | wake_early | met on the schematic |
+| wake_early_vdd_droop | at least 98 % | 99.871 | 99.87 | - | 99.87 | ss_cold | none | extracted word, schematic periphery | wake_early | met on the schematic |
+| wake_early_peak_current | at most 5 mA | 0.96646 | 0.9665 | - | 0.9665 | ss_cold | none | extracted word, schematic periphery | wake_early | met on the schematic |
+| wake_early_no_early_strobe | at most 0 strobes | 0 | 0 | - | 0 | ss_cold | none | extracted word, schematic periphery | wake_early | met on the schematic |
+| wake_early_post_faults | at most 0 faults | 0 | 0 | - | 0 | ss_cold | none | extracted word, schematic periphery | wake_early | met on the schematic |
+| wake_no_early_strobe | at most 0 strobes | 0 | 0 | 0 | 0 | tt, ss_cold, ff_hot | none | extracted word, schematic periphery | wake tt, wake ss_cold, wake ff_hot | met on the schematic |
+| wake_post_faults | at most 0 faults | 0 | 0 | 0 | 0 | tt, ss_cold, ff_hot | none | extracted word, schematic periphery | wake tt, wake ss_cold, wake ff_hot | met on the schematic |
+| wake_latched_no_early_strobe | at most 0 strobes | 0 | 0 | - | 0 | ss_cold | none | extracted word, schematic periphery | wake_latched | met on the schematic |
+| wake_latched_post_faults | at most 0 faults | 0 | 0 | - | 0 | ss_cold | none | extracted word, schematic periphery | wake_latched | met on the schematic |
+| ml_miss_fall | at most 0.6 ns | 0.3754 | 0.1787 | 0.2398 | 0.3754 | tt, ss_cold, ff_hot | none | extracted word alone | word | met |
+
+| Goal | Bound | Figure | Run |
+|---|---|---|---|
+| retention_snm_m4s_ss_mv | at least 60 | no run | - |
+| retention_snm_m4s_ff_mv | at least 60 | no run | - |
+<!-- electrical end -->
+
+## Input timing
+
+We take the setup and hold time of each input bus against the rising CLK edge at the pins, through the real
+input stage, the always-on clock gate and clock_phase, by bisection (`make timing`, outside CI). The bench
+(benches/analysis/timing.sp with easematch/timing.py) holds the input stage, clock_phase, the 48 line drivers,
+match_timing, two drawn words with their flags and four inverter loads each, and the other 14 words as lumped
+gate and wire loads. Every pin is driven by a kit buffer. The figures are the pins' half-supply crossings against
+the CLK pin's, at the last passing step of each bisection.
+
+A step passes for a bus when:
+
+- SE and WE: the phase that they select (EV for a search, WPH for a write) rises at most 10 % of its reference
+  delay late and stays high for at least 90 % of its reference width, or stays below 10 % of the supply where no
+  operation was latched;
+- KEY, ADDR, WDATA and WCARE: every node that the bus drives into the array drivers (KEYL and KEYN, the 16
+  decoded rows, DA and DB) is within 10 % of its rail, at the value that the edge must latch, throughout the
+  window in which its phase is above 10 % of the supply in the reference run.
+
+Both directions of every bus are taken in the same step (for example KEY0 rising while KEY1 falls), and a bus
+passes only when all of its checks pass. A negative setup time means that the data may change after the edge,
+and a negative hold time that it may change before it.
+
+<!-- timing begin -->
+Generated by tools/datasheet.py from doc/timing.json, which `make timing` writes.
+
+Command: `quick test` on revision 48e0a1a with uncommitted changes.
+
+| Pin | Setup at tt (ns) | Hold at tt (ns) |
+|---|---|---|
+| SE | 0.200 | 0.331 |
+| WE | 0.200 | 0.331 |
+| KEY | 0.200 | 0.331 |
+| ADDR | 0.200 | 0.331 |
+| WDATA | 0.200 | 0.331 |
+| WCARE | 0.200 | 0.331 |
+
+| CLK to MATCH (ns) | tt |
+|---|---|
+| rise, fastest | 1.444 |
+| rise, slowest | 1.445 |
+| fall, fastest | 1.503 |
+| fall, slowest | 1.504 |
+
+| Run | tt |
+|---|---|
+| date | 2026-12-25 |
+| simulations (bisection steps) | 6 (1) |
+| resolution (ns) | 2.750 |
+| ngspice time (min) | 7.1 |
+<!-- timing end -->
+
+A user's flip-flop on the same CLK changes its output about 0.3 ns after the edge, so every hold time must sit
+below that with margin.
+
+## Wake-up time against the CLK period
+
+The sequencer counts CLK edges, so the wake-up time is the wait from WAKE to edge 1, four CLK periods to the first
+usable edge, and the search:
+
+    t_wake = t_low + 4 T + t_search
+
+The worst case is WAKE rising just after a falling edge. A WAKE that rises while CLK is high passes the
+sequencer's clock gate as an early edge and takes edge 1 at once, so the wait is the CLK low time t_low, which is
+T - 4 ns at the shortest allowed high time. With t_search at most 2.45 ns (ss_cold), 80 ns holds down to
+T = (80 + 4 - 2.45) / 5 = 16.3 ns, about 61.3 MHz. A CLK of 50 % duty cycle waits only T/2 and holds down to
+about 58 MHz.
+
+<!-- wake begin -->
+Generated by tools/datasheet.py from doc/wake_period.json, which `make wake-period` writes.
+
+| CLK (MHz) | Period (ns) | Edge count bound (ns) | Model (ns) | Meets 80 ns |
+|---|---|---|---|---|
+| 100.0 | 10.00 | 48.5 | no run | yes |
+| 80.0 | 12.50 | 61.0 | no run | yes |
+| 70.0 | 14.29 | 69.9 | no run | yes |
+| 66.7 | 15.00 | 73.5 | no run | yes |
+| 62.5 | 16.00 | 78.5 | no run | yes |
+| 60.6 | 16.50 | 81.0 | no run | no |
+| 58.8 | 17.00 | 83.5 | no run | no |
+| 57.1 | 17.50 | 86.0 | no run | no |
+| 50.0 | 20.00 | 98.5 | no run | no |
+| 40.0 | 25.00 | 123.5 | no run | no |
+| 30.0 | 33.30 | 164.9 | no run | no |
+| 20.0 | 50.00 | 248.4 | no run | no |
+| 10.0 | 100.00 | 498.4 | no run | no |
+
+Slowest CLK that meets 80 ns: 61.3 MHz (period 16.31 ns), from the edge count (the model was left out).
+<!-- wake end -->
+
+![Wake-up time against the CLK period](plots/wake_period.png)
+
+## Crossings of the ranges
+
+The block benches were run once, outside CI, at the crossings of the supply, temperature and MIM ranges that the
+corners leave out (slow and cold at the low supply, fast and hot at the low supply, slow and hot, fast and cold at
+the high supply, the skewed processes hot and cold, and the MIM and resistors against the transistors). The table
+in the crossings report was made on revision c049248. Every crossing met every row of the sleep, mlmargin, wake and
+retention benches. The tightest figures were a wake-up time of 69.37 ns (ss, -40 C, 1.62 V, MIM and resistors
+low), a match margin of 556.6 mV (ss, 85 C, 1.62 V) and a retention mean less four sigma of 416.9 mV (sf, 85 C,
+1.62 V). The wake bench of that revision kept CLK at 70 MHz through power-down and bounded the power-down steps at
+85 ns, six of those periods; the benches of today run power-down at 100 MHz against 60 ns.
+
+## Area
+
+Area binds nothing. Only tcam_word is drawn; the rest of the macro is an estimate from its netlists.
+
+<!-- area begin -->
+Generated by tools/datasheet.py from the runs named below; edit the generator, not this table.
+
+| Part | Area (um2) | How it is known |
+|---|---|---|
+| tcam_word, one drawn word | 529.4 | drawn, tcam_word.area_um2 of word |
+| 17 words (array and replica) | 9000 | 17 drawn words |
+| kit standard cells (input stage, CLK gate, sequencer) | 1499 | estimate: the kit's LEF sizes, no routing |
+| VDDP decoupling MIM | 900 | estimate: the plate of the schematic's capacitor |
+| other periphery devices | 2057 | estimate: the drawn word's area per device |
+| whole macro | about 13500 | estimate, not drawn; area binds nothing |
+<!-- area end -->
+
+## Model agreement
+
+The real-number model (easematch_model) is compared with the transistors on search time at each corner. The
+model bench runs its own transistor search of the search path at the same corner and prints the error of the
+model's search time against it as model.t_search_error_pct, which the specification bounds at 15 %.
+
+<!-- model begin -->
+Generated by tools/datasheet.py from the runs named below; edit the generator, not this table.
+
+| Corner | model.t_search_error_pct | Compared with | Run |
+|---|---|---|---|
+| - | no run | the model bench's own transistor search of the search path | - |
+<!-- model end -->
+
+## Known limits
+
+- Only tcam_word is drawn and extracted (its 16 cells, match line and sense). Every other block (line drivers,
+  clock_phase, match_timing's margin chain, match_flag, input stage, header, footer, clamps and the sequencer's
+  gates) is its schematic or the kit's cell netlist, with estimated wire loads. The bit and search lines between
+  the words get their wire from the extracted words, and the short runs from the drivers to the array edge are not
+  modelled.
+- The macro's area above is an estimate; nothing but the word has a layout, so there is no LEF or Liberty view.
+- The real-number model leaves out the analog detail of the transistors: mismatch, the keeper fight on the match
+  line and its undershoot, supply droop, leakage and the charge drawn in power-down. It models the search, write
+  and wake-up timing with lumped delays and currents per corner.
+- The setup and hold bench lumps 14 of the 16 words; the search bench, which runs all 16 drawn words, gives the
+  search time that the specification judges.
+- Noise is not simulated (ngspice devices are silent in transient).
+
+## Plots
+
+![Search bench at tt: CLK and four of the sixteen MATCH pins](plots/search.png)
+
+![Match lines of the margin bench at the strobe](plots/margin.png)
+
+![Wake-up: VDDP, READY and MATCH](plots/wake.png)
+
+![Hold butterfly of one mismatch sample at ss_cold, 1.62 V](plots/butterfly.png)
+
+![The drawn word](plots/word_layout.png)
