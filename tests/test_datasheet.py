@@ -198,3 +198,14 @@ def test_wake_lines_mark_the_limit(tmp_path):
 def test_wake_missing_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.wake_lines(tmp_path / "none.json")
+
+
+def test_plot_sources(tmp_path):
+    path = tmp_path / "sources.json"
+    path.write_text(json.dumps({"wake.png": {"folder": "build/x", "label": "tt"}}))
+    assert datasheet.plot_lines(path) == ["- plots/wake.png: tt, from build/x"]
+    path.write_text(json.dumps({"wake.png": {"label": "tt"}}))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.plot_lines(path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.plot_lines(tmp_path / "none.json")

@@ -5,6 +5,7 @@
 Each FOLDER is one run of that bench (the folder that holds its waveform files). Any subset may be given.
 """
 
+import json
 import sys
 from pathlib import Path
 
@@ -17,6 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from easematch import butterfly, margin, retention, waves  # noqa: E402
 
 OUT = Path(__file__).resolve().parent.parent / "doc" / "plots"
+SOURCES = OUT / "sources.json"  # the run folder and label of each plot, read by tools/datasheet.py
+FILES = {"search": "search.png", "retention": "butterfly.png", "margin": "margin.png", "wake": "wake.png"}
 
 
 def search_plot(folder, label):
@@ -128,8 +131,11 @@ def parse(arguments):
 def main():
     chosen = parse(sys.argv[1:])
     OUT.mkdir(parents=True, exist_ok=True)
+    sources = json.loads(SOURCES.read_text()) if SOURCES.is_file() else {}
     for kind, (folder, label) in chosen.items():
         PLOTS[kind](folder, label)
+        sources[FILES[kind]] = {"folder": folder, "label": label}
+    SOURCES.write_text(json.dumps(sources, indent=1, sort_keys=True) + "\n")
 
 
 if __name__ == "__main__":

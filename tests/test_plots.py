@@ -1,0 +1,29 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import plots  # noqa: E402
+
+
+def test_arguments_read():
+    chosen = plots.parse(["wake=build/a:tt, first", "margin=build/b:ff_hot"])
+    assert chosen == {"wake": ("build/a", "tt, first"), "margin": ("build/b", "ff_hot")}
+
+
+@pytest.mark.parametrize("argument", ["nokit=build/a:tt", "wake=build/a", "wake=:tt", "build/a"])
+def test_garbled_argument_fails(argument):
+    with pytest.raises(SystemExit):
+        plots.parse([argument])
+
+
+def test_wake_plot_without_match_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "OUT", tmp_path)
+    time = np.linspace(0, 1e-7, 50)
+    rows = "\n".join(f"{t:.6e} 0 0 0 0" for t in time)
+    (tmp_path / "wake_pins.txt").write_text("time v(CLK) v(WAKE) v(xdut.xcore.vddp) v(READY)\n" + rows + "\n")
+    with pytest.raises(plots.waves.WaveError):
+        plots.wake_plot(tmp_path, "tt")
