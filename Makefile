@@ -87,7 +87,7 @@ TIMING_CORNERS ?= ss_cold,ff_hot
 TIMING_COMMAND = signoff sim benches/analysis/timing.toml timing --corner $(TIMING_CORNERS) -j 2 --out build/analysis/timing
 timing: all
 	$(TIMING_COMMAND)
-	$(PYTHON) tools/timing_report.py build/analysis/timing "$(TIMING_COMMAND)"
+	$(PYTHON) tools/timing_report.py "$(TIMING_COMMAND)" build/analysis/timing
 
 # The wake-up time against the CLK period from the real-number model; WAKE_RUN names a signoff folder whose
 # wake_time anchors it (for example build/signoff/easematch after CI).

@@ -1,4 +1,4 @@
-"""Gather the timing bench's corners into doc/timing.json: python3 tools/timing_report.py RUN_FOLDER COMMAND."""
+"""Gather the timing bench's corners into doc/timing.json: python3 tools/timing_report.py COMMAND RUN_FOLDER...."""
 
 import json
 import subprocess
@@ -17,10 +17,13 @@ class TimingReportError(RuntimeError):
     pass
 
 
-def corners(folder):
-    found = sorted(Path(folder).glob("spec/timing/*/timing.json"))
-    if not found:
-        raise TimingReportError(f"{folder} holds no spec/timing/CORNER/timing.json")
+def corners(*folders):
+    found = []
+    for folder in folders:
+        here = sorted(Path(folder).glob("spec/timing/*/timing.json"))
+        if not here:
+            raise TimingReportError(f"{folder} holds no spec/timing/CORNER/timing.json")
+        found += here
     result = []
     for path in found:
         try:
@@ -30,6 +33,8 @@ def corners(folder):
         missing = [key for key in NEEDED if key not in data]
         if missing:
             raise TimingReportError(f"{path} lacks {', '.join(missing)}")
+        if any(other["corner"] == data["corner"] for other in result):
+            raise TimingReportError(f"{data['corner']} is given twice")
         result.append(data)
     return sorted(result, key=lambda data: ORDER.index(data["corner"]) if data["corner"] in ORDER else len(ORDER))
 
@@ -44,11 +49,11 @@ def revision():
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise TimingReportError("usage: tools/timing_report.py RUN_FOLDER COMMAND")
-    folder, command = arguments
-    report = {"generated_by": "tools/timing_report.py", "command": command, "folder": folder,
-              "revision": revision(), "corners": corners(folder)}
+    if len(arguments) < 2:
+        raise TimingReportError("usage: tools/timing_report.py COMMAND RUN_FOLDER...")
+    command, folders = arguments[0], arguments[1:]
+    report = {"generated_by": "tools/timing_report.py", "command": command, "folders": folders,
+              "revision": revision(), "corners": corners(*folders)}
     OUT.write_text(json.dumps(report, indent=1) + "\n")
     for data in report["corners"]:
         print(f"{data['corner']}: hold up to {max(data[key] for key in NEEDED if key.startswith('hold_')):.3f} ns, "
