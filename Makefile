@@ -89,10 +89,13 @@ timing: all
 	$(TIMING_COMMAND)
 	$(PYTHON) tools/timing_report.py "$(TIMING_COMMAND)" build/analysis/timing
 
-# The wake-up time against the CLK period from the real-number model; WAKE_RUN names a signoff folder whose
-# wake_time anchors it (for example build/signoff/easematch after CI).
+# The wake-up time against the CLK period from the real-number model. MODEL_RUN names a signoff folder of the
+# model bench that gives the model its MODEL_CORNER parameters, and WAKE_RUN one whose wake_time anchors it (both
+# build/signoff/easematch after CI).
+MODEL_CORNER ?= ss_cold
 wake-period:
-	$(PYTHON) tools/wake_period.py $(if $(WAKE_RUN),--anchor $(WAKE_RUN))
+	$(PYTHON) tools/wake_period.py $(if $(MODEL_RUN),--params $(MODEL_RUN) --corner $(MODEL_CORNER)) \
+	  $(if $(WAKE_RUN),--anchor $(WAKE_RUN))
 
 # The datasheet's and the README's tables from signoff folders: make datasheet RUNS="build/signoff/easematch ..."
 datasheet:

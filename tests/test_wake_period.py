@@ -72,3 +72,52 @@ def test_model_bench_counts_periods(tmp_path):
     at_10, at_20 = model(10.0, 4.0), model(20.0, 4.0)
     assert at_20 - at_10 == pytest.approx(50.0, abs=0.01)
     assert model(20.0, 4.0) - model(20.0, 10.0) == pytest.approx(6.0, abs=0.01)
+
+
+MODEL_LOG = """t_search_model_ns = 1.93826
+t_search_error_pct = 3.1765
+i_stack_ua = 166.461
+i_keeper_ua = 4.15918
+i_precharge_ua = 73.2446
+c_ml_ff = 37.0057
+v_trip_v = 0.786168
+i_weak_ua = 341.009
+g_weak_ms = 0.755585
+i_strong_ua = 13461.8
+g_strong_ms = 31.0133
+i_hold_ua = 116.921
+g_hold_ms = 0.287176
+c_vddp_ff = 2113.02
+t_clk_ev_ns = 0.312092
+t_sl_ns = 0.198559
+t_strobe_ns = 0.535491
+t_flag_rise_ns = 0.652728
+t_flag_fall_ns = 0.702011
+failures = 0
+"""
+
+
+def model_run(tmp_path, log=MODEL_LOG):
+    run = tmp_path / "spec" / "model" / "ss_cold"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(log)
+    (run / "header.spice").write_text("* ss_cold\n.temp -40\n.param vdd=1.62\n")
+    return tmp_path
+
+
+def test_model_parameters_in_si_units(tmp_path):
+    plusargs = wake_period.model_parameters(model_run(tmp_path), "ss_cold")
+    assert plusargs[0] == "+vdd=1.62"
+    assert "+i_stack=0.000166461" in plusargs
+    assert "+c_ml=3.70057e-14" in plusargs
+    assert "+t_clk_ev=3.12092e-10" in plusargs
+    assert "+g_strong=0.0310133" in plusargs
+    assert "+v_trip=0.786168" in plusargs
+    assert len(plusargs) == 1 + len(wake_period.PARAMETERS)
+
+
+def test_model_parameter_missing_fails(tmp_path):
+    with pytest.raises(wake_period.WakePeriodError, match="c_vddp"):
+        wake_period.model_parameters(model_run(tmp_path, MODEL_LOG.replace("c_vddp_ff", "c_other_ff")), "ss_cold")
+    with pytest.raises(wake_period.WakePeriodError):
+        wake_period.model_parameters(tmp_path, "tt")

@@ -1,9 +1,12 @@
 """Wake-up time against the CLK period, from the real-number model in Icarus and from the edge count.
 
-    python3 tools/wake_period.py [--anchor WAKE_RUN_FOLDER] [--formula-only]
+    python3 tools/wake_period.py [--params MODEL_RUN_FOLDER --corner CORNER] [--anchor WAKE_RUN_FOLDER]
+                                 [--formula-only]
 
-Writes doc/wake_period.json and doc/plots/wake_period.png. WAKE_RUN_FOLDER is a signoff folder whose
-spec/values.csv holds wake_time, the transistor wake bench's figure at 70 MHz, which the model is held against.
+Writes doc/wake_period.json and doc/plots/wake_period.png. MODEL_RUN_FOLDER is a signoff folder of the model
+bench, whose log at CORNER gives the model's parameters; without it the model runs at its typical-corner
+defaults. WAKE_RUN_FOLDER is a signoff folder whose spec/values.csv holds wake_time, the transistor wake bench's
+figure at 70 MHz, which the model is held against.
 """
 
 import argparse
@@ -48,8 +51,34 @@ def formula_slowest_period(high=HIGH_NS, search=SEARCH_NS, limit=LIMIT_NS):
     return (limit + high - search) / (EDGES_TO_SEARCH + 1)
 
 
+PARAMETERS = ("i_weak", "g_weak", "i_strong", "g_strong", "i_hold", "g_hold", "c_vddp", "i_stack", "i_keeper",
+              "i_precharge", "c_ml", "v_trip", "t_clk_ev", "t_sl", "t_strobe", "t_flag_rise", "t_flag_fall")
+UNITS = {"ua": 1e-6, "ms": 1e-3, "ff": 1e-15, "ns": 1e-9, "v": 1.0}
+
+
+def model_parameters(folder, corner):
+    """Plusargs of the model at a corner, from the figures that the model bench printed there."""
+    run = Path(folder) / "spec" / "model" / corner
+    log, header = run / "command.log", run / "header.spice"
+    if not log.is_file() or not header.is_file():
+        raise WakePeriodError(f"{run} holds no command.log and header.spice of the model bench")
+    figures = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text()))
+    plusargs = []
+    for name in PARAMETERS:
+        found = [key for key in figures if key.rsplit("_", 1)[0] == name and key.rsplit("_", 1)[1] in UNITS]
+        if len(found) != 1:
+            raise WakePeriodError(f"{log} gives {name} {len(found)} times; once is expected")
+        value = float(figures[found[0]]) * UNITS[found[0].rsplit("_", 1)[1]]
+        plusargs.append(f"+{name}={value:.6g}")
+    vdd = re.findall(r"(?m)^\.param vdd=([-+0-9.eE]+)\s*$", header.read_text())
+    if len(vdd) != 1:
+        raise WakePeriodError(f"{header} gives the supply {len(vdd)} times")
+    return [f"+vdd={float(vdd[0]):.6g}"] + plusargs
+
+
 class Model:
-    def __init__(self, folder):
+    def __init__(self, folder, plusargs=()):
+        self.plusargs = list(plusargs)
         for path in (MODEL, SEQUENCER, BENCH):
             if not path.is_file():
                 raise WakePeriodError(f"{path} is missing")
@@ -64,7 +93,7 @@ class Model:
 
     def __call__(self, period, high):
         self.runs += 1
-        done = subprocess.run(["vvp", "-n", str(self.binary), f"+period={period}", f"+high={high}"],
+        done = subprocess.run(["vvp", "-n", str(self.binary), f"+period={period}", f"+high={high}", *self.plusargs],
                               capture_output=True, text=True, timeout=600)
         return parse_wake(done.stdout + done.stderr, done.returncode)
 
@@ -148,8 +177,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--anchor", help="signoff folder with the transistor wake bench's wake_time")
     parser.add_argument("--formula-only", action="store_true", help="leave the model out")
+    parser.add_argument("--params", help="signoff folder of the model bench")
+    parser.add_argument("--corner", default="ss_cold", help="corner of the model's parameters")
     options = parser.parse_args()
     anchor = anchor_figure(options.anchor) if options.anchor else {}
+    plusargs = model_parameters(options.params, options.corner) if options.params else []
+    parameters = (f"the model bench's {options.corner} parameters ({options.params})" if options.params
+                  else "its typical-corner defaults")
 
     points = [{"period_ns": period, "formula_ns": round(formula_ns(period), 3)} for period in PERIODS_NS]
     result = {"generated_by": "tools/wake_period.py", "limit_ns": LIMIT_NS, "high_ns": HIGH_NS,
@@ -161,14 +195,15 @@ def main():
         result["slowest_from"] = "the edge count (the model was left out)"
     else:
         with tempfile.TemporaryDirectory() as folder:
-            model = Model(folder)
+            model = Model(folder, plusargs)
             for point in points:
                 point["model_ns"] = round(model(point["period_ns"], HIGH_NS), 3)
                 point["model_half_ns"] = round(model(point["period_ns"], point["period_ns"] / 2), 3)
             slowest = slowest_period(lambda period: model(period, HIGH_NS), 10.0, 40.0)
             result["anchor"]["model_ns"] = round(model(ANCHOR_PERIOD_NS, HIGH_NS), 3)
-            result["slowest_from"] = (f"the model in Icarus at its typical-corner parameters, "
+            result["slowest_from"] = (f"the model in Icarus at {parameters}, "
                                       f"{BISECTION_STEPS} bisection steps ({model.runs} runs in all)")
+            result["model_parameters"] = parameters
     result["slowest_mhz"] = round(1e3 / slowest, 2)
     result["slowest_period_ns"] = round(slowest, 3)
     result["formula_slowest_period_ns"] = round(formula_slowest_period(), 3)
