@@ -209,3 +209,16 @@ def test_plot_sources(tmp_path):
         datasheet.plot_lines(path)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.plot_lines(tmp_path / "none.json")
+
+
+def test_model_table_per_corner(tmp_path):
+    folder = copy_case(tmp_path, "sim")
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                "model_search_time,ss_cold,3.2,%,schematic\n"
+                                                "model_search_time,tt,-4.5,%,schematic\n")
+    (folder / "spec" / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                              "|---|---|---|---|---|---|---|---|\n")
+    lines = datasheet.model_table(datasheet.gather([datasheet.read_run(f"m={folder}", ROWS, CORNERS)]), CORNERS)
+    assert table_row(lines, "tt")[1] == "-4.5 %"
+    assert table_row(lines, "ss_cold")[1] == "3.2 %"
+    assert table_row(lines, "tt")[3] == "m"

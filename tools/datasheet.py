@@ -302,10 +302,11 @@ def model_table(by_row, corners):
         lines.append("| - | no run | the model bench's own transistor search of the search path | - |")
         return lines
     for corner in corners:
-        found = [value["value"] for value in values if value["corner"] == corner]
+        found = [value for value in values if value["corner"] == corner]
         if found:
-            lines.append(f"| {corner} | {number(max(found, key=abs))} % | the model bench's own transistor search "
-                         f"of the search path at {corner} | {entry['run']} |")
+            worst = max(found, key=lambda value: abs(value["value"]))
+            lines.append(f"| {corner} | {number(worst['value'])} % | the model bench's own transistor search "
+                         f"of the search path at {corner} | {worst['run']} |")
     return lines
 
 
