@@ -281,6 +281,15 @@ def match_delays(wave, kind, vdd):
     return delays
 
 
+def revision():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "benches", "spice",
+                              "cells", "easematch", "rtl"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or changed.returncode != 0:
+        raise TimingError("git cannot name the revision")
+    return done.stdout.strip() + (" with changed benches or circuits" if changed.stdout.strip() else "")
+
+
 # BISECTION
 class Runner:
     def __init__(self, folder, header, netlist, vdd):
@@ -365,7 +374,7 @@ def main():
                "temp": os.environ.get("SIGNOFF_TEMP", ""), "steps": steps, "runs": run.count,
                "resolution_ns": (WIDE - NARROW) / 2 ** steps / NS, "simulation_s": round(run.seconds, 1),
                "word": "extracted" if run.flat else "schematic",
-               "date": clock.strftime("%Y-%m-%d", clock.gmtime())}
+               "date": clock.strftime("%Y-%m-%d", clock.gmtime()), "revision": revision()}
     for kind in KINDS:
         for bus in BUSES:
             figure = results[kind]["pin"][bus] / NS

@@ -42,3 +42,15 @@ def test_corner_twice_fails(tmp_path):
     corner_file(tmp_path / "b", "tt")
     with pytest.raises(timing_report.TimingReportError, match="twice"):
         timing_report.corners(tmp_path / "a", tmp_path / "b")
+
+
+def test_revision_from_the_runs_or_given(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing_report, "OUT", tmp_path / "timing.json")
+    corner_file(tmp_path / "a", "tt")
+    with pytest.raises(timing_report.TimingReportError, match="revision"):
+        timing_report.main(["make timing", str(tmp_path / "a")])
+    timing_report.main(["--revision", "abc1234", "make timing", str(tmp_path / "a")])
+    assert json.loads((tmp_path / "timing.json").read_text())["revision"] == "abc1234"
+    corner_file(tmp_path / "b", "ff_hot", revision="def5678")
+    timing_report.main(["--revision", "abc1234", "make timing", str(tmp_path / "a"), str(tmp_path / "b")])
+    assert json.loads((tmp_path / "timing.json").read_text())["revision"] == "abc1234, def5678"

@@ -1,7 +1,11 @@
-"""Gather the timing bench's corners into doc/timing.json: python3 tools/timing_report.py COMMAND RUN_FOLDER...."""
+"""Gather the timing bench's corners into doc/timing.json.
+
+    python3 tools/timing_report.py [--revision REV] COMMAND RUN_FOLDER...
+
+Each corner names the revision that it ran on; --revision names it for runs that did not record one.
+"""
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -39,21 +43,24 @@ def corners(*folders):
     return sorted(result, key=lambda data: ORDER.index(data["corner"]) if data["corner"] in ORDER else len(ORDER))
 
 
-def revision():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise TimingReportError("git rev-parse failed")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
 def main(arguments):
+    given = None
+    if arguments[:1] == ["--revision"]:
+        if len(arguments) < 2:
+            raise TimingReportError("--revision needs a value")
+        given, arguments = arguments[1], arguments[2:]
     if len(arguments) < 2:
-        raise TimingReportError("usage: tools/timing_report.py COMMAND RUN_FOLDER...")
+        raise TimingReportError("usage: tools/timing_report.py [--revision REV] COMMAND RUN_FOLDER...")
     command, folders = arguments[0], arguments[1:]
+    found = corners(*folders)
+    for data in found:
+        if "revision" not in data:
+            if not given:
+                raise TimingReportError(f"the {data['corner']} run names no revision; give --revision")
+            data["revision"] = given
+    revisions = sorted({data["revision"] for data in found})
     report = {"generated_by": "tools/timing_report.py", "command": command, "folders": folders,
-              "revision": revision(), "corners": corners(*folders)}
+              "revision": ", ".join(revisions), "corners": found}
     OUT.write_text(json.dumps(report, indent=1) + "\n")
     for data in report["corners"]:
         print(f"{data['corner']}: hold up to {max(data[key] for key in NEEDED if key.startswith('hold_')):.3f} ns, "
