@@ -280,8 +280,19 @@ Command: `quick test` on revision 48e0a1a with uncommitted changes.
 | ngspice time (min) | 7.1 |
 <!-- timing end -->
 
-A user's flip-flop on the same CLK changes its output about 0.3 ns after the edge, so every hold time must sit
-below that with margin.
+Every input of one bus, and nearly every bus, shares the same hold time at a corner, because all of them pass
+the same kind of latch and close on the same LATCH_N. The setup times are small and KEY may even arrive after the
+edge, since the latches are transparent until LATCH_N rises. ADDR needs the most setup, because its decoded row
+must settle before the write phase opens the wordline.
+
+**Finding: the hold time is too long.** A user's flip-flop on the same CLK changes its output about 0.3 ns after
+the edge, so every hold time must sit below that with margin. At ss_cold the hold times are 0.45 to 0.47 ns, above
+0.3 ns, so an input launched by such a flip-flop on the same edge can be taken into the current operation. At
+ff_hot they are 0.24 to 0.25 ns, within 0.3 ns by only about 50 ps. The latches close on LATCH_N, which CLK
+reaches through the always-on AND, the kit clock-gating latch, the latch gate of clock_phase and its LATCH_N
+driver into 31 latch gates, while the data reach the latches straight from the pins. The design is not changed
+here. Until it is, a user must launch the inputs on the falling CLK edge, or make sure that no input changes
+earlier than 0.5 ns after the rising edge at the slow corner.
 
 ## Wake-up time against the CLK period
 
