@@ -25,12 +25,14 @@ def table_row(lines, name):
 
 # FOLDERS
 def test_where_with_samples_and_conditions():
-    assert datasheet.parse_where("ff_hot sample 12", CORNERS) == ("ff_hot", 12, "")
-    assert datasheet.parse_where("ss_cold vdd=1.62 sample 3", CORNERS) == ("ss_cold", 3, "vdd=1.62")
-    assert datasheet.parse_where("tt", CORNERS) == ("tt", None, "")
+    assert datasheet.parse_where("ff_hot sample 12", CORNERS) == ("ff_hot", 12, "", None)
+    assert datasheet.parse_where("ss_cold vdd=1.62 sample 3", CORNERS) == ("ss_cold", 3, "vdd=1.62", None)
+    assert datasheet.parse_where("tt", CORNERS) == ("tt", None, "", None)
+    assert datasheet.parse_where("ff_hot vdd=1.62, sigma of 40 samples", CORNERS) == ("ff_hot", None, "vdd=1.62", 40)
 
 
-@pytest.mark.parametrize("where", ["nokit_hot", "ss_cold sample x", "", "tt; rm"])
+@pytest.mark.parametrize("where", ["nokit_hot", "ss_cold sample x", "", "tt; rm", "tt, mean of x samples",
+                                   "tt, median of 3 samples"])
 def test_garbled_where_fails(where):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.parse_where(where, CORNERS)
@@ -61,6 +63,18 @@ def test_source_follows_the_extraction(tmp_path):
     assert datasheet.source(rows["wake_time"], drawn["values"]) == "extracted word, schematic periphery"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.source({"name": "x", "figure": "nokit.figure"}, [])
+
+
+def test_statistic_row_counts_its_samples(tmp_path):
+    folder = copy_case(tmp_path, "sim")
+    (folder / "spec" / "values.csv").write_text('row,where,value,unit,netlist\n'
+                                                'retention_snm_mean_ss,"ss_cold vdd=1.62, mean of 40 samples",533.4,'
+                                                'mV,schematic\n')
+    (folder / "spec" / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                              "|---|---|---|---|---|---|---|---|\n")
+    lines = datasheet.electrical_table(ROWS, datasheet.gather([datasheet.read_run(str(folder), ROWS, CORNERS)]))
+    row = table_row(lines, "retention_snm_mean_ss (mean)")
+    assert row[3:8] == ["533.4", "-", "533.4", "ss_cold vdd=1.62", "40"]
 
 
 def test_runs_add_up_and_later_value_wins(tmp_path):

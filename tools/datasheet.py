@@ -86,15 +86,17 @@ def number(value):
 
 
 # RUN FOLDERS
-WHERE = re.compile(r"^(\w+)((?: \w+=\S+)*)(?: sample (\d+))?((?: \w+=\S+)*)$")
+WHERE = re.compile(r"^(\w+)((?: \w+=\S+?)*)(?: sample (\d+))?((?: \w+=\S+?)*)"
+                   r"(?:, (?:mean|sigma|sigma/mean|3sigma) of (\d+) samples)?$")
 
 
 def parse_where(text, corners):
+    """Corner, sample, conditions and, for a statistic row, the number of samples behind it."""
     match = WHERE.match(text.strip())
     if not match or match[1] not in corners:
         raise DatasheetError(f"cannot read the place '{text}' of a value")
     conditions = " ".join((match[2] + match[4]).split())
-    return match[1], (int(match[3]) if match[3] else None), conditions
+    return match[1], (int(match[3]) if match[3] else None), conditions, (int(match[5]) if match[5] else None)
 
 
 def read_values(path, corners):
@@ -110,8 +112,9 @@ def read_values(path, corners):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise DatasheetError(f"{path}: '{line['value']}' of {line['row']} is not a number") from None
-            corner, sample, conditions = parse_where(line["where"], corners)
+            corner, sample, conditions, count = parse_where(line["where"], corners)
             values.append({"row": line["row"], "corner": corner, "sample": sample, "conditions": conditions,
+                           "count": count,
                            "value": value, "unit": line["unit"], "netlist": line["netlist"]})
     return values
 
@@ -234,6 +237,8 @@ def where_text(values):
     for value in values:
         if value["sample"] is not None:
             samples[value["corner"]] = samples.get(value["corner"], 0) + 1
+        elif value.get("count"):
+            samples[value["corner"]] = max(samples.get(value["corner"], 0), value["count"])
     return ", ".join(corners), (str(max(samples.values())) if samples else "none")
 
 

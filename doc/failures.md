@@ -205,11 +205,10 @@ The next CI runs printed 174.3 (818b2d4) and 188.8 (f79ba0e), with the same figu
 so the total moves from run to run.
 
 ## Input hold time longer than a flip-flop's output delay
-The setup and hold bench (`make timing`, outside CI) of 2026-12-25 found hold times of 0.45 to 0.47 ns at ss_cold
-and 0.24 to 0.25 ns at ff_hot for every synchronous input, against the 0.3 ns after the CLK edge at which a user's
-flip-flop on the same clock changes its output. The input latches close on LATCH_N, which CLK reaches through the
-always-on AND, the kit clock-gating latch, the latch gate of clock_phase and the LATCH_N driver into 31 latch
-gates, while the data reach the latches straight from the pins. Not fixed in this release: the latches must close
-earlier, or the data must be delayed by more than the clock path, and the timing bench then judges the fix. The
-datasheet tells users to launch the inputs on the falling edge until then.
-
+The setup and hold bench (`make timing`, outside CI) of 2026-12-25 found hold times of 0.45 to 0.47 ns at ss_cold,
+0.29 to 0.32 ns at tt and 0.24 to 0.25 ns at ff_hot for every synchronous input, against the 0.3 ns after the CLK
+edge at which a user's flip-flop on the same clock changes its output. The input latches close on LATCH_N, which
+CLK reaches through the always-on AND, the kit clock-gating latch, the latch gate of clock_phase and the LATCH_N
+driver into 31 latch gates, while the data reach the latches straight from the pins. Not fixed in this release: the
+latches must close earlier, or the data must be delayed by more than the clock path, and the timing bench then
+judges the fix. The datasheet tells users to launch the inputs on the falling edge until then.
