@@ -281,6 +281,9 @@ def goal_table(goals, runs):
                              for key in ("min", "max") if key in goal)
         lines.append(f"| {goal['figure']} | {bound} | {number(found) if found is not None else 'no run'} | "
                      f"{run_name} |")
+    if "| no run |" in "\n".join(lines):
+        lines += ["", "A goal is a formula of rows that only `signoff run` computes, so a goal without a report of "
+                  "that command has no figure here."]
     return lines
 
 
