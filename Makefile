@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot crossings timing \
-	wake-period datasheet clean
+	wake-period datasheet datasheet-ci clean
 
 all: netlists sequencer layout
 
@@ -100,6 +100,19 @@ wake-period:
 # The datasheet's and the README's tables from signoff folders: make datasheet RUNS="build/signoff/easematch ..."
 datasheet:
 	$(PYTHON) tools/datasheet.py $(RUNS)
+
+# After CI, in a minute: the plots, the wake-up table and the tables of the datasheet and README from the CI run's
+# report folders. CI_RUN names the run in the tables, for example CI_RUN="CI run of abc1234".
+CI_RUN ?= CI run
+CI_FOLDER ?= build/signoff/easematch
+WORD_FOLDER ?= build/signoff/word
+datasheet-ci:
+	$(PYTHON) tools/plots.py "search=$(CI_FOLDER)/spec/search/tt:tt, $(CI_RUN)" \
+	  "retention=$(CI_FOLDER)/spec/retention/ss_cold_vdd_1.62_sample_1:ss_cold, 1.62 V, sample 1, $(CI_RUN)" \
+	  "margin=$(CI_FOLDER)/spec/mlmargin/ss_cold_sample_1:ss_cold, sample 1, $(CI_RUN)" \
+	  "wake=$(CI_FOLDER)/spec/wake/tt:tt, $(CI_RUN)"
+	$(PYTHON) tools/wake_period.py --params $(CI_FOLDER) --corner ss_cold --anchor $(CI_FOLDER)
+	$(PYTHON) tools/datasheet.py "$(CI_RUN)=$(CI_FOLDER)" "$(CI_RUN), word=$(WORD_FOLDER)"
 
 clean:
 	rm -rf build

@@ -181,6 +181,7 @@ window was 20 ns later; its search program had two more idle cycles before the f
     make timing          # setup, hold and CLK to MATCH at ss_cold and ff_hot, written to doc/timing.json
     make wake-period     # the wake-up time against the CLK period from the model, doc/wake_period.json
     make datasheet RUNS="build/signoff/easematch build/signoff/word"   # the tables of the datasheet and README
+    make datasheet-ci CI_RUN="CI run of abc1234"   # after CI: plots, wake-up table and tables from its reports
 
 `make crossings` runs `CROSSING_JOBS` simulations at a time (2 unless given), one ngspice thread each. Its runs of
 2026-12-25 (doc/crossings.md) took 179 simulation core-minutes in all, so about an hour and a half on two cores.
