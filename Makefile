@@ -3,7 +3,8 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot crossings clean
+.PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot crossings timing \
+	wake-period datasheet datasheet-ci clean
 
 all: netlists sequencer layout
 
@@ -79,6 +80,39 @@ CROSSING_JOBS ?= 2
 crossings: all
 	$(PYTHON) tools/crossings.py run -j $(CROSSING_JOBS)
 	$(PYTHON) tools/crossings.py report
+
+# Outside CI: setup and hold of every input bus and CLK to MATCH by bisection, two corners at a time, gathered
+# into doc/timing.json. About 25 minutes a corner on one core.
+TIMING_CORNERS ?= ss_cold,ff_hot
+TIMING_COMMAND = signoff sim benches/analysis/timing.toml timing --corner $(TIMING_CORNERS) -j 2 --out build/analysis/timing
+timing: all
+	$(TIMING_COMMAND)
+	$(PYTHON) tools/timing_report.py "$(TIMING_COMMAND)" build/analysis/timing
+
+# The wake-up time against the CLK period from the real-number model. MODEL_RUN names a signoff folder of the
+# model bench that gives the model its MODEL_CORNER parameters, and WAKE_RUN one whose wake_time anchors it (both
+# build/signoff/easematch after CI).
+MODEL_CORNER ?= ss_cold
+wake-period:
+	$(PYTHON) tools/wake_period.py $(if $(MODEL_RUN),--params $(MODEL_RUN) --corner $(MODEL_CORNER)) \
+	  $(if $(WAKE_RUN),--anchor $(WAKE_RUN))
+
+# The datasheet's and the README's tables from signoff folders: make datasheet RUNS="build/signoff/easematch ..."
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUNS)
+
+# After CI, in a minute: the plots, the wake-up table and the tables of the datasheet and README from the CI run's
+# report folders. CI_RUN names the run in the tables, for example CI_RUN="CI run of abc1234".
+CI_RUN ?= CI run
+CI_FOLDER ?= build/signoff/easematch
+WORD_FOLDER ?= build/signoff/word
+datasheet-ci:
+	$(PYTHON) tools/plots.py "search=$(CI_FOLDER)/spec/search/tt:tt, $(CI_RUN)" \
+	  "retention=$(CI_FOLDER)/spec/retention/ss_cold_vdd_1.62_sample_1:ss_cold, 1.62 V, sample 1, $(CI_RUN)" \
+	  "margin=$(CI_FOLDER)/spec/mlmargin/ss_cold_sample_1:ss_cold, sample 1, $(CI_RUN)" \
+	  "wake=$(CI_FOLDER)/spec/wake/tt:tt, $(CI_RUN)"
+	$(PYTHON) tools/wake_period.py --params $(CI_FOLDER) --corner ss_cold --anchor $(CI_FOLDER)
+	$(PYTHON) tools/datasheet.py "$(CI_RUN)=$(CI_FOLDER)" "$(CI_RUN), word=$(WORD_FOLDER)"
 
 clean:
 	rm -rf build
