@@ -189,12 +189,15 @@ No other simulation should run beside CI.
 
 There are two sign-off configurations: signoff/easematch.toml for the macro, with the extracted word in every bench,
 and signoff/word.toml for the drawn word alone (DRC, LVS, extraction and one bench). The planted faults that CI
-applies to a copy are the patches in tests/faults/ (a circuit), tests/layout/ (the layout script) and tests/logic/
-(the sequencer).
+applies to a copy are the patches in tests/faults/ (two circuits: the search-line driver, and the replica strobe
+path, which moves the model's strobe delay), tests/layout/ (the layout script) and tests/logic/ (the sequencer,
+judged by its Icarus test and by the logic bench).
 
-The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice, xschem and Yosys.
-The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice, xschem, Magic,
+Netgen, Yosys, Icarus Verilog and the OpenROAD flow scripts. The last line of `signoff run` gives the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which
+CI prints. A release is tested with `signoff run --release` on both configurations, which also fails on anything
+left in signoff/pending.
 
 ## Layout of the repository
 
