@@ -7,8 +7,11 @@ read_liberty $::env(LIBERTY)
 # The gate's enable comes partly from registers behind the gate, so it closes a loop through their clock pins.
 # OpenSTA cuts a loop where its levelizer meets it, which set_disable_timing does not steer, and it cuts this one
 # at the register inputs of the OR that makes the enable: the register paths to WEAK_ON and FOOT_ON would go
-# untimed. The enable pin of the gate is disconnected here instead, in this session only. It has no gating check
-# anyway: it rises only from WAKE, and falls only after an edge that has already passed the gate.
+# untimed. The enable pin of the gate is disconnected here instead, in this session only, so the gate has no
+# gating check. The enable can fall while CLK is high: after the edge that turns STRONG_ON off, which shortens
+# that high pulse once it has clocked the registers, or when a WAKE pulse ends within one high phase, where only
+# the synchronizer's first stage has an input that is not already its state. The wake benches simulate both
+# cases in the gate netlist.
 proc from_clock_port {net} {
   for {set depth 0} {$depth < 20} {incr depth} {
     if {[llength [get_ports -quiet -of_objects $net]] > 0} {
