@@ -10,8 +10,8 @@ read_liberty $::env(LIBERTY)
 # untimed. The enable pin of the gate is disconnected here instead, in this session only, so the gate has no
 # gating check. The enable can fall while CLK is high: after the edge that turns STRONG_ON off, which shortens
 # that high pulse once it has clocked the registers, or when a WAKE pulse ends within one high phase, where only
-# the synchronizer's first stage has an input that is not already its state. The wake benches simulate both
-# cases in the gate netlist.
+# the synchronizer's first stage has an input that is not already its state. The wake benches simulate the first
+# case on the gate netlist's transistors; the second runs only in the logic bench, in Icarus without delays.
 proc from_clock_port {net} {
   for {set depth 0} {$depth < 20} {incr depth} {
     if {[llength [get_ports -quiet -of_objects $net]] > 0} {
