@@ -293,23 +293,21 @@ Command: `make timing, that is signoff sim benches/analysis/timing.toml timing -
 | ngspice time (min) | 23.7 | 21.8 | 20.9 |
 <!-- timing end -->
 
-The hold times of the buses lie within about 30 ps of each other at a corner, because every input passes the same
-kind of latch and all of them close on the same LATCH_N. The setup times are small and KEY may even arrive after
-the edge, since the latches are transparent until LATCH_N rises. ADDR needs the most setup, because its decoded row
-must settle before the write phase opens the wordline.
+Every synchronous input passes a kit delay cell (sky130_fd_sc_hd__dlygate4sd3_1) ahead of its latch. The latches
+close on LATCH_N, which CLK reaches through the always-on AND, the kit clock-gating latch, the latch gate of
+clock_phase and its LATCH_N driver into 31 latch gates, and the delay cell keeps the data behind that path. The
+hold times of the buses therefore lie within about 15 ps of each other at a corner, at most 0.18 ns at ss_cold and
+below zero at ff_hot, under the 0.3 ns after the edge at which a user's flip-flop on the same CLK changes its
+output. The setup times are at most 0.63 ns (ADDR, whose decoded row must settle before the write phase opens the
+wordline), well inside the 4 ns low time of CLK.
 
 The CLK to MATCH delays come from the reference runs, at the half-supply crossing of the pin into four inverter
 loads. They run about 0.05 to 0.2 ns below the search time of the electrical table, which is taken on the whole
 array to the last flag settled within 10 % of its rail.
 
-**Finding: the hold time is too long.** A user's flip-flop on the same CLK changes its output about 0.3 ns after
-the edge, so every hold time must sit below that with margin. At ss_cold the hold times are 0.45 to 0.47 ns and at
-tt 0.29 to 0.32 ns, at or above 0.3 ns, so an input launched by such a flip-flop on the same edge can be taken into
-the current operation. At ff_hot they are 0.24 to 0.25 ns, within 0.3 ns by only about 50 ps. The latches close on
-LATCH_N, which CLK reaches through the always-on AND, the kit clock-gating latch, the latch gate of clock_phase and
-its LATCH_N driver into 31 latch gates, while the data reach the latches straight from the pins. The design is not
-changed here. Until it is, a user must launch the inputs on the falling CLK edge, or make sure that no input
-changes earlier than 0.5 ns after the rising edge at the slow corner.
+Without the delay cells, in the runs of revision 48e0a1a, the hold times were 0.45 to 0.47 ns at ss_cold, 0.29 to
+0.32 ns at tt and 0.24 to 0.25 ns at ff_hot, so an input launched by a flip-flop on the same edge could be taken
+into the current operation at the slow corner.
 
 ## Wake-up time against the CLK period
 

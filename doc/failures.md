@@ -257,6 +257,7 @@ The setup and hold bench (`make timing`, outside CI) of 2026-12-25 found hold ti
 0.29 to 0.32 ns at tt and 0.24 to 0.25 ns at ff_hot for every synchronous input, against the 0.3 ns after the CLK
 edge at which a user's flip-flop on the same clock changes its output. The input latches close on LATCH_N, which
 CLK reaches through the always-on AND, the kit clock-gating latch, the latch gate of clock_phase and the LATCH_N
-driver into 31 latch gates, while the data reach the latches straight from the pins. Not fixed in this release: the
-latches must close earlier, or the data must be delayed by more than the clock path, and the timing bench then
-judges the fix. The datasheet tells users to launch the inputs on the falling edge until then.
+driver into 31 latch gates, while the data reach the latches straight from the pins. Every synchronous input now
+passes a kit delay cell (dlygate4sd3_1) ahead of its latch. The same bench at ss_cold and ff_hot then gave hold
+times of at most 0.179 ns and -0.022 ns, and setup times of at most 0.625 ns (ADDR). The search and wake benches at
+ss_cold still met every row with the cells in (search time 2.443 ns, wake time 69.34 ns).
