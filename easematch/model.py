@@ -131,6 +131,19 @@ def path_delays(path, trip, supply):
     return delays
 
 
+def wrong_flags(pins, supply):
+    """MATCH pins that read other than expected after either search: the first matches the first word, the second
+    the second word."""
+    edges = clock_edges(pins, supply, 2)
+    expected = [(1, 0), (0, 1)]
+    wrong = 0
+    for number, edge in enumerate(edges):
+        stop = edges[number + 1] if number + 1 < len(edges) else pins.time[-1]
+        for word, name in enumerate(("v(match_first)", "v(match_second)")):
+            wrong += int(pins.at(name, stop) > supply / 2) != expected[number][word]
+    return wrong
+
+
 def search_time(pins, supply):
     """Worst time from CLK at half supply to a MATCH pin settled within 10% of its rail, over the flags that change.
 
@@ -229,7 +242,9 @@ def transistor_search_time(folder, header, netlist, netlist_text, vdd):
               for word in SEARCH_WORDS for digit in range(8) for cell in "ab" for node in ("d", "db")} if flat else {}
     text = deck_text(SEARCH_DECK, header, netlist, netlist_text, [("vdd", vdd)], rename=rename)
     run_deck(text, folder, "search")
-    return search_time(waves.read(folder / "model_search.txt"), float(vdd))
+    pins = waves.read(folder / "model_search.txt")
+    wrong = wrong_flags(pins, float(vdd))
+    return wrong, (search_time(pins, float(vdd)) if wrong == 0 else None)
 
 
 def error_pct(model, transistor):
@@ -251,7 +266,11 @@ def main():
     waves.report("t_search_model_ns", model * 1e9)
 
     # The model's figures stand printed when the transistor search fails.
-    transistor = transistor_search_time(folder, header, netlist, netlist_text, vdd)
+    wrong, transistor = transistor_search_time(folder, header, netlist, netlist_text, vdd)
+    waves.report("flags_wrong", wrong)
+    if transistor is None:
+        # A wrong flag leaves the search time undefined, so the agreement row fails for want of its figure.
+        return
     waves.report("t_search_transistor_ns", transistor * 1e9)
     waves.report("t_search_error_pct", error_pct(model, transistor))
 

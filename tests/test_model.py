@@ -214,6 +214,18 @@ def test_search_with_a_wrong_flag_fails():
         model.search_time(pin_waves(1.0 * NS, 1.0 * NS, 1.0 * NS, wrong=True), VDD)
 
 
+def test_wrong_flags_are_counted():
+    assert model.wrong_flags(pin_waves(1.0 * NS, 1.0 * NS, 1.0 * NS), VDD) == 0
+    assert model.wrong_flags(pin_waves(1.0 * NS, 1.0 * NS, 1.0 * NS, wrong=True), VDD) == 1
+
+
+def test_flags_that_never_move_are_two_wrong():
+    wave = pin_waves(1.0 * NS, 1.0 * NS, 1.0 * NS)
+    wave.columns["v(match_first)"] = np.zeros_like(wave.time)
+    wave.columns["v(match_second)"] = np.zeros_like(wave.time)
+    assert model.wrong_flags(wave, VDD) == 2
+
+
 def test_search_with_an_unsettled_flag_fails():
     with pytest.raises(SearchError):
         model.search_time(pin_waves(1.0 * NS, 9.03 * NS, 1.0 * NS), VDD)

@@ -94,7 +94,11 @@ inputs pass the input stage. The model is compared with the transistors on the s
 ## Planted fault
 
 The fault replica_strobe_without_margin (tests/faults/) searches the replica word straight from EV and takes its
-sense output as the strobe. In a patched copy of revision bdc8082 at ss_cold, the model bench printed t_strobe
-0.274 ns (0.535 ns without the fault) and a model search time of 1.729 ns (1.940 ns), then stopped with a non-zero
-exit because its transistor search read the one-digit miss as a match. The mlmargin bench on the same copy gave
-ml_margin_miss 39.8 mV in the worst of 30 samples, which fails the row.
+sense output as the strobe. Its [[fault]] entry is judged by the model bench's own row model_path_flags. In a
+patched copy at ss_cold (`signoff sim signoff/easematch.toml model --corner ss_cold`, revision 8aad6b3 with the
+row added), the model bench printed t_strobe 0.274 ns (0.535 ns without the fault) and a model search time of
+1.729 ns (1.940 ns), and flags_wrong 2, because its transistor search read the one-digit miss as a match; with a
+wrong flag it prints no transistor search time, so model_search_time fails for want of its figure. The mlmargin
+bench on a patched copy of revision bdc8082 gave ml_margin_miss 39.8 mV in the worst of 30 samples, which fails
+that row as well; the fault entry names the model bench's row because 30 mismatch samples cost about five times
+as much.
