@@ -66,7 +66,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run -j $$(( $$(nproc) < 6 ? $$(nproc) : 6 )) signoff/easematch.toml
+	signoff run -j $$(( $$(nproc) < 4 ? $$(nproc) : 4 )) signoff/easematch.toml
 
 # ANALYSIS OUTSIDE CI
 # The match line after a one-digit miss with the eight high search lines released together, then one by one.
