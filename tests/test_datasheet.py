@@ -236,3 +236,14 @@ def test_model_table_per_corner(tmp_path):
     assert table_row(lines, "tt")[1] == "-4.5 %"
     assert table_row(lines, "ss_cold")[1] == "3.2 %"
     assert table_row(lines, "tt")[3] == "m"
+
+
+@pytest.mark.parametrize("worst, status", [(2.9, "met (stretch, gates nothing)"), (3.1, "not met (stretch, gates nothing)")])
+def test_stretch_row_held_to_its_limit(worst, status):
+    row = {"name": "search_time_stretch", "figure": "search.t_search_ns", "max": 3, "unit": "ns", "stretch": True}
+    values = [{"corner": corner, "sample": None, "conditions": "", "value": value, "extracted": True, "run": "run"}
+              for corner, value in (("tt", 1.2), ("ss_cold", worst))]
+    by_row = {"search_time_stretch": {"values": values, "run": "run", "status": None}}
+    cells = table_row(datasheet.electrical_table([row], by_row), "search_time_stretch")
+    assert cells[2] == str(worst)
+    assert cells[-1] == status

@@ -263,8 +263,16 @@ def electrical_table(rows, by_row):
         else:
             cells = ["-", "-", "-", "-", "-", source(row, values), entry["run"] if entry else "-"]
         statistic = f" ({row['statistic']})" if row.get("statistic") else ""
+        status = status_text(entry)
+        if row.get("stretch") and values and status == "no run":
+            # signoff prints a stretch row and gives it no verdict, so the worst value is held to it here
+            low, _, high = spread(values)
+            worst = high if "max" in row else low
+            judged = number(worst)
+            kept = ("max" not in row or worst <= row["max"]) and ("min" not in row or worst >= row["min"])
+            status = "met (stretch, gates nothing)" if kept else "not met (stretch, gates nothing)"
         lines.append(f"| {row['name']}{statistic} | {limit_text(row)} | {judged} | " + " | ".join(cells)
-                     + f" | {status_text(entry)} |")
+                     + f" | {status} |")
     return lines
 
 

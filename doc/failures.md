@@ -261,3 +261,11 @@ driver into 31 latch gates, while the data reach the latches straight from the p
 passes a kit delay cell (dlygate4sd3_1) ahead of its latch. The same bench at ss_cold and ff_hot then gave hold
 times of at most 0.179 ns and -0.022 ns, and setup times of at most 0.625 ns (ADDR). The search and wake benches at
 ss_cold still met every row with the cells in (search time 2.443 ns, wake time 69.34 ns).
+
+## CI over its simulation budget with six runs at a time
+The first clean-clone CI run of this release (revision f917c5f, 8 cores, six simulations at a time) gave SIGNOFF
+PASS for both configurations but printed 223.9 simulation core-minutes against 200: search 84.2, wake 48.3,
+wake_early 30.7, retention 22.3, mlmargin 13.1, wake_latched 12.7, energy 4.6, model with its fault 4.3, sleep
+2.7, flow 0.9. The wake runs took 5.8 to 11.6 minutes each with five of them side by side, while the same wake run
+at ss_cold took 6.5 minutes the same evening with three other simulations beside it, and 6.8 minutes on average in
+the CI run of f79ba0e. The whole-macro runs hold 3.3 GB each and slow each other down. CI now runs four at a time.
