@@ -81,7 +81,7 @@ took 255 ps at ss_cold and 180 ps at tt from the search line's half point to the
 its search line rises to the top.
 
 The transistor search of this bench is the one-word search path of the mlmargin bench. At ss_cold it gave 2.00 ns,
-against 2.449 ns from the search bench in the CI run of f79ba0e, whose clock passes the always-on gate and whose
+against 2.443 ns from the search bench in the CI run of e3cbbb1, whose clock passes the always-on gate and whose
 inputs pass the input stage. The model is compared with the transistors on the same path.
 
 ## Limits
