@@ -118,6 +118,10 @@ same verdicts and printed 223.9 (doc/failures.md). The planted faults were caugh
 | read stacks left without their contact to the match line | tests/layout/read_stack_off_match_line.patch | the word's LVS |
 | sequencer clock gate without the synchronizer | tests/logic/clock_gate_without_synchronizer.patch | its Icarus test, and logic_bench (7 failed checks) |
 
+After that CI run, `signoff run --release -j 4 signoff/easematch.toml` and `signoff run --release
+signoff/word.toml` on the same clone gave SIGNOFF PASS for both (39 of 39 rows and 4 of 4 faults for easematch; its
+runs added up to 194.0 core-minutes by tools/core_minutes.py).
+
 The crossings of the supply, temperature and MIM ranges are in doc/crossings.md (outside CI, revision c049248).
 
 ![Search bench at tt: CLK and four of the sixteen MATCH pins](doc/plots/search.png)
