@@ -106,6 +106,17 @@ def clock_edges(wave, supply, count):
     return [float(edge) for edge in edges]
 
 
+PINS = ("v(match_first)", "v(match_second)")
+EXPECTED = ((1, 0), (0, 1))  # the first search matches the first word, the second search the second word
+
+
+def windows(wave, supply):
+    """(search number, its CLK edge, the end of its cycle) for both searches of a deck."""
+    edges = clock_edges(wave, supply, 2)
+    ends = edges[1:] + [float(wave.time[-1])]
+    return list(zip(range(len(edges)), edges, ends))
+
+
 def path_delays(path, trip, supply):
     """CLK to EV, EV to a search line at half supply, replica ML at the trip to STROBE (each the worst of two
     searches), and STROBE to MATCH settled, rising in the first search and falling in the second.
@@ -113,16 +124,14 @@ def path_delays(path, trip, supply):
     The search line is one of the array's, with its array load. The replica's own line is loaded to match it.
     """
     half = supply / 2
-    edges = clock_edges(path, supply, 2)
     delays = {"t_clk_ev": 0.0, "t_sl": 0.0, "t_strobe": 0.0}
-    for number, edge in enumerate(edges):
+    for number, edge, stop in windows(path, supply):
         evaluate = first_crossing(path, "v(ev)", half, True, edge)
         line = first_crossing(path, "v(sl0)", half, True, evaluate)
         tripped = first_crossing(path, "v(xtiming.ml)", trip, False, evaluate)
         strobe = first_crossing(path, "v(strobe)", half, True, tripped)
         for name, delay in (("t_clk_ev", evaluate - edge), ("t_sl", line - evaluate), ("t_strobe", strobe - tripped)):
             delays[name] = max(delays[name], delay)
-        stop = edges[number + 1] if number + 1 < len(edges) else path.time[-1]
         match = path["v(match)"]
         final = path.at("v(match)", stop)
         if (final > half) != (number == 0):
@@ -132,36 +141,23 @@ def path_delays(path, trip, supply):
 
 
 def wrong_flags(pins, supply):
-    """MATCH pins that read other than expected after either search: the first matches the first word, the second
-    the second word."""
-    edges = clock_edges(pins, supply, 2)
-    expected = [(1, 0), (0, 1)]
-    wrong = 0
-    for number, edge in enumerate(edges):
-        stop = edges[number + 1] if number + 1 < len(edges) else pins.time[-1]
-        for word, name in enumerate(("v(match_first)", "v(match_second)")):
-            wrong += int(pins.at(name, stop) > supply / 2) != expected[number][word]
-    return wrong
+    """MATCH pins that read other than expected at the end of either search."""
+    return sum(int(pins.at(name, stop) > supply / 2) != EXPECTED[number][word]
+               for number, _, stop in windows(pins, supply) for word, name in enumerate(PINS))
 
 
 def search_time(pins, supply):
-    """Worst time from CLK at half supply to a MATCH pin settled within 10% of its rail, over the flags that change.
-
-    The first search matches the first word and the second search the second word.
-    """
-    edges = clock_edges(pins, supply, 2)
-    expected = [(1, 0), (0, 1)]
+    """Worst time from CLK at half supply to a MATCH pin settled within 10% of its rail, over the flags that change."""
     previous, worst = (0, 0), None
-    for number, edge in enumerate(edges):
-        stop = edges[number + 1] if number + 1 < len(edges) else pins.time[-1]
-        for word, name in enumerate(("v(match_first)", "v(match_second)")):
+    for number, edge, stop in windows(pins, supply):
+        for word, name in enumerate(PINS):
             final = int(pins.at(name, stop) > supply / 2)
-            if final != expected[number][word]:
-                raise ModelError(f"{name} reads {final} after search {number + 1}, not {expected[number][word]}")
+            if final != EXPECTED[number][word]:
+                raise ModelError(f"{name} reads {final} after search {number + 1}, not {EXPECTED[number][word]}")
             if final != previous[word]:
                 settle = settle_time(pins.time, pins[name], edge, stop, supply)
                 worst = settle if worst is None else max(worst, settle)
-        previous = expected[number]
+        previous = EXPECTED[number]
     if worst is None:
         raise ModelError("no MATCH pin moved")
     return worst
