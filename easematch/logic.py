@@ -7,10 +7,10 @@ Run as a command bench: python3 -m easematch.logic [--out FOLDER] [--rtl FILE]. 
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from . import icarus as simulator
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "wake_seq.sv"
@@ -54,17 +54,10 @@ def unknown_outputs(output):
 
 # RUNS
 def icarus(sources, folder, name, defines=()):
-    program = folder / f"{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(program), *map(str, sources)],
-                              capture_output=True, text=True)
-    (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise LogicError(f"iverilog failed on {name}:\n{compiled.stderr}")
-    run = subprocess.run(["vvp", "-n", str(program)], stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise LogicError(f"vvp failed on {name} with exit {run.returncode}")
-    return run.stdout
+    try:
+        return simulator.run(sources, folder, name, defines)
+    except simulator.IcarusError as error:
+        raise LogicError(str(error)) from None
 
 
 def cell_models():
@@ -92,9 +85,6 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        for tool in ("iverilog", "vvp"):
-            if not shutil.which(tool):
-                raise LogicError(f"{tool} is not on PATH")
         for source in (arguments.rtl, MODEL, BENCH, RESET_BENCH):
             if not Path(source).is_file():
                 raise LogicError(f"missing source {source}")

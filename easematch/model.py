@@ -1,14 +1,12 @@
 """Model bench: block parameters from transistor runs, the real-number model in Icarus, and a transistor search."""
 
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import waves
+from . import icarus, waves
 from .decks import NUMBER, DeckError, deck_text, drawn, environment, run_deck, storage
 from .search import SearchError, settle_time
 
@@ -204,19 +202,12 @@ def measure_blocks(folder, header, netlist, netlist_text, vdd):
 
 def model_search_time(parameters, vdd, folder):
     """Search time of the model in Icarus with the block parameters, in seconds."""
-    program = folder / "model.vvp"
-    if not shutil.which("iverilog") or not shutil.which("vvp"):
-        raise ModelError("Icarus Verilog (iverilog, vvp) is not on the PATH")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, MODEL_SOURCES)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
     plusargs = [f"+vdd={vdd}"] + [f"+{name}={value:.6e}" for name, value in parameters.items()]
-    done = subprocess.run(["vvp", "-n", str(program), *plusargs], capture_output=True, text=True, cwd=folder)
-    (folder / "model.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"vvp failed (exit {done.returncode}); see {folder / 'model.log'}")
-    return parse_model_log(done.stdout)
+    try:
+        output = icarus.run(MODEL_SOURCES, folder, "model", plusargs=plusargs)
+    except icarus.IcarusError as error:
+        raise ModelError(str(error)) from None
+    return parse_model_log(output)
 
 
 def parse_model_log(text):
