@@ -5,6 +5,35 @@ from pathlib import Path
 WORDS, DIGITS = 16, 8
 ROOT = Path(__file__).resolve().parent.parent
 
+# WIRE ESTIMATES
+# Pitches of the drawn cell. A redrawn cell changes these two and nothing else.
+COLUMN_PITCH_UM = 4.6
+ROW_PITCH_UM = 6.55
+
+# The periphery's control lines are taken as met2 at its minimum width over substrate, with the area and fringe
+# figures of the kit's Magic extraction rules (nominal style), about 0.078 fF/um.
+WIRE_WIDTH_UM = 0.14
+WIRE_AREA_AF_PER_UM2 = 17.5
+WIRE_FRINGE_AF_PER_UM = 37.76
+WIRE_FF_PER_UM = (WIRE_AREA_AF_PER_UM2 * WIRE_WIDTH_UM + 2 * WIRE_FRINGE_AF_PER_UM) / 1000
+
+ARRAY_WIDTH_UM = 2 * DIGITS * COLUMN_PITCH_UM
+ARRAY_HEIGHT_UM = WORDS * ROW_PITCH_UM
+
+# Length of each line along the array edge that its loads sit on
+WIRE_LENGTHS_UM = {
+    "PCH_N": ARRAY_HEIGHT_UM,  # the sense column of the 16 words
+    "EV": ARRAY_WIDTH_UM,  # the 16 search-line drivers under the columns
+    "WPH": ARRAY_HEIGHT_UM,  # the 16 wordline drivers beside the rows
+    "STROBE": ARRAY_HEIGHT_UM,  # the 16 match flags beside the senses
+    "LATCH_N": ARRAY_WIDTH_UM + ARRAY_HEIGHT_UM,  # key and data latches under the columns, address latches beside the rows
+}
+
+
+def wire(net):
+    return f"cwire_{net.lower()} {net} VSS {WIRE_LENGTHS_UM[net] * WIRE_FF_PER_UM:.2f}f"
+
+
 def columns(digit):
     return [f"BLA{digit}", f"BLNA{digit}", f"BLB{digit}", f"BLNB{digit}"]
 
@@ -42,8 +71,9 @@ def array():
         out.append(f"xw{word} {wrap(nodes)} tcam_word")
     out += ["", "* WIRES",
             "* The wordline runs along its drawn word, and the bit and search lines run across all 16 drawn words,",
-            "* so their wire is in the extracted words. The short runs from the drivers to the array edge are not",
-            "* modelled.",
+            "* so their wire is in the extracted words. PCH_N runs down the sense column, past the words' own",
+            "* stubs, and is estimated here. The short runs from the drivers to the array edge are not modelled.",
+            wire("PCH_N"),
             ".ends tcam_array", ""]
     return "\n".join(out)
 
@@ -91,6 +121,8 @@ def core():
             "* then and nothing fights."]
     for name in ("EV", "WPH", "PCH_N", "STROBE"):
         out.append(f"xclamp_{name.lower()} {name} CLAMP VSS power_clamp")
+    out += ["", "* WIRES", "* PCH_N is estimated in tcam_array."]
+    out += [wire(net) for net in ("EV", "WPH", "STROBE", "LATCH_N")]
     out += [".ends tcam_core", ""]
     return "\n".join(out)
 
