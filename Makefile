@@ -97,13 +97,17 @@ wake-period:
 	$(PYTHON) tools/wake_period.py $(if $(MODEL_RUN),--params $(MODEL_RUN) --corner $(MODEL_CORNER)) \
 	  $(if $(WAKE_RUN),--anchor $(WAKE_RUN))
 
-# The datasheet's and the README's tables from signoff folders: make datasheet RUNS="build/signoff/easematch ..."
+# The datasheet's and the README's tables from signoff folders inside the project:
+# make datasheet RUNS="build/signoff/easematch build/signoff/word" RUN_NAME="run of abc1234". The tables name each
+# run by RUN_NAME and its folder's last part, never by its path.
+REVISION := $(shell git rev-parse --short HEAD 2>/dev/null)
+RUN_NAME ?= run of $(REVISION)
 datasheet:
-	$(PYTHON) tools/datasheet.py $(RUNS)
+	$(PYTHON) tools/datasheet.py $(foreach run,$(RUNS),"$(RUN_NAME), $(notdir $(run))=$(run)")
 
 # After CI, in a minute: the plots, the wake-up table and the tables of the datasheet and README from the CI run's
-# report folders. CI_RUN names the run in the tables, for example CI_RUN="CI run of abc1234".
-CI_RUN ?= CI run
+# report folders. CI_RUN names the run in the tables by its revision, that of the checkout unless given.
+CI_RUN ?= CI run of $(REVISION)
 CI_FOLDER ?= build/signoff/easematch
 WORD_FOLDER ?= build/signoff/word
 datasheet-ci:

@@ -14,7 +14,7 @@ ROWS, GOALS, CORNERS = datasheet.load_rows()
 
 
 def runs(*names):
-    return [datasheet.read_run(f"{name}={CASES / name}", ROWS, CORNERS) for name in names]
+    return [datasheet.read_run(f"{name} of abc1234={CASES / name}", ROWS, CORNERS) for name in names]
 
 
 def table_row(lines, name):
@@ -56,10 +56,10 @@ def test_table_spread_and_status():
 
 def test_source_follows_the_extraction(tmp_path):
     rows = {row["name"]: row for row in ROWS}
-    plain = datasheet.read_run(str(copy_case(tmp_path, "sim")), ROWS, CORNERS)
+    plain = datasheet.read_run(f"sim of abc1234={copy_case(tmp_path, 'sim')}", ROWS, CORNERS)
     assert datasheet.source(rows["wake_time"], plain["values"]) == "schematic word and periphery"
     (tmp_path / "sim" / "cells" / "tcam_word").mkdir(parents=True)
-    drawn = datasheet.read_run(str(tmp_path / "sim"), ROWS, CORNERS)
+    drawn = datasheet.read_run(f"sim of abc1234={tmp_path / 'sim'}", ROWS, CORNERS)
     assert datasheet.source(rows["wake_time"], drawn["values"]) == "extracted word, schematic periphery"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.source({"name": "x", "figure": "nokit.figure"}, [])
@@ -72,7 +72,7 @@ def test_statistic_row_counts_its_samples(tmp_path):
                                                 'mV,schematic\n')
     (folder / "spec" / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
                                               "|---|---|---|---|---|---|---|---|\n")
-    lines = datasheet.electrical_table(ROWS, datasheet.gather([datasheet.read_run(str(folder), ROWS, CORNERS)]))
+    lines = datasheet.electrical_table(ROWS, datasheet.gather([datasheet.read_run(f"run of abc1234={folder}", ROWS, CORNERS)]))
     row = table_row(lines, "retention_snm_mean_ss (mean)")
     assert row[3:8] == ["533.4", "-", "533.4", "ss_cold vdd=1.62", "40"]
 
@@ -83,12 +83,12 @@ def test_runs_add_up_and_later_value_wins(tmp_path):
                                                "wake_time,ss_cold,70.1,ns,schematic\n"
                                                "wake_time,sf_cold,69.9,ns,schematic\n")
     first = runs("sim")[0]
-    second = datasheet.read_run(f"late={later}", ROWS, CORNERS)
+    second = datasheet.read_run(f"late of def5678={later}", ROWS, CORNERS)
     both = datasheet.gather([first, second])["wake_time"]
     values = {value["corner"]: (value["value"], value["run"]) for value in both["values"]}
-    assert values == {"tt": (68.5, "sim"), "ss_cold": (70.1, "late"), "ff_hot": (68.2, "sim"),
-                      "sf_cold": (69.9, "late")}
-    assert both["run"] == "sim, late"
+    assert values == {"tt": (68.5, "sim of abc1234"), "ss_cold": (70.1, "late of def5678"),
+                      "ff_hot": (68.2, "sim of abc1234"), "sf_cold": (69.9, "late of def5678")}
+    assert both["run"] == "sim of abc1234, late of def5678"
 
 
 def test_goal_read_from_the_report():
@@ -112,7 +112,7 @@ def test_missing_values_fail(tmp_path):
     folder = copy_case(tmp_path, "run")
     (folder / "spec" / "values.csv").unlink()
     with pytest.raises(datasheet.DatasheetError, match="missing"):
-        datasheet.read_run(str(folder), ROWS, CORNERS)
+        datasheet.read_run(f"run of abc1234={folder}", ROWS, CORNERS)
 
 
 def test_garbled_value_fails(tmp_path):
@@ -120,14 +120,14 @@ def test_garbled_value_fails(tmp_path):
     path = folder / "spec" / "values.csv"
     path.write_text(path.read_text().replace("68.5", "sixty"))
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
-        datasheet.read_run(str(folder), ROWS, CORNERS)
+        datasheet.read_run(f"run of abc1234={folder}", ROWS, CORNERS)
 
 
 def test_report_without_spec_fails(tmp_path):
     folder = copy_case(tmp_path, "run")
     (folder / "report.json").write_text(json.dumps({"figures": {}, "checks": {}}))
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_run(str(folder), ROWS, CORNERS)
+        datasheet.read_run(f"run of abc1234={folder}", ROWS, CORNERS)
 
 
 def test_table_row_of_unknown_about_fails(tmp_path):
@@ -135,7 +135,7 @@ def test_table_row_of_unknown_about_fails(tmp_path):
     path = folder / "spec" / "table.md"
     path.write_text(path.read_text().replace("Wake pin", "Sleep pin"))
     with pytest.raises(datasheet.DatasheetError, match="no row is about"):
-        datasheet.read_run(str(folder), ROWS, CORNERS)
+        datasheet.read_run(f"run of abc1234={folder}", ROWS, CORNERS)
 
 
 # BLOCKS
@@ -184,10 +184,20 @@ def timing_corner(name, hold):
 
 def test_timing_lines_order_of_corners(tmp_path):
     path = tmp_path / "timing.json"
-    path.write_text(json.dumps({"command": "make timing", "revision": "abc",
+    path.write_text(json.dumps({"command": "make timing", "revision": "abc1234",
                                 "corners": [timing_corner("ss_cold", 0.45), timing_corner("ff_hot", 0.2)]}))
     lines = datasheet.timing_lines(path)
     assert table_row(lines, "KEY")[3:5] == ["0.450", "0.200"]
+    assert lines[0].endswith("on revision abc1234.")
+
+
+@pytest.mark.parametrize("revision", ["fc3fe0e with the input delay cells of 8aad6b3", "", "abc"])
+def test_timing_without_a_commit_fails(tmp_path, revision):
+    path = tmp_path / "timing.json"
+    path.write_text(json.dumps({"command": "make timing", "revision": revision,
+                                "corners": [timing_corner("ss_cold", 0.45)]}))
+    with pytest.raises(datasheet.DatasheetError, match="names no commit"):
+        datasheet.timing_lines(path)
 
 
 def test_timing_missing_figure_fails(tmp_path):
@@ -216,8 +226,9 @@ def test_wake_missing_fails(tmp_path):
 
 def test_plot_sources(tmp_path):
     path = tmp_path / "sources.json"
-    path.write_text(json.dumps({"wake.png": {"folder": "build/x", "label": "tt"}}))
-    assert datasheet.plot_lines(path) == ["- plots/wake.png: tt, from build/x"]
+    path.write_text(json.dumps({"wake.png": {"folder": "build/x", "label": "tt, run of abc1234",
+                                             "date": "2026-12-25"}}))
+    assert datasheet.plot_lines(path) == ["- plots/wake.png: tt, run of abc1234, drawn from files written 2026-12-25"]
     path.write_text(json.dumps({"wake.png": {"label": "tt"}}))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.plot_lines(path)
@@ -232,10 +243,11 @@ def test_model_table_per_corner(tmp_path):
                                                 "model_search_time,tt,-4.5,%,schematic\n")
     (folder / "spec" / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
                                               "|---|---|---|---|---|---|---|---|\n")
-    lines = datasheet.model_table(datasheet.gather([datasheet.read_run(f"m={folder}", ROWS, CORNERS)]), CORNERS)
+    lines = datasheet.model_table(datasheet.gather([datasheet.read_run(f"m of abc1234={folder}", ROWS, CORNERS)]),
+                                  CORNERS)
     assert table_row(lines, "tt")[1] == "-4.5 %"
     assert table_row(lines, "ss_cold")[1] == "3.2 %"
-    assert table_row(lines, "tt")[3] == "m"
+    assert table_row(lines, "tt")[3] == "m of abc1234"
 
 
 @pytest.mark.parametrize("worst, status", [(2.9, "met (stretch, gates nothing)"), (3.1, "not met (stretch, gates nothing)")])
@@ -247,3 +259,38 @@ def test_stretch_row_held_to_its_limit(worst, status):
     cells = table_row(datasheet.electrical_table([row], by_row), "search_time_stretch")
     assert cells[2] == str(worst)
     assert cells[-1] == status
+
+
+def test_readme_stretch_row_held_to_its_limit():
+    row = {"name": "sleep_current_stretch", "figure": "sleep.i_sleep_ua", "max": 1, "unit": "uA", "stretch": True}
+    values = [{"corner": "ff_hot", "sample": None, "conditions": "", "value": 0.37, "extracted": True, "run": "run"}]
+    by_row = {"sleep_current_stretch": {"values": values, "run": "run", "status": None}}
+    cells = table_row(datasheet.readme_table([row], by_row), "sleep_current_stretch")
+    assert cells[2] == "0.37"
+    assert cells[-1] == "met (stretch, gates nothing)"
+
+
+# RUN NAMES AND PATHS
+@pytest.mark.parametrize("argument", ["{folder}", "=1{folder}", "CI run={folder}", "nokit run of abc1234, /work/x={folder}"])
+def test_run_without_revision_or_with_a_path_fails(tmp_path, argument):
+    folder = copy_case(tmp_path, "run")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_run(argument.format(folder=folder), ROWS, CORNERS)
+
+
+def test_runs_list_names_the_run_and_not_its_folder(tmp_path):
+    folder = copy_case(tmp_path, "run")
+    lines = datasheet.runs_list([datasheet.read_run(f"CI run of abc1234={folder}", ROWS, CORNERS)])
+    assert lines[0].startswith("- CI run of abc1234: `signoff run`, values written 20")
+    assert str(tmp_path) not in lines[0]
+
+
+@pytest.mark.parametrize("text", ["from /work/ci2-reports/easematch", "(/tmp/x)", "/home/a/b", "folder=/root/x"])
+def test_absolute_path_refused(text):
+    with pytest.raises(datasheet.DatasheetError, match="absolute path"):
+        datasheet.refuse_absolute(f"- plots/a.png: {text}", "the plots block")
+
+
+@pytest.mark.parametrize("text", ["build/signoff/easematch", "VDD/2", "at most 3 uA/um", "sigma/mean"])
+def test_relative_text_passes(text):
+    datasheet.refuse_absolute(f"- {text}", "the plots block")

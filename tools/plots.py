@@ -2,11 +2,15 @@
 
     python3 tools/plots.py search=FOLDER:LABEL retention=FOLDER:LABEL margin=FOLDER:LABEL wake=FOLDER:LABEL
 
-Each FOLDER is one run of that bench (the folder that holds its waveform files). Any subset may be given.
+Each FOLDER is one run of that bench (the folder that holds its waveform files), inside the project and given
+relative to its root. LABEL names the corner and the run with its revision (for example "tt, CI run of abc1234").
+Any subset may be given.
 """
 
 import json
+import re
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -17,8 +21,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from easematch import butterfly, margin, retention, waves  # noqa: E402
 
-OUT = Path(__file__).resolve().parent.parent / "doc" / "plots"
-SOURCES = OUT / "sources.json"  # the run folder and label of each plot, read by tools/datasheet.py
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "doc" / "plots"
+SOURCES = OUT / "sources.json"  # the run folder, label and date of each plot, read by tools/datasheet.py
+REVISION = re.compile(r"\b[0-9a-f]{7,40}\b")
 FILES = {"search": "search.png", "retention": "butterfly.png", "margin": "margin.png", "wake": "wake.png"}
 
 
@@ -122,10 +128,23 @@ def parse(arguments):
         if kind not in PLOTS or not folder or not label:
             raise SystemExit(f"plots: cannot read '{argument}'; give KIND=FOLDER:LABEL with KIND one of "
                              f"{', '.join(PLOTS)}")
+        if Path(folder).is_absolute() or ".." in Path(folder).parts:
+            raise SystemExit(f"plots: {folder} is not a path inside the project; give it relative to its root")
+        if not REVISION.search(label):
+            raise SystemExit(f"plots: the label '{label}' names no revision of the run")
         chosen[kind] = (folder, label)
     if not chosen:
         raise SystemExit("usage: tools/plots.py KIND=FOLDER:LABEL ...")
     return chosen
+
+
+def written(folder):
+    """Date of the newest file in a run folder."""
+    files = [path for path in Path(folder).iterdir() if path.is_file()] if Path(folder).is_dir() else []
+    if not files:
+        raise waves.WaveError(f"{folder} holds no file")
+    newest = max(path.stat().st_mtime for path in files)
+    return datetime.fromtimestamp(newest, timezone.utc).strftime("%Y-%m-%d")
 
 
 def main():
@@ -133,8 +152,8 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     sources = json.loads(SOURCES.read_text()) if SOURCES.is_file() else {}
     for kind, (folder, label) in chosen.items():
-        PLOTS[kind](folder, label)
-        sources[FILES[kind]] = {"folder": folder, "label": label}
+        PLOTS[kind](ROOT / folder, label)
+        sources[FILES[kind]] = {"folder": folder, "label": label, "date": written(ROOT / folder)}
     SOURCES.write_text(json.dumps(sources, indent=1, sort_keys=True) + "\n")
 
 

@@ -1,7 +1,8 @@
 yosys -import
 
 # abc hangs where TMPDIR is long and TERM unset or dumb
-set ::env(TMPDIR) /tmp
+file mkdir build/tmp
+set ::env(TMPDIR) build/tmp
 if {![info exists ::env(TERM)] || $::env(TERM) eq "dumb"} {
     set ::env(TERM) xterm
 }
