@@ -7,10 +7,10 @@ cell = Schematic("ml_sense", [("ML", "inout"), ("PCH_N", "in"), ("MISS", "out"),
 
 # PRECHARGE AND KEEPER
 cell.pfet("MPC", "ML", "PCH_N", "VDDP", 1.0, 0.15, "recharges 30 fF well inside half a cycle", b="VDDP")
-cell.pfet("MKP", "ML", "MISS", "VDDP", 0.42, 1.0, "long: about a tenth of one stack's pull at ss", b="VDDP")
+cell.pfet("MKP", "ML", "MISS", "VDDP", 0.42, 1.0, "long: about a 25th of one stack's pull at ss_cold (6.0 against 159 uA, ML at VDD/2)", b="VDDP")
 
 # HIGH-SKEW SENSE INVERTER
-cell.pfet("MSP", "MISS", "ML", "VDDP", 2.0, 0.15, "wide: lifts the trip toward VDDP for a fast miss", b="VDDP")
+cell.pfet("MSP", "MISS", "ML", "VDDP", 2.0, 0.15, "wide: trip at 49 % of VDDP at ss_cold, 55 % at ff_hot", b="VDDP")
 cell.nfet("MSN", "MISS", "ML", "VSS", 0.42, 0.15, "minimum: only resets MISS during precharge")
 
 cell.write()

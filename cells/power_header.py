@@ -13,7 +13,7 @@ cell.pfet("MPSD", "strong_g", "STRONG_ON", "VDD", 1.0, 0.15, "turns the header o
 cell.nfet("MNSD", "strong_g", "STRONG_ON", "VSS", 0.42, 1.0, "long: strong step ramps over about 2 ns")
 
 # WEAK STEP
-cell.pfet("MHW", "VDDP", "weak_g", "VDD", 5.0, 0.15, "charges VDDP to 90% in 20 ns at ss, cold",
+cell.pfet("MHW", "VDDP", "weak_g", "VDD", 5.0, 0.15, "VDDP at 69 % after 17.3 ns at ss_cold (wake_early)",
           kind="pfet_01v8_hvt", nf=2)
 
 # STRONG STEP

@@ -104,11 +104,14 @@ def judge_cells(cells, book, edges, vdd, path):
     return wrong
 
 
-def supply(pins):
+def supply():
     text = os.environ.get("SIGNOFF_VDD")
-    if text:
+    if not text:
+        raise SearchError("SIGNOFF_VDD is not set; the post runs under signoff")
+    try:
         return float(text)
-    return float(np.max(pins["v(clk)"]))
+    except ValueError:
+        raise SearchError(f"SIGNOFF_VDD is '{text}', not a number") from None
 
 
 def main():
@@ -116,7 +119,7 @@ def main():
     book = json.loads(PROGRAM.read_text())
     pins = waves.read(folder / "search_pins.txt")
     cells = waves.read(folder / "search_cells.txt")
-    vdd = supply(pins)
+    vdd = supply()
     correct, worst, glitches = judge_flags(pins, book, vdd)
     edges = rising_edges(pins, "v(clk)", vdd, len(book["cycles"]))
     wrong = judge_cells(cells, book, edges, vdd, book["cell_path"])

@@ -297,7 +297,7 @@ def main(arguments=None):
         folder = waves.run_folder()
         pins = waves.read(folder / PINS_FILE)
         cells = waves.read(folder / CELLS_FILE)
-        figures, faults, withheld = judge(pins, cells, supply(pins), sleep=WAKE_ONLY not in arguments)
+        figures, faults, withheld = judge(pins, cells, supply(), sleep=WAKE_ONLY not in arguments)
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise WakeError(f"{name} has no finite value")

@@ -32,8 +32,9 @@ def stage():
            f".subckt input_stage {wrap(ports)}"]
     out += ["", "* INPUT DELAYS",
             "* CLK reaches LATCH_N through the clock gates and clock_phase, about 0.5 ns at ss_cold, while the pins",
-            "* reach the latches directly. Each pin passes a delay cell longer than that path, so an input launched",
-            "* by a flip-flop on the same CLK edge is not taken into the current operation."]
+            "* reach the latches directly. Each pin passes a delay cell, which brings the hold time down to about",
+            "* 0.17 ns at ss_cold in the timing bench, below a flip-flop's CLK to Q delay, so an input launched by a",
+            "* flip-flop on the same CLK edge is not taken into the current operation."]
     pins = ["SE", "WE"] + bus("KEY", DIGITS) + bus("ADDR", ADDRESS_BITS) + bus("WDATA", DIGITS) + bus("WCARE", DIGITS)
     out += [delayed(pin) for pin in pins]
 

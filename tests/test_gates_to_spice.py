@@ -51,3 +51,9 @@ def test_a_netlist_with_no_module_fails():
 def test_the_kit_netlist_gives_pin_orders():
     pins = gates_to_spice.kit_pins()
     assert pins["sky130_fd_sc_hd__dfrtp_1"] == PINS["sky130_fd_sc_hd__dfrtp_1"]
+
+
+def test_the_kit_netlist_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(FileNotFoundError, match="PDK_ROOT"):
+        gates_to_spice.kit_pins()

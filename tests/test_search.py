@@ -180,3 +180,18 @@ def test_missing_and_garbled_wave_files_fail(tmp_path):
     short.write_text(" time v(clk)\n 0 0 5\n 1e-9 1\n")
     with pytest.raises(waves.WaveError):
         waves.read(short)
+
+
+def test_supply_from_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert search.supply() == 1.62
+
+
+@pytest.mark.parametrize("value", [None, "", "high"])
+def test_missing_or_garbled_supply_fails(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", value)
+    with pytest.raises(search.SearchError, match="SIGNOFF_VDD"):
+        search.supply()

@@ -111,8 +111,12 @@ def test_word_is_drawn_without_a_configuration_fails(tmp_path):
         patterns.word_is_drawn(tmp_path / "none.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[library\ncells = \n")
-    with pytest.raises(Exception):
+    with pytest.raises(patterns.tomllib.TOMLDecodeError):
         patterns.word_is_drawn(garbled)
+    bare = tmp_path / "bare.toml"
+    bare.write_text('kind = "models"\n')
+    with pytest.raises(KeyError):
+        patterns.word_is_drawn(bare)
 
 
 def test_replica_holds_a_zero_in_digit_zero_and_x_elsewhere(monkeypatch):

@@ -5,12 +5,16 @@ import re
 import sys
 from pathlib import Path
 
-KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLY = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
 
 
-def kit_pins(path=KIT_SPICE):
+def kit_pins(path=None):
     """{cell: [pins in subcircuit order]} of the kit's cell netlist."""
+    if path is None:
+        if not os.environ.get("PDK_ROOT"):
+            raise FileNotFoundError("PDK_ROOT is not set")
+        path = Path(os.environ["PDK_ROOT"]) / KIT_SPICE
     pins = {}
     text = re.sub(r"\n\+", " ", Path(path).read_text())
     for name, ports in re.findall(r"(?im)^\.subckt\s+(\S+)\s+([^\n]*)", text):

@@ -217,7 +217,7 @@ def chunks(items, size):
 
 def book_text(cycles, drawn=False):
     """The program as JSON, one cycle a line."""
-    head = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "seed": SEED, "cell_path": cell_path(drawn)}
+    head = {"generated_by": "tools/gen_search.py; edit the script, not this file", "period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "seed": SEED, "cell_path": cell_path(drawn)}
     lines = ["{"] + [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in head.items()]
     for key, items in (("cycles", cycles), ("expected", expected(cycles))):
         lines.append(f' "{key}": [')
