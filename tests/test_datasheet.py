@@ -271,7 +271,8 @@ def test_readme_stretch_row_held_to_its_limit():
 
 
 # RUN NAMES AND PATHS
-@pytest.mark.parametrize("argument", ["{folder}", "=1{folder}", "CI run={folder}", "nokit run of abc1234, /work/x={folder}"])
+@pytest.mark.parametrize("argument", ["{folder}", "=1{folder}", "CI run={folder}",
+                                      "nokit run of abc1234, /work/x={folder}"])
 def test_run_without_revision_or_with_a_path_fails(tmp_path, argument):
     folder = copy_case(tmp_path, "run")
     with pytest.raises(datasheet.DatasheetError):

@@ -26,7 +26,8 @@ WIRE_LENGTHS_UM = {
     "EV": ARRAY_WIDTH_UM,  # the 16 search-line drivers under the columns
     "WPH": ARRAY_HEIGHT_UM,  # the 16 wordline drivers beside the rows
     "STROBE": ARRAY_HEIGHT_UM,  # the 16 match flags beside the senses
-    "LATCH_N": ARRAY_WIDTH_UM + ARRAY_HEIGHT_UM,  # key and data latches under the columns, address latches beside the rows
+    # key and data latches under the columns, address latches beside the rows
+    "LATCH_N": ARRAY_WIDTH_UM + ARRAY_HEIGHT_UM,
 }
 
 
