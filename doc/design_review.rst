@@ -255,3 +255,114 @@ the README.
        at ss_cold. The sleep bench counts its charges with bench capacitors, since the mean of the saved
        points followed the step.
      - doc/failures.md, Time step of the benches, with each pair of runs.
+
+Review of Releases 0.2 and 0.3
+------------------------------
+
+The review of Releases 0.2 and 0.3 read the landed tree and ran a clean clone of it. These rows take its findings
+on CI, traceability, printed checks and match-line margins, and its lesser findings. A run named "signoff sim,
+DATE" is as described above, one bench at one corner with ``-j 1``. The CI figures of the release are filled in
+from its final run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A clean clone on a fresh machine failed ``make test``: tools/plots.py imports matplotlib, which .ci/run
+       did not install, so with an empty HOME the tests stopped on "No module named 'matplotlib'" before any
+       sign-off. CI had passed only where matplotlib was installed by hand.
+     - Serious
+     - .ci/run runs apt-get update, installs make, patch, git and python3-venv, creates its own virtual
+       environment (build/venv) and installs numpy, matplotlib and pytest into it. Its bin comes first on PATH,
+       so the benches' post scripts run in it too. It runs ``make test`` as the README gives it, prints the
+       simulation core-minutes as before and its wall time at the end.
+     - A clean clone of 21eb245 with HOME an empty folder and no package installed by hand, running the steps of
+       .ci/run up to the tests (2026-12-26): apt 2 s, environment 3 s, packages 10 s, ``make all`` and ``make
+       test`` passed (376 tests). CI: the whole .ci/run.
+   * - Committed tables, plot sources and timing figures named report folders of one machine, and the timing
+       table named a revision that was never a commit, so no figure could be traced to its run.
+     - Serious
+     - tools/datasheet.py names each run by a name that must hold its revision, with the date of its values, and
+       writes no folder. tools/plots.py takes run folders inside the project only, with a label that must hold a
+       revision, and records the date of the files. tools/timing_report.py records the commit that is checked
+       out and refuses a tree with uncommitted changes, a corner run on another tree and any absolute path. Each
+       generator stops on an absolute path in what it would write. The committed tables now give run names only.
+       doc/timing.json was made on a tree that was never committed and says so, and the datasheet generator
+       refuses it until ``make timing`` is rerun on a commit.
+     - ``make test``: tests/test_datasheet.py, tests/test_plots.py and tests/test_timing_report.py (absolute
+       paths, a run name without a revision, a dirty tree, a corner of another tree). ``make timing`` on the
+       release commit, not yet run.
+   * - benches/energy.sp printed flags_high and strobe_span_ns, and benches/sleep.sp printed clamp_min_v,
+       strong_on_max_v, weak_on_max_v and clk_core_max_v, but no row read them. A word that matched or a search
+       that never ran would have lowered e_search_pj and still passed search_energy.
+     - Serious
+     - Own rows at the corner of the row whose window they hold. At tt: energy_flags_low (no MATCH pin above
+       VDD/2, since every stored word misses both keys) and energy_strobe_span (69.5 to 70.5 ns from the first to
+       the eighth strobe, seven CLK periods of 10 ns). At ff_hot: sleep_clamps_on (CLAMP at least 1.78 V, 90 % of
+       1.98 V), and sleep_strong_off, sleep_weak_off and sleep_clock_stopped (within 0.2 V of ground, a tenth of
+       the supply).
+     - energy at tt (signoff sim, 2026-12-26): flags_high 0, strobe_span_ns 70.011, e_search_pj 6.796. sleep at
+       ff_hot (signoff sim, 2026-12-26): clamp_min_v 1.980 V, strong_on_max_v 0.39 mV, weak_on_max_v 2.5 mV,
+       clk_core_max_v 9.4 uV, i_sleep_ua 0.371. All rows met.
+   * - The match-line margin rows ran only at the corners that the specification names, while without mismatch
+       the lowest margins came at other corners: match 662 mV at fs_hot against 817 mV at ff_hot, miss 671 mV at
+       sf_cold against 765 mV at ss_cold.
+     - Minor
+     - Own rows ml_margin_match_all and ml_margin_miss_all hold both cases at every corner, at least 100 mV in
+       each of 30 samples. The added samples at tt, sf_cold and fs_hot take about 4.6 minutes a corner on one
+       core, about 14 simulation core-minutes in CI.
+     - mlmargin at fs_hot (signoff sim, 2026-12-26, 30 samples, 277 s): match 582.7 to 724.2 mV, miss 895.6 to
+       1023.7 mV. At sf_cold (293 s): match 797.2 to 949.8 mV, miss 614.0 to 720.8 mV. At tt (261 s): match
+       699.2 to 844.0 mV, miss 777.6 to 889.4 mV. All rows met.
+   * - PCH_N, EV, STROBE, WPH and LATCH_N carried no wire load in any product netlist, while the README said that
+       the schematic periphery had estimated wire loads.
+     - Minor
+     - tools/gen_levels.py estimates each from the array's geometry. The cell's column and row pitch (4.6 and
+       6.55 um, named constants) give the array's width (73.6 um) and height (104.8 um). Met2 at its minimum
+       width over substrate, from the area and fringe figures of the kit's Magic extraction rules (17.5 aF/um2
+       and 37.76 aF/um a side), gives 0.078 fF/um. PCH_N runs the sense column (8.17 fF, in tcam_array). EV runs
+       the search-line drivers (5.74 fF), WPH and STROBE the wordline drivers and the flags (8.17 fF each), and
+       LATCH_N the key, data and address latches along both edges (13.91 fF), all in tcam_core.
+     - search at tt (signoff sim, 2026-12-26): 256 flags correct, no cell changed, search time 1.588 ns
+       against 1.564 ns without the estimates in the review's run. energy at tt (above): 6.796 pJ against
+       6.692 pJ in the CI run of e3cbbb1.
+   * - The README's results table gave "no run" for both stretch rows, while the datasheet gave them met from the
+       same runs.
+     - Minor
+     - The README's table holds a stretch row to its limit as the datasheet's does, through one function.
+     - ``make test``: test_readme_stretch_row_held_to_its_limit.
+   * - Size notes that the runs contradict: MSP "lifts the trip toward VDDP", MKP "about a tenth" of a stack,
+       MHW "charges VDDP to 90 % in 20 ns", and the input delay cells "longer than" the latch-clock path.
+     - Minor
+     - The notes give what the runs show: the trip at 49 % of VDDP at ss_cold and 55 % at ff_hot, the keeper at
+       about a 25th of one stack (6.0 against 159 uA with ML at VDD/2, ss_cold), VDDP at 69 % after the 17.3 ns
+       weak step of wake_early at ss_cold, and a hold time of about 0.17 ns at ss_cold. Comments only.
+     - ``make test``: each schematic equals its script.
+   * - easematch/search.py fell back to the peak of CLK when SIGNOFF_VDD was unset, tools/schematic.py and
+       tools/gates_to_spice.py fell back to a fixed kit folder without PDK_ROOT, and a test of a garbled
+       configuration accepted any exception.
+     - Minor
+     - A missing or garbled SIGNOFF_VDD and a missing PDK_ROOT stop with an error. xschem's own symbols are found
+       beside its installed binary. The test names the TOML decoding error, and a configuration without a
+       library fails with KeyError.
+     - ``make test``: test_missing_or_garbled_supply_fails, test_symbols_need_pdk_root,
+       test_the_kit_netlist_needs_pdk_root, test_word_is_drawn_without_a_configuration_fails.
+   * - ``cells/*.sch`` and benches/search_program.json did not say that they are generated.
+     - Minor
+     - Each schematic carries an xschem text naming its script, and the program a generated_by key.
+     - ``make test``: test_generated_files_say_so. The netlists that xschem writes are unchanged.
+   * - Neither the README nor the datasheet said that cells power up in random states, so a word never written
+       since VDD came up matches keys at random, while the model gives X for it.
+     - Minor
+     - Both say so beside the pins and operation, and ask for every reachable word to be written first.
+     - Documents only.
+   * - ``make sim`` printed "met on the schematic" and "Not a sign-off" while the array is the extracted word,
+       and the README explained neither, nor the run time and memory of the job.
+     - Minor
+     - The README explains both phrases (signoff sim's own words when any block is a schematic, and only
+       ``signoff run`` signs off) and gives the time and memory of the search run at tt.
+     - search at tt (above): 13 min 33 s on one core, at most 3.49 GB resident.

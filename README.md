@@ -167,11 +167,12 @@ The main job builds the netlists and runs the search bench at the typical corner
 
     make sim
 
-It takes about 15 minutes on one core and holds about 3.5 GB. `signoff sim` prints the bench's rows with a verdict
-such as "met on the schematic" and ends with "Not a sign-off". Both are the tool's own words. It says "on the
-schematic" whenever any block of the bench is a schematic, and here every block but the drawn word is, while the 16
-words of the array are the extracted word. "Not a sign-off" means that only `signoff run` signs off. `make sim`
-checks the design while it is worked on and does not replace CI.
+It takes about 14 minutes on one core and holds about 3.5 GB (13 min 33 s and at most 3.49 GB in the run of
+21eb245 on 2026-12-26). `signoff sim` prints the bench's rows with a verdict such as "met on the schematic" and
+ends with "Not a sign-off". Both are the tool's own words. It says "on the schematic" whenever any block of the
+bench is a schematic, and here every block but the drawn word is, while the 16 words of the array are the extracted
+word. "Not a sign-off" means that only `signoff run` signs off, so `make sim` checks the design while it is worked
+on and does not replace CI.
 
 The tests of the measurement code and of the generators:
 
