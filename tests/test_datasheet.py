@@ -272,7 +272,7 @@ def test_readme_stretch_row_held_to_its_limit():
 
 # RUN NAMES AND PATHS
 @pytest.mark.parametrize("argument", ["{folder}", "=1{folder}", "CI run={folder}",
-                                      "nokit run of abc1234, /work/x={folder}"])
+                                      "nokit run of abc1234, /srv/x={folder}"])
 def test_run_without_revision_or_with_a_path_fails(tmp_path, argument):
     folder = copy_case(tmp_path, "run")
     with pytest.raises(datasheet.DatasheetError):
@@ -286,7 +286,7 @@ def test_runs_list_names_the_run_and_not_its_folder(tmp_path):
     assert str(tmp_path) not in lines[0]
 
 
-@pytest.mark.parametrize("text", ["from /work/ci2-reports/easematch", "(/tmp/x)", "/home/a/b", "folder=/root/x"])
+@pytest.mark.parametrize("text", ["from /srv/reports/easematch", "(/mnt/x)", "/srv/a/b", "folder=/mnt/x"])
 def test_absolute_path_refused(text):
     with pytest.raises(datasheet.DatasheetError, match="absolute path"):
         datasheet.refuse_absolute(f"- plots/a.png: {text}", "the plots block")

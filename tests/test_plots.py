@@ -15,7 +15,7 @@ def test_arguments_read():
 
 
 @pytest.mark.parametrize("argument", ["nokit=build/a:tt abc1234", "wake=build/a", "wake=:tt abc1234", "build/a",
-                                      "wake=/work/ci/easematch:tt, run of abc1234", "wake=../other:tt abc1234",
+                                      "wake=/srv/ci/easematch:tt, run of abc1234", "wake=../other:tt abc1234",
                                       "wake=build/a:tt, CI run"])
 def test_garbled_argument_fails(argument):
     with pytest.raises(SystemExit):

@@ -85,8 +85,8 @@ def test_dirty_tree_fails(tmp_path, monkeypatch):
         timing_report.main(["make timing", "a"])
 
 
-@pytest.mark.parametrize("arguments", [["make timing", "/work/wt-hold/build/analysis/timing"],
-                                       ["signoff sim x --out /tmp/timing", "a"]])
+@pytest.mark.parametrize("arguments", [["make timing", "/srv/hold/build/analysis/timing"],
+                                       ["signoff sim x --out /mnt/timing", "a"]])
 def test_absolute_path_fails(tmp_path, monkeypatch, arguments):
     monkeypatch.setattr(timing_report, "ROOT", tmp_path)
     monkeypatch.setattr(timing_report, "OUT", tmp_path / "timing.json")
