@@ -280,9 +280,9 @@ from its final run.
        environment (build/venv) and installs numpy, matplotlib and pytest into it. Its bin comes first on PATH,
        so the benches' post scripts run in it too. It runs ``make test`` as the README gives it, prints the
        simulation core-minutes as before and its wall time at the end.
-     - A clean clone of 21eb245 with HOME an empty folder and no package installed by hand, running the steps of
-       .ci/run up to the tests (2026-12-26): apt 2 s, environment 3 s, packages 10 s, ``make all`` and ``make
-       test`` passed (376 tests). CI: the whole .ci/run.
+     - A clean clone of d5fba71 with HOME an empty folder and no package installed by hand, running the steps of
+       .ci/run up to the tests (2026-12-26): apt 2 s, environment 4 s, packages 10 s, ``make all`` 3 s and
+       ``make test`` 8 s, 377 tests passed. CI: the whole .ci/run.
    * - Committed tables, plot sources and timing figures named report folders of one machine, and the timing
        table named a revision that was never a commit, so no figure could be traced to its run.
      - Serious
