@@ -37,7 +37,7 @@ build/sequencer/wake_seq.spice: build/sequencer/wake_seq.v tools/gates_to_spice.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 WORD_SCHEMATIC := build/xschem/tcam_cell8t.spice build/xschem/ml_sense.spice spice/tcam_digit.sp spice/tcam_word.sp
 
-layout: build/layout/tcam_word.gds build/layout/tcam_word.spice
+layout: build/layout/tcam_word.gds build/layout/tcam_word.spice build/layout/tcam_word_stack.spice
 
 # Magic reloads any .mag left in its folder, so every run starts from an empty one.
 build/layout/tcam_word.gds: layout/tcam_word.tcl
@@ -45,13 +45,21 @@ build/layout/tcam_word.gds: layout/tcam_word.tcl
 	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/tcam_word.tcl \
 	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep '^DRC' build/layout/magic/magic.log
-	@test -f build/layout/magic/tcam_word.gds || { echo "Magic wrote no tcam_word.gds"; exit 1; }
-	cp build/layout/magic/tcam_word.gds $@
+	@for cell in tcam_word tcam_word_stack; do \
+	  test -f build/layout/magic/$$cell.gds || { echo "Magic wrote no $$cell.gds"; exit 1; }; \
+	  cp build/layout/magic/$$cell.gds build/layout/; done
+
+build/layout/tcam_word_stack.gds: build/layout/tcam_word.gds
 
 # The schematic of the word in one file, for LVS.
 build/layout/tcam_word.spice: $(WORD_SCHEMATIC)
 	mkdir -p build/layout
 	{ echo '* tcam_word schematic for LVS, joined from its netlists by make'; \
+	  for file in $^; do grep -vi '^\.include' $$file; echo; done; } >$@
+
+build/layout/tcam_word_stack.spice: $(WORD_SCHEMATIC) spice/tcam_word_stack.sp
+	mkdir -p build/layout
+	{ echo '* tcam_word_stack schematic for LVS, joined from its netlists by make'; \
 	  for file in $^; do grep -vi '^\.include' $$file; echo; done; } >$@
 
 # The layout plot is committed; this redraws it from the GDS just built.

@@ -1,187 +1,245 @@
 drc off
 snap internal
 
+proc report {} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "DRC [cellname list self] [drc list count total]"
+    foreach {rule boxes} [drc listall why] {
+        puts "DRC $rule: [llength $boxes] at [lindex $boxes 0]"
+        if {[info exists ::env(DRC_ALL)]} {
+            foreach b $boxes {puts "   [format %.3f [expr {[lindex $b 0]/200.0}]] [format %.3f [expr {[lindex $b 1]/200.0}]] [format %.3f [expr {[lindex $b 2]/200.0}]] [format %.3f [expr {[lindex $b 3]/200.0}]]"}
+        }
+    }
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# Place a kit transistor with its gate centre at x and the bottom of its diffusion at y, in um. The generator
-# centres its own outline, which depends on the gate contacts, so the diffusion is found in a throwaway copy first.
-# Magic's internal unit is 5 nm here.
-proc device {kind name x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$kind probe {*}$args
-    select cell probe
-    set outline [select bbox]
-    edit
-    box [lindex $outline 0]i [lindex $outline 1]i [lindex $outline 2]i [lindex $outline 3]i
-    select clear
-    select area [expr {[string match *nfet* $kind] ? "ndiffusion" : "pdiffusion"}]
-    set diffusion [select bbox]
-    select top cell
-    edit
-    select cell probe
-    delete
-    set dx [expr {round($x * 200) - ([lindex $diffusion 0] + [lindex $diffusion 2]) / 2 + [lindex $outline 0]}]
-    set dy [expr {round($y * 200) - [lindex $diffusion 1] + [lindex $outline 1]}]
-    box ${dx}i ${dy}i ${dx}i ${dy}i
-    magic::gencell sky130::$kind $name {*}$args
+# A contact cut of 0.17 um centred at x, y; Magic draws the layers it joins under it.
+proc cut {type x y} {
+    rect $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-proc nfet {name x y w args} {
-    device sky130_fd_pr__nfet_01v8 $name $x $y w $w l 0.15 nf 1 guard 0 topc 0 botc 0 {*}$args
-}
-
-proc pfet {kind name x y w l args} {
-    device $kind $name $x $y w $w l $l nf 1 guard 0 topc 0 botc 0 {*}$args
+# Contacts at 0.34 um pitch along y, from y1 up while they fit below y2.
+proc cuts {type x y1 y2} {
+    for {set y $y1} {$y + 0.17 <= $y2 + 1e-6} {set y [expr {$y + 0.34}]} {
+        cut $type $x [expr {$y + 0.085}]
+    }
 }
 
 # 8T CELL
-set pitch 4.6
+# The devices are painted as diffusion, poly and contacts. Column pitch and row pitch are set by the latch's
+# diffusion strip (2.24 um long) and by the eight horizontal tracks from the VSS edge to the VDD edge.
+set pitch 2.52
+set row 4.41
+set c [expr {$pitch / 2.0}]
 load tcam_cell8t
-set mirror [expr {$pitch / 2.0}]
 
 # rails
-# ML is kept narrow and 0.24 um from VSSA, since its coupling to that rail is most of its wire load.
-rect metal1 0 0 $pitch 0.48         ;# VSS
-rect metal1 0 2.42 $pitch 2.62      ;# ML
-rect metal1 0 2.86 $pitch 3.16      ;# VSSA
-rect metal1 0 3.30 $pitch 3.60      ;# WL
-rect metal1 0 5.95 $pitch 6.43      ;# VDD
+rect metal1 0 0 $pitch 0.44         ;# VSS
+rect metal1 0 1.00 $pitch 1.23      ;# ML
+rect metal1 0 1.37 $pitch 1.60      ;# VSSA
+rect metal1 0 1.74 $pitch 1.97      ;# WL
+rect metal1 0 3.85 $pitch $row      ;# VDD
+rect nwell -0.20 3.30 $pitch $row
 
-# substrate and well ties
-rect psubstratepdiff 0 0.07 $pitch 0.41
-rect psubstratepcontact 0.3 0.155 [expr {$pitch - 0.3}] 0.325
-rect locali 0.22 0.155 [expr {$pitch - 0.22}] 0.325
-rect viali 0.3 0.155 [expr {$pitch - 0.3}] 0.325
-rect nwell 0 4.80 $pitch 6.55
-rect nsubstratendiff 0.18 6.02 [expr {$pitch - 0.18}] 6.36
-rect nsubstratencontact 0.3 6.105 [expr {$pitch - 0.3}] 6.275
-rect locali 0.22 6.105 [expr {$pitch - 0.22}] 6.275
-rect viali 0.3 6.105 [expr {$pitch - 0.3}] 6.275
+# read stack, ML at the top and VSS at the bottom
+rect ndiffusion [expr {$c - 0.245}] 0.20 [expr {$c + 0.595}] 1.24
+rect polysilicon [expr {$c - 0.385}] 0.465 [expr {$c + 0.725}] 0.615      ;# MRD, gate d
+rect polysilicon [expr {$c - 0.375}] 0.825 [expr {$c + 1.205}] 0.975      ;# MRS, gate SL
+foreach y {0.325 1.115} {
+    rect locali [expr {$c - 0.265}] [expr {$y - 0.085}] [expr {$c + 0.615}] [expr {$y + 0.085}]
+    foreach x {-0.10 0.45} {
+        cut ndcontact [expr {$c + $x}] $y
+        cut viali [expr {$c + $x}] $y
+    }
+}
 
-# read stack
-nfet mrd 1.38 1.40 0.84
-nfet mrs 2.38 1.40 0.84 botc 1
-rect metal1 1.045 0.40 1.275 1.40
-rect metal1 1.485 1.40 2.275 2.24
-rect metal1 2.485 2.24 2.715 2.50
-rect metal1 2.22 0.69 2.54 1.24
-rect m2contact 2.25 0.72 2.51 0.98
-rect polysilicon 1.305 2.30 1.455 3.10
-rect polysilicon 1.215 3.085 1.545 3.355
-rect pcontact 1.295 3.135 1.465 3.305
-rect locali 1.295 3.055 1.465 3.80
+# data gate from d, search gate to SL
+rect polysilicon [expr {$c - 0.655}] 0.285 [expr {$c - 0.385}] 0.615
+cut pcontact [expr {$c - 0.52}] 0.45
+rect polysilicon [expr {$c + 0.935}] 0.555 [expr {$c + 1.205}] 0.885
+cut pcontact [expr {$c + 1.07}] 0.72
+rect locali [expr {$c + 0.985}] 0.555 [expr {$c + 1.155}] 0.885
+cut viali [expr {$c + 1.07}] 0.72
+rect metal1 [expr {$c - 0.16}] 0.59 [expr {$c + 1.215}] 0.85
+rect m2contact [expr {$c - 0.13}] 0.59 [expr {$c + 0.13}] 0.85
 
-# The match line dips below VSS after a miss, so a tie sits beside every read-stack drain on ML.
-rect psubstratepdiff 3.10 1.40 3.60 2.24
-rect psubstratepcontact 3.265 1.50 3.435 2.14
-rect locali 3.265 1.42 3.435 2.22
-rect viali 3.265 1.50 3.435 2.14
-rect metal1 3.20 0.40 3.50 2.24
+# The match line dips below VSS after a miss, so every cell has a tie beside its read-stack drain.
+rect psubstratepdiff [expr {$c - 1.12}] 0 [expr {$c - 0.84}] 1.21
+rect locali [expr {$c - 1.065}] 0.16 [expr {$c - 0.895}] 1.17
+cuts psubstratepcontact [expr {$c - 0.98}] 0.24 1.09
+cut viali [expr {$c - 0.98}] 0.325
 
-# latch, drawn as two mirrored halves
-foreach side {left right} {
-    set s [expr {$side eq "left" ? 1 : -1}]
-    proc at {x} "expr {$mirror + $s * (\$x - $mirror)}"
+# latch diffusion: BL, access, d, pull-down, VSSA, pull-down, db, access, BLB
+rect ndiffusion [expr {$c - 1.12}] 2.13 [expr {$c + 1.12}] 2.55
+rect ndiffusion [expr {$c - 0.63}] 2.13 [expr {$c + 0.63}] 2.68
+rect pdiffusion [expr {$c - 0.645}] 3.755 [expr {$c + 0.645}] 4.175
+
+# VSSA down to its rail, VDD up to its rail
+cut ndcontact $c 2.34
+rect locali [expr {$c - 0.085}] 1.40 [expr {$c + 0.085}] 2.505
+cut viali $c 1.485
+cut pdcontact $c 3.965
+rect locali [expr {$c - 0.165}] 3.88 [expr {$c + 0.165}] 4.05
+cut viali $c 3.965
+
+# n-well tie
+rect nsubstratendiff [expr {$c - 1.215}] 3.755 [expr {$c - 0.925}] 4.175
+cut nsubstratencontact [expr {$c - 1.07}] 3.965
+rect locali [expr {$c - 1.155}] 3.80 [expr {$c - 0.985}] 4.13
+cut viali [expr {$c - 1.07}] 3.965
+
+# latch halves, drawn on the left and mirrored about the cell's centre
+foreach side {-1 1} {
+    proc at {x} "expr {$c + $side * \$x}"
     proc span {layer x1 y1 x2 y2} {
         set a [at $x1]
         set b [at $x2]
         rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
     }
-    nfet max_$side [at 0.6] 3.77 0.42 botc 1
-    nfet mpd_$side [at 1.6] 3.77 0.55
-    pfet sky130_fd_pr__pfet_01v8_hvt mpu_$side [at 1.6] 5.30 0.42 0.15
+
+    # access device, gate to WL
+    span polysilicon 0.855 1.69 0.705 2.68
+    span polysilicon 0.995 1.69 0.725 2.02
+    cut pcontact [at 0.86] 1.855
+    span locali 0.945 1.69 0.775 2.02
+    cut viali [at 0.86] 1.855
 
     # bit line contact
-    span metal1 0.22 3.77 0.54 4.19
-    span m2contact 0.25 3.85 0.51 4.11
-    # access to pull-down drain
-    span metal1 0.705 3.77 1.495 4.19
-    # pull-down source to VSSA
-    span locali 1.735 2.925 1.905 3.80
-    span viali 1.735 2.925 1.905 3.095
-    # pull-up source to VDD
-    span metal1 1.705 5.30 1.935 6.00
-    # storage node from pull-down to pull-up
-    span locali 1.295 3.75 1.465 5.32
-    # inverter gate
-    span polysilicon 1.525 4.32 1.675 5.30
+    cut ndcontact [at 0.995] 2.34
+    span locali 1.16 2.255 0.83 2.425
+    cut viali [at 0.995] 2.34
+    span metal1 1.155 2.18 0.835 2.50
+    span m2contact 1.125 2.21 0.865 2.47
+
+    # inverter: pull-down and high-Vt pull-up on one gate
+    span polysilicon 0.38 2.00 0.23 4.305
+    span pfethvt 0.38 3.755 0.23 4.175
+
+    # storage node from the access device to the pull-up
+    cut ndcontact [at 0.52] 2.34
+    cut pdcontact [at 0.52] 3.965
+    span locali 0.605 2.175 0.435 4.13
 }
 rename at {}
 rename span {}
 
-# cross-coupling at two heights
-rect polysilicon 1.525 4.82 2.165 5.09
-rect pcontact 1.915 4.87 2.085 5.04
-rect locali 1.835 4.87 3.305 5.04
-rect polysilicon 2.435 4.48 3.075 4.75
-rect pcontact 2.515 4.53 2.685 4.70
-rect locali 1.295 4.53 2.765 4.70
+# d also reaches down to the data gate
+rect locali [expr {$c - 0.605}] 0.285 [expr {$c - 0.435}] 2.255
+
+# cross-coupling at two heights: d to the right gate, db to the left gate
+rect polysilicon $c 2.82 [expr {$c + 0.33}] 3.09
+cut pcontact [expr {$c + 0.165}] 2.955
+rect locali [expr {$c + 0.08}] 2.79 [expr {$c + 0.25}] 3.12
+rect locali [expr {$c - 0.605}] 2.87 [expr {$c + 0.25}] 3.04
+rect polysilicon [expr {$c - 0.33}] 3.30 $c 3.57
+cut pcontact [expr {$c - 0.165}] 3.435
+rect locali [expr {$c - 0.25}] 3.27 [expr {$c - 0.08}] 3.60
+rect locali [expr {$c - 0.25}] 3.35 [expr {$c + 0.605}] 3.52
 
 # columns
-rect metal2 0.22 0 0.54 6.55        ;# BL
-rect metal2 2.22 0 2.54 6.55        ;# SL
-rect metal2 4.06 0 4.38 6.55        ;# BLB
+rect metal2 [expr {$c - 1.125}] 0 [expr {$c - 0.865}] $row    ;# BL
+rect metal2 [expr {$c - 0.13}] 0 [expr {$c + 0.13}] $row      ;# SL
+rect metal2 [expr {$c + 0.865}] 0 [expr {$c + 1.125}] $row    ;# BLB
 
 save tcam_cell8t
+report
 
 # ML_SENSE
-# Its n-well is on VDDP and starts 1.4 um right of the cell row's VDD well.
+# Its n-well is on VDDP and starts 1.27 um right of the cell row's VDD well, the n-well spacing.
+set sense 4.70
 load ml_sense
 
-rect metal1 0 0 6.3 0.48
-rect psubstratepdiff 0 0.07 6.3 0.41
-rect psubstratepcontact 0.3 0.155 6.0 0.325
-rect locali 0.22 0.155 6.08 0.325
-rect viali 0.3 0.155 6.0 0.325
-rect metal1 0 2.42 5.6 2.62
-rect nwell 1.4 3.0 6.3 6.25
-rect metal1 1.4 5.60 6.3 6.08
-rect nsubstratendiff 1.66 5.67 6.04 6.01
-rect nsubstratencontact 1.8 5.755 5.9 5.925
-rect locali 1.72 5.755 5.98 5.925
-rect viali 1.8 5.755 5.9 5.925
+rect metal1 0 0 $sense 0.44                  ;# VSS
+rect metal1 0 1.00 4.285 1.23                ;# ML
+rect metal1 0.30 3.91 $sense $row            ;# VDDP
+rect metal1 0.70 3.48 4.51 3.71              ;# MISS
+rect nwell 1.27 1.50 $sense $row
 
-# sense inverter pull-down, gate on ML
-nfet msn 1.0 1.40 0.42 topc 1
-rect metal1 0.665 0.40 0.895 1.40
-rect metal1 0.855 2.0 1.145 2.50
-rect metal1 1.06 1.40 1.38 1.82
-rect m2contact 1.09 1.48 1.35 1.74
+# sense pull-down, gate on ML
+rect ndiffusion 0.28 0.24 1.00 0.66
+rect polysilicon 0.565 0.11 0.715 1.10
+rect polysilicon 0.365 0.77 0.715 1.10
+cut pcontact 0.50 0.935
+rect locali 0.415 0.77 0.585 1.10
+cut viali 0.50 0.935
+rect metal1 0.355 0.82 0.645 1.23
+cut ndcontact 0.425 0.365
+rect locali 0.34 0.20 0.51 0.53
+cut viali 0.425 0.365
+rect metal1 0.28 0 0.57 0.48
+cut ndcontact 0.855 0.365
+rect locali 0.77 0.20 0.94 3.68
+cut viali 0.855 3.595
+rect psubstratepdiff 1.27 0.16 1.56 0.66
+cut psubstratepcontact 1.415 0.365
+rect locali 1.33 0.20 1.50 0.53
+cut viali 1.415 0.365
+rect metal1 1.27 0 1.56 0.48
 
-# precharge, keeper and sense pull-up
-pfet sky130_fd_pr__pfet_01v8 mpc 2.4 3.30 1.0 0.15 botc 1
-pfet sky130_fd_pr__pfet_01v8 mkp 3.85 3.30 0.42 1.0 topc 1
-pfet sky130_fd_pr__pfet_01v8 msp 5.3 3.30 2.0 0.15 botc 1
-rect metal1 2.62 3.30 3.32 3.72
-rect metal1 2.85 2.50 3.32 3.72
-rect metal1 5.155 2.50 5.445 3.00
-rect metal1 2.065 4.20 2.295 5.70
-rect metal1 4.38 3.30 5.195 3.72
-rect metal1 4.965 5.20 5.195 5.70
+# precharge and keeper: ML, precharge, VDDP, keeper, ML
+rect pdiffusion 1.51 1.90 2.19 2.90
+rect pdiffusion 2.19 1.90 3.53 2.32
+rect polysilicon 1.775 1.77 1.925 3.385
+rect polysilicon 1.435 3.055 1.925 3.385
+cut pcontact 1.60 3.22
+rect locali 1.515 3.055 1.685 3.385
+cut viali 1.60 3.22
+rect metal1 1.40 3.105 1.80 3.335             ;# PCH_N
+rect polysilicon 2.265 1.77 3.265 2.87
+cut pcontact 2.765 2.705
+rect locali 2.68 2.54 2.85 3.71
+cut viali 2.765 3.595
+cuts pdcontact 1.635 1.98 2.60
+rect locali 1.55 1.03 1.72 2.57
+cut viali 1.635 1.115
+cuts pdcontact 2.065 1.98 2.86
+rect locali 1.98 1.90 2.15 4.11
+cut viali 2.065 4.025
+cut pdcontact 3.405 2.11
+rect locali 3.32 1.03 3.49 2.275
+cut viali 3.405 1.115
 
-# MISS from the sense pull-up and keeper gate down to the pull-down
-rect metal1 5.36 3.88 5.68 4.20
-rect m2contact 5.39 3.91 5.65 4.17
-rect metal1 3.69 3.88 4.01 4.20
-rect m2contact 3.72 3.91 3.98 4.17
-rect metal2 1.06 3.88 5.68 4.20
-rect metal2 1.06 1.40 1.38 4.20
+# sense pull-up, gate on ML
+rect pdiffusion 3.80 1.90 4.48 3.90
+rect polysilicon 4.065 1.29 4.215 4.03
+rect polysilicon 4.005 1.29 4.275 1.62
+cut pcontact 4.14 1.455
+rect locali 4.055 1.29 4.225 1.62
+cut viali 4.14 1.455
+rect metal1 3.995 1.00 4.285 1.57
+cuts pdcontact 3.925 1.98 3.80
+rect locali 3.84 1.90 4.01 4.11
+cut viali 3.925 4.025
+cuts pdcontact 4.355 1.98 3.80
+rect locali 4.27 1.90 4.44 3.71
+cut viali 4.355 3.595
+
+# VDDP well tie
+rect nsubstratendiff 2.32 3.86 3.45 4.19
+rect locali 2.36 3.94 3.41 4.11
+foreach x {2.525 2.885 3.245} {
+    cut nsubstratencontact $x 4.025
+    cut viali $x 4.025
+}
 save ml_sense
+report
 
 # WORD
 load tcam_word
 for {set k 0} {$k < 16} {incr k} {
     set x [expr {$k * $pitch}]
-    box ${x}um 0 ${x}um 0
-    getcell tcam_cell8t
+    getcell tcam_cell8t child 0 0 parent ${x}um 0
     identify cell$k
 }
 set end [expr {16 * $pitch}]
-box ${end}um 0 ${end}um 0
-getcell ml_sense
+getcell ml_sense child 0 0 parent ${end}um 0
 identify sense
 
 # port pads, painted in the top cell under their labels
@@ -190,31 +248,68 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-pin VSS metal1 0 0 0.6 0.48
-pin ML metal1 0 2.42 0.6 2.62
-pin VSSA metal1 0 2.86 0.6 3.16
-pin WL metal1 0 3.30 0.6 3.60
-pin VDD metal1 0 5.95 0.6 6.43
-pin VDDP metal1 [expr {$end + 1.4}] 5.60 [expr {$end + 2.0}] 6.08
-pin PCH_N metal1 [expr {$end + 2.16}] 2.865 [expr {$end + 2.64}] 3.095
-pin MISS metal2 [expr {$end + 2.0}] 3.88 [expr {$end + 2.6}] 4.20
-for {set digit 0} {$digit < 8} {incr digit} {
-    foreach half {A B} sl [list SL$digit SLB$digit] {
-        set x [expr {(2 * $digit + ($half eq "B")) * $pitch}]
-        pin BL$half$digit metal2 [expr {$x + 0.22}] 6.0 [expr {$x + 0.54}] 6.55
-        pin $sl metal2 [expr {$x + 2.22}] 6.0 [expr {$x + 2.54}] 6.55
-        pin BLN$half$digit metal2 [expr {$x + 4.06}] 6.0 [expr {$x + 4.38}] 6.55
+# Word ports on the rails at the row's two ends, in the word's own frame; stack is the word's place in a stack.
+proc rails {suffix {stack 0}} {
+    global row end
+    proc pad {name layer x1 y1 x2 y2} "
+        if {$stack == 1} {
+            pin \$name \$layer \$x1 \[expr {2 * $row - \$y2}\] \$x2 \[expr {2 * $row - \$y1}\]
+        } else {
+            pin \$name \$layer \$x1 \[expr {\$y1 + $stack * $row}\] \$x2 \[expr {\$y2 + $stack * $row}\]
+        }
+    "
+    pad VSS metal1 0 0 0.6 0.44
+    pad ML$suffix metal1 0 1.00 0.6 1.23
+    pad VSSA metal1 0 1.37 0.6 1.60
+    pad WL$suffix metal1 0 1.74 0.6 1.97
+    pad VDD metal1 0 3.85 0.6 $row
+    pad VDDP metal1 [expr {$end + 2.0}] 3.91 [expr {$end + 2.6}] $row
+    pad PCH_N$suffix metal1 [expr {$end + 1.40}] 3.105 [expr {$end + 1.80}] 3.335
+    pad MISS$suffix metal1 [expr {$end + 2.0}] 3.48 [expr {$end + 2.6}] 3.71
+    rename pad {}
+}
+
+# Column ports at the top of the word, or of the stack.
+proc columns {top} {
+    global pitch c
+    for {set digit 0} {$digit < 8} {incr digit} {
+        foreach half {A B} sl [list SL$digit SLB$digit] {
+            set x [expr {(2 * $digit + ($half eq "B")) * $pitch + $c}]
+            pin BL$half$digit metal2 [expr {$x - 1.125}] [expr {$top - 0.5}] [expr {$x - 0.865}] $top
+            pin $sl metal2 [expr {$x - 0.13}] [expr {$top - 0.5}] [expr {$x + 0.13}] $top
+            pin BLN$half$digit metal2 [expr {$x + 0.865}] [expr {$top - 0.5}] [expr {$x + 1.125}] $top
+        }
     }
 }
 
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC [drc list count total]"
-foreach {rule boxes} [drc listall why] {
-    puts "DRC $rule: [llength $boxes] at [lindex $boxes 0]"
+rails {}
+columns $row
+save tcam_word
+
+report
+
+# STACK OF THREE WORDS
+# The middle word is flipped, so it shares VDD with the word below and VSS with the word above.
+load tcam_word_stack
+getcell tcam_word child 0 0 parent 0 0
+identify word0
+getcell tcam_word child 0 0 parent 0 ${row}um
+identify word1
+upsidedown
+getcell tcam_word child 0 0 parent 0 [expr {2 * $row}]um
+identify word2
+
+# Supplies lie in pieces, one a shared edge, that the level above joins.
+foreach word {0 1 2} {
+    rails $word $word
 }
+columns [expr {3 * $row}]
+save tcam_word_stack
+report
+
 writeall force
+load tcam_word
 gds write tcam_word.gds
+load tcam_word_stack
+gds write tcam_word_stack.gds
 quit -noprompt
