@@ -8,10 +8,8 @@ proc report {} {
     drc catchup
     puts "DRC [cellname list self] [drc list count total]"
     foreach {rule boxes} [drc listall why] {
-        puts "DRC $rule: [llength $boxes] at [lindex $boxes 0]"
-        if {[info exists ::env(DRC_ALL)]} {
-            foreach b $boxes {puts "   [format %.3f [expr {[lindex $b 0]/200.0}]] [format %.3f [expr {[lindex $b 1]/200.0}]] [format %.3f [expr {[lindex $b 2]/200.0}]] [format %.3f [expr {[lindex $b 3]/200.0}]]"}
-        }
+        set first [lindex $boxes 0]
+        puts "DRC $rule: [llength $boxes], first at [expr {[lindex $first 0] / 200.0}] [expr {[lindex $first 1] / 200.0}] um"
     }
 }
 
@@ -248,25 +246,24 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-# Word ports on the rails at the row's two ends, in the word's own frame; stack is the word's place in a stack.
-proc rails {suffix {stack 0}} {
+# Word ports at the row's two ends. A word placed in a stack has its own rows, and the middle one is flipped.
+proc rails {suffix {place 0}} {
     global row end
-    proc pad {name layer x1 y1 x2 y2} "
-        if {$stack == 1} {
-            pin \$name \$layer \$x1 \[expr {2 * $row - \$y2}\] \$x2 \[expr {2 * $row - \$y1}\]
+    foreach {name x1 y1 x2 y2} [list \
+        VSS 0 0 0.6 0.44 \
+        ML$suffix 0 1.00 0.6 1.23 \
+        VSSA 0 1.37 0.6 1.60 \
+        WL$suffix 0 1.74 0.6 1.97 \
+        VDD 0 3.85 0.6 $row \
+        VDDP [expr {$end + 2.0}] 3.91 [expr {$end + 2.6}] $row \
+        PCH_N$suffix [expr {$end + 1.40}] 3.105 [expr {$end + 1.80}] 3.335 \
+        MISS$suffix [expr {$end + 2.0}] 3.48 [expr {$end + 2.6}] 3.71] {
+        if {$place == 1} {
+            pin $name metal1 $x1 [expr {2 * $row - $y2}] $x2 [expr {2 * $row - $y1}]
         } else {
-            pin \$name \$layer \$x1 \[expr {\$y1 + $stack * $row}\] \$x2 \[expr {\$y2 + $stack * $row}\]
+            pin $name metal1 $x1 [expr {$y1 + $place * $row}] $x2 [expr {$y2 + $place * $row}]
         }
-    "
-    pad VSS metal1 0 0 0.6 0.44
-    pad ML$suffix metal1 0 1.00 0.6 1.23
-    pad VSSA metal1 0 1.37 0.6 1.60
-    pad WL$suffix metal1 0 1.74 0.6 1.97
-    pad VDD metal1 0 3.85 0.6 $row
-    pad VDDP metal1 [expr {$end + 2.0}] 3.91 [expr {$end + 2.6}] $row
-    pad PCH_N$suffix metal1 [expr {$end + 1.40}] 3.105 [expr {$end + 1.80}] 3.335
-    pad MISS$suffix metal1 [expr {$end + 2.0}] 3.48 [expr {$end + 2.6}] 3.71
-    rename pad {}
+    }
 }
 
 # Column ports at the top of the word, or of the stack.
@@ -285,7 +282,6 @@ proc columns {top} {
 rails {}
 columns $row
 save tcam_word
-
 report
 
 # STACK OF THREE WORDS

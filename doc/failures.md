@@ -269,3 +269,19 @@ wake_early 30.7, retention 22.3, mlmargin 13.1, wake_latched 12.7, energy 4.6, m
 2.7, flow 0.9. The wake runs took 5.8 to 11.6 minutes each with five of them side by side, while the same wake run
 at ss_cold took 6.5 minutes the same evening with three other simulations beside it, and 6.8 minutes on average in
 the CI run of f79ba0e. The whole-macro runs hold 3.3 GB each and slow each other down. CI now runs four at a time.
+
+## Compact cell: cells placed off their origin
+The first word built from the painted cell failed Magic's drc(full) with an n-well of 0.135 um at the row's start
+and met2 spacing errors at every column port. `getcell` places a cell by its bounding box, and the cell saved
+before it had DRC error paint 0.135 um left of its origin (its well tie was then 0.045 um from the well's edge), so
+all 16 cells sat 0.135 um right of the ports painted in the word. The cell's well now reaches 0.2 um past its left
+edge into its neighbour's, which leaves the cell clean on its own, and every cell and word is placed by its origin
+(`getcell NAME child 0 0 parent X Y`).
+
+## Compact cell: gate ends beside a wider diffusion
+The latch's diffusion is 0.42 um under the access devices and 0.55 um under the pull-downs. With the step halfway
+between the two gates, the access gate's poly end cap came 0.055 um from the wider part (poly.4, 0.075 um) while
+the wider part stopped 0.205 um past the pull-down gate (poly.7, 0.25 um). No step position meets both at the first
+pitch of 2.46 um, so the access devices and bit-line contacts moved 0.045 um outward and the column pitch became
+2.52 um. The cross-coupling poly contacts also came 0.19 um from the pull-ups' diffusion, which meets licon.14 but
+not the 0.235 um of licon.9 with psdm.5a, so the pull-ups moved up 0.045 um and the row pitch became 4.41 um.
