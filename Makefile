@@ -62,9 +62,11 @@ build/layout/tcam_word_stack.spice: $(WORD_SCHEMATIC) spice/tcam_word_stack.sp
 	{ echo '* tcam_word_stack schematic for LVS, joined from its netlists by make'; \
 	  for file in $^; do grep -vi '^\.include' $$file; echo; done; } >$@
 
-# The layout plot is committed; this redraws it from the GDS just built.
+# The layout plots are committed; this redraws them from the GDS just built.
 layout-plot: build/layout/tcam_word.gds
 	klayout -zz -r layout/plot_word.py -rd gds=$< -rd png=doc/plots/word_layout.png
+	klayout -zz -r layout/plot_word.py -rd gds=build/layout/tcam_word_stack.gds -rd width=1200 \
+	  -rd png=doc/plots/word_stack_layout.png
 
 # RUNS
 sim: all

@@ -13,5 +13,5 @@ view.load_layer_props(layers)
 view.max_hier()
 
 box = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
-width = 2400
+width = int(globals().get("width", 2400))
 view.save_image_with_options(png, width, round(width * box.height() / box.width()), 0, 0, 0, box, False)
