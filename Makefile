@@ -44,7 +44,7 @@ build/layout/tcam_word.gds: layout/tcam_word.tcl
 	rm -rf build/layout/magic && mkdir -p build/layout/magic
 	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/tcam_word.tcl \
 	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@grep '^DRC' build/layout/magic/magic.log
+	@grep '^DRC' build/layout/magic/magic.log | grep -v '^DRC style'
 	@for cell in tcam_word tcam_word_stack; do \
 	  test -f build/layout/magic/$$cell.gds || { echo "Magic wrote no $$cell.gds"; exit 1; }; \
 	  cp build/layout/magic/$$cell.gds build/layout/; done

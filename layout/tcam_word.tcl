@@ -18,7 +18,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A contact cut of 0.17 um centred at x, y; Magic draws the layers it joins under it.
+# A contact cut of 0.17 um centred at x, y, which Magic draws on both layers that it joins
 proc cut {type x y} {
     rect $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
@@ -31,8 +31,8 @@ proc cuts {type x y1 y2} {
 }
 
 # 8T CELL
-# The devices are painted as diffusion, poly and contacts. Column pitch and row pitch are set by the latch's
-# diffusion strip (2.24 um long) and by the eight horizontal tracks from the VSS edge to the VDD edge.
+# The devices are painted as diffusion, poly and contacts. The column pitch is set by the latch's diffusion strip
+# (2.24 um long), the row pitch by the read stack, the rails, the cross-coupling and the pull-ups between the edges.
 set pitch 2.52
 set row 4.41
 set c [expr {$pitch / 2.0}]
@@ -44,6 +44,8 @@ rect metal1 0 1.00 $pitch 1.23      ;# ML
 rect metal1 0 1.37 $pitch 1.60      ;# VSSA
 rect metal1 0 1.74 $pitch 1.97      ;# WL
 rect metal1 0 3.85 $pitch $row      ;# VDD
+
+# The well tie sits 0.045 um from the cell's left edge, so the well reaches 0.2 um into the cell on the left.
 rect nwell -0.20 3.30 $pitch $row
 
 # read stack, ML at the top and VSS at the bottom
@@ -67,6 +69,7 @@ rect locali [expr {$c + 0.985}] 0.555 [expr {$c + 1.155}] 0.885
 cut viali [expr {$c + 1.07}] 0.72
 rect metal1 [expr {$c - 0.16}] 0.59 [expr {$c + 1.215}] 0.85
 rect m2contact [expr {$c - 0.13}] 0.59 [expr {$c + 0.13}] 0.85
+rect metal2 [expr {$c - 0.13}] 0.56 [expr {$c + 0.13}] 0.88
 
 # The match line dips below VSS after a miss, so every cell has a tie beside its read-stack drain.
 rect psubstratepdiff [expr {$c - 1.12}] 0 [expr {$c - 0.84}] 1.21
@@ -115,6 +118,7 @@ foreach side {-1 1} {
     cut viali [at 0.995] 2.34
     span metal1 1.155 2.18 0.835 2.50
     span m2contact 1.125 2.21 0.865 2.47
+    span metal2 1.125 2.18 0.865 2.50
 
     # inverter: pull-down and high-Vt pull-up on one gate
     span polysilicon 0.38 2.00 0.23 4.305
@@ -141,10 +145,10 @@ cut pcontact [expr {$c - 0.165}] 3.435
 rect locali [expr {$c - 0.25}] 3.27 [expr {$c - 0.08}] 3.60
 rect locali [expr {$c - 0.25}] 3.35 [expr {$c + 0.605}] 3.52
 
-# columns
-rect metal2 [expr {$c - 1.125}] 0 [expr {$c - 0.865}] $row    ;# BL
-rect metal2 [expr {$c - 0.13}] 0 [expr {$c + 0.13}] $row      ;# SL
-rect metal2 [expr {$c + 0.865}] 0 [expr {$c + 1.125}] $row    ;# BLB
+# columns, at the least width away from their vias
+rect metal2 [expr {$c - 1.065}] 0 [expr {$c - 0.925}] $row    ;# BL
+rect metal2 [expr {$c - 0.07}] 0 [expr {$c + 0.07}] $row      ;# SL
+rect metal2 [expr {$c + 0.925}] 0 [expr {$c + 1.065}] $row    ;# BLB
 
 save tcam_cell8t
 report
@@ -272,9 +276,9 @@ proc columns {top} {
     for {set digit 0} {$digit < 8} {incr digit} {
         foreach half {A B} sl [list SL$digit SLB$digit] {
             set x [expr {(2 * $digit + ($half eq "B")) * $pitch + $c}]
-            pin BL$half$digit metal2 [expr {$x - 1.125}] [expr {$top - 0.5}] [expr {$x - 0.865}] $top
-            pin $sl metal2 [expr {$x - 0.13}] [expr {$top - 0.5}] [expr {$x + 0.13}] $top
-            pin BLN$half$digit metal2 [expr {$x + 0.865}] [expr {$top - 0.5}] [expr {$x + 1.125}] $top
+            pin BL$half$digit metal2 [expr {$x - 1.065}] [expr {$top - 0.6}] [expr {$x - 0.925}] $top
+            pin $sl metal2 [expr {$x - 0.07}] [expr {$top - 0.6}] [expr {$x + 0.07}] $top
+            pin BLN$half$digit metal2 [expr {$x + 0.925}] [expr {$top - 0.6}] [expr {$x + 1.065}] $top
         }
     }
 }
