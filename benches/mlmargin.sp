@@ -82,7 +82,7 @@ xgates_slb6 VSS SLB6 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3
 xgates_sl7 VSS SL7 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
 xgates_slb7 VSS SLB7 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
 
-* Wire of the other 14 words, estimated from the extracted word's 1.4 fF a line.
+* Wire of the other 14 words, estimated from the extracted word's 1.35 fF a line and rounded up.
 cwire_sl0 SL0 VSS 20f
 cwire_slb0 SLB0 VSS 20f
 cwire_sl1 SL1 VSS 20f

@@ -14,8 +14,10 @@ xw VDDP
 
 * SEARCH LINE
 xsl VDDP EV sl0 VDDP VSS sl_driver
-* Estimated load, not extracted: 15 array stack gates of about 1.5 fF and 10 fF of wire.
-csl0 sl0 VSS 32f
+* Estimated load, not extracted, for the 15 words that an array search line crosses besides the replica's own:
+* a read-stack gate of about 1.5 fF and 1.35 fF of extracted column wire for each, rounded up. The replica's line
+* is then at least as loaded as an array line, so its match line can only fall late.
+csl0 sl0 VSS 43f
 
 * STROBE
 xdelay miss STROBE VDDP VSS strobe_delay

@@ -7,8 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # WIRE ESTIMATES
 # Pitches of the drawn cell. A redrawn cell changes these two and nothing else.
-COLUMN_PITCH_UM = 4.6
-ROW_PITCH_UM = 6.55
+COLUMN_PITCH_UM = 2.52
+ROW_PITCH_UM = 4.41
 
 # The periphery's control lines are taken as met2 at its minimum width over substrate, with the area and fringe
 # figures of the kit's Magic extraction rules (nominal style), about 0.078 fF/um.
