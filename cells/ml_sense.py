@@ -6,7 +6,7 @@ from schematic import Schematic
 cell = Schematic("ml_sense", [("ML", "inout"), ("PCH_N", "in"), ("MISS", "out"), ("VDDP", "inout"), ("VSS", "inout")])
 
 # PRECHARGE AND KEEPER
-cell.pfet("MPC", "ML", "PCH_N", "VDDP", 1.0, 0.15, "recharges 30 fF well inside half a cycle", b="VDDP")
+cell.pfet("MPC", "ML", "PCH_N", "VDDP", 1.0, 0.15, "recharges the 27 fF match line well inside half a cycle", b="VDDP")
 cell.pfet("MKP", "ML", "MISS", "VDDP", 0.42, 1.0, "long: about a 25th of one stack's pull at ss_cold (6.0 against 159 uA, ML at VDD/2)", b="VDDP")
 
 # HIGH-SKEW SENSE INVERTER

@@ -17,7 +17,7 @@ cell.nfet("MAX", "BL", "WL", "d", 0.42, 0.15, "minimum, still overpowers the hig
 cell.nfet("MAXB", "BLB", "WL", "db", 0.42, 0.15, "minimum, still overpowers the high-Vt pull-up")
 
 # READ STACK
-cell.nfet("MRS", "ML", "SL", "mid", 0.84, 0.15, "one stack discharges 30 fF in 0.6 ns at ss, 1.62 V, -40 C")
+cell.nfet("MRS", "ML", "SL", "mid", 0.84, 0.15, "one stack discharges the 27 fF match line in 0.6 ns at ss, 1.62 V, -40 C")
 cell.nfet("MRD", "mid", "d", "VSS", 0.84, 0.15, "matches the search device")
 
 cell.write()
