@@ -1,4 +1,4 @@
-* model bench transistor search: a matching and a one-digit-miss word searched twice, MATCH rising and falling
+* model bench transistor search: a matching and a one-digit-miss word searched twice through the header
 .include ../spice/tcam_word.sp
 .include ../spice/tcam_digit.sp
 .include ../spice/match_timing.sp
@@ -8,9 +8,8 @@
 .option trtol=2
 
 * SUPPLIES
-* VDDP comes from the bench here, so the header and its decoupling are left out of this one-word bench.
+* VDDP comes through the header with both steps on, as after a wake-up.
 vdd VDD 0 {vdd}
-vddp VDDP 0 {vdd}
 vssa VSSA 0 0
 vss VSS 0 0
 vdrv VDRV 0 {vdd}
@@ -29,6 +28,11 @@ xdrv_sel high VSS VSS VDRV VDRV SEL sky130_fd_sc_hd__buf_2
 xdrv_wel low VSS VSS VDRV VDRV WEL sky130_fd_sc_hd__buf_2
 xdrv_rdyl high VSS VSS VDRV VDRV RDYL sky130_fd_sc_hd__buf_2
 xdrv_clamp src_clamp VSS VSS VDRV VDRV CLAMP sky130_fd_sc_hd__buf_2
+xdrv_weak high VSS VSS VDRV VDRV WEAK_ON sky130_fd_sc_hd__buf_2
+xdrv_strong high VSS VSS VDRV VDRV STRONG_ON sky130_fd_sc_hd__buf_2
+
+* HEADER
+xheader WEAK_ON STRONG_ON VDD VDDP VSS power_header
 
 * KEY 0 1 0 0 1 1 0 1 ON DIGITS 7 TO 0, THEN 1 1 0 0 1 1 0 1
 xdrv_key0 high VSS VSS VDRV VDRV KEY0 sky130_fd_sc_hd__buf_2
@@ -179,12 +183,15 @@ xclocks_p clocks_n STROBE VDDP VDDP sky130_fd_pr__pfet_01v8_hvt w=8.96 l=0.15 ad
 xclocks_n clocks_n STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.71 as=1.71 pd=12.3 ps=12.3
 
 .tran 50p 22n
-.save v(VDDP) v(CLK) v(MATCH_FIRST) v(MATCH_SECOND)
+.save v(VDDP) v(CLK) v(EV) v(SL7) v(SLB7) v(xtiming.sl0) v(xtiming.ml) v(xtiming.miss) v(STROBE)
++ v(MATCH_FIRST) v(MATCH_SECOND)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+* The pins go first, so that their flags can be read where a probe of the replica is missing.
 wrdata model_search.txt v(VDDP) v(CLK) v(MATCH_FIRST) v(MATCH_SECOND)
+wrdata model_replica.txt v(CLK) v(EV) v(SL7) v(SLB7) v(xtiming.sl0) v(xtiming.ml) v(xtiming.miss) v(STROBE) v(MATCH_FIRST) v(MATCH_SECOND)
 .endc
 .end

@@ -2,6 +2,7 @@
 
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -12,12 +13,13 @@ from .search import SearchError, settle_time
 
 ROOT = Path(__file__).resolve().parent.parent
 LINES_DECK = ROOT / "benches" / "model_lines.sp"
-PATH_DECK = ROOT / "benches" / "model_path.sp"
+GATES_DECK = ROOT / "benches" / "model_gates.sp"
 SEARCH_DECK = ROOT / "benches" / "model_search.sp"
 MODEL_SOURCES = [ROOT / "rtl" / "wake_seq.sv", ROOT / "rtl" / "model" / "easematch_model.sv",
                  ROOT / "benches" / "model_search_tb.sv"]
 SEARCH_WORDS = ("xfirst", "xsecond")
-LINEAR_POINT = 0.1  # share of VDD across a header device where its conductance is taken
+LINEAR_POINT = 0.1  # share of VDD across a header or driver device where its conductance is taken
+WORDS = 16
 
 
 class ModelError(ValueError):
@@ -88,7 +90,78 @@ def device(volts, current, supply, toward):
     return saturation, conductance
 
 
-# TIMES
+# PARAMETERS
+# Name, unit of its printed figure and the scale from SI. The model takes exactly these, each by a plusarg.
+PARAMETERS = {
+    "i_weak": ("ua", 1e6), "g_weak": ("ms", 1e3), "i_strong": ("ua", 1e6), "g_strong": ("ms", 1e3),
+    "i_hold": ("ua", 1e6), "g_hold": ("ms", 1e3), "c_vddp": ("ff", 1e15),
+    "i_sl": ("ua", 1e6), "g_sl": ("ms", 1e3), "c_sl_word": ("ff", 1e15), "c_sl_driver": ("ff", 1e15),
+    "c_sl_replica": ("ff", 1e15),
+    "i_stack": ("ua", 1e6), "v_stack": ("v", 1), "alpha_stack": ("", 1), "i_keeper": ("ua", 1e6),
+    "i_precharge": ("ua", 1e6), "c_ml": ("ff", 1e15), "v_trip": ("v", 1), "i_sense": ("ua", 1e6),
+    "alpha_sense": ("", 1),
+    "c_miss": ("ff", 1e15),
+    "t_clk_ev": ("ns", 1e9), "t_sl_gate": ("ns", 1e9), "t_sl_edge": ("ns", 1e9), "t_strobe_chain": ("ns", 1e9),
+    "t_flag_rise": ("ns", 1e9), "t_flag_fall": ("ns", 1e9),
+}
+SEGMENTS = ("ev", "sl", "ml", "sense", "strobe", "flag_rise", "flag_fall", "array_sl")
+
+
+def figure_name(name):
+    unit = PARAMETERS[name][0]
+    return f"{name}_{unit}" if unit else name
+
+
+def plusargs(parameters, vdd):
+    """The model's plusargs; a parameter missing from the set or not in it is an error."""
+    missing = sorted(set(PARAMETERS) - set(parameters))
+    unknown = sorted(set(parameters) - set(PARAMETERS))
+    if missing or unknown:
+        raise ModelError(f"model parameters missing: {', '.join(missing) or 'none'}; "
+                         f"unknown: {', '.join(unknown) or 'none'}")
+    for name, value in parameters.items():
+        if not np.isfinite(value):
+            raise ModelError(f"{name} is {value}")
+    return [f"+vdd={float(vdd):.6g}"] + [f"+{name}={parameters[name]:.6e}" for name in PARAMETERS]
+
+
+# SMALL-SIGNAL AND GATE FIGURES
+def printed_values(log, name, count):
+    """Mean of the values that ngspice printed as 'name = value' (an AC capacitance at each bias)."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*({NUMBER})", log)
+    if len(found) != count:
+        raise ModelError(f"ngspice printed {name} {len(found)} times, not {count}")
+    values = np.array([float(value) for value in found])
+    if np.any(values <= 0):
+        raise ModelError(f"{name} is not positive at every bias: {', '.join(found)}")
+    return float(np.mean(values))
+
+
+def alpha_power(volts, current, supply):
+    """(threshold, exponent) of I = I_full ((V - V_th) / (VDDP - V_th))^alpha through the points where the stack
+    carries a quarter and half of its current at a full search line."""
+    full = float(np.interp(supply, volts, current))
+    if full <= 0 or np.any(np.diff(current) < -1e-3 * full):
+        raise ModelError("the stack current must rise with its search line")
+    quarter, half = (float(np.interp(share * full, current, volts)) for share in (0.25, 0.5))
+    if not 0 < quarter < half < supply:
+        raise ModelError("the stack current does not pass a quarter and half of its full value in the sweep")
+    threshold = (quarter * supply - half ** 2) / (quarter + supply - 2 * half)
+    if not 0 <= threshold < quarter:
+        raise ModelError(f"the stack's threshold comes out at {threshold:.4g} V")
+    exponent = -np.log(2) / np.log((half - threshold) / (supply - threshold))
+    return float(threshold), float(exponent)
+
+
+def sense_law(volts, current_up, trip):
+    """(current, exponent) of the sense's pull on a MISS held at half VDDP, I = I_sense (dV / (V_trip / 2))^alpha
+    for ML dV below the trip, through the points dV = V_trip / 2 and V_trip / 4."""
+    full, quarter = (float(np.interp(trip * (1 - share), volts, current_up)) for share in (0.5, 0.25))
+    if not 0 < quarter < full:
+        raise ModelError("the sense must pull MISS up harder as ML falls below the trip")
+    return full, float(np.log2(full / quarter))
+
+
 def first_crossing(wave, name, level, rising, after):
     times = [time for time in wave.crossings(name, level, rising) if time > after]
     if not times:
@@ -97,6 +170,35 @@ def first_crossing(wave, name, level, rising, after):
     return float(times[0])
 
 
+EDGE_END = 0.1  # share of VDDP at which the NAND's falling output has turned the line's pull-up fully on
+
+
+def gate_delays(gates, supply):
+    """CLK to EV, EV to the driver NAND's output at half VDDP and from there to 10%, the strobe delay's input to
+    STROBE (worst of two pulses), and STROBE to MATCH settled, rising at the first strobe and falling at the
+    second."""
+    half = supply / 2
+    clock = first_crossing(gates, "v(clk)", half, True, 0.0)
+    evaluate = first_crossing(gates, "v(ev)", half, True, clock)
+    gate = first_crossing(gates, "v(xsl0.sl_n)", half, False, evaluate)
+    delays = {"t_clk_ev": evaluate - clock, "t_sl_gate": gate - evaluate,
+              "t_sl_edge": first_crossing(gates, "v(xsl0.sl_n)", EDGE_END * supply, False, gate) - gate}
+    inputs = [float(time) for time in gates.crossings("v(src_miss)", half, True)]
+    if len(inputs) != 2:
+        raise ModelError(f"the strobe delay's input rises {len(inputs)} times; the deck has two pulses")
+    strobes = [first_crossing(gates, "v(strobe)", half, True, edge) for edge in inputs]
+    delays["t_strobe_chain"] = max(strobe - edge for strobe, edge in zip(strobes, inputs))
+    ends = [inputs[1], float(gates.time[-1])]
+    for number, (strobe, stop) in enumerate(zip(strobes, ends)):
+        final = gates.at("v(match)", stop)
+        if (final > half) != (number == 0):
+            raise ModelError(f"MATCH of the flag is {final:.3g} V after strobe {number + 1}")
+        name = "t_flag_rise" if number == 0 else "t_flag_fall"
+        delays[name] = settle_time(gates.time, gates["v(match)"], strobe, stop, supply)
+    return delays
+
+
+# SEARCHES
 def clock_edges(wave, supply, count):
     edges = wave.crossings("v(clk)", supply / 2, rising=True)
     if len(edges) != count:
@@ -106,6 +208,7 @@ def clock_edges(wave, supply, count):
 
 PINS = ("v(match_first)", "v(match_second)")
 EXPECTED = ((1, 0), (0, 1))  # the first search matches the first word, the second search the second word
+ARRAY_LINES = ("v(slb7)", "v(sl7)")  # the array line that rises in each search
 
 
 def windows(wave, supply):
@@ -113,29 +216,6 @@ def windows(wave, supply):
     edges = clock_edges(wave, supply, 2)
     ends = edges[1:] + [float(wave.time[-1])]
     return list(zip(range(len(edges)), edges, ends))
-
-
-def path_delays(path, trip, supply):
-    """CLK to EV, EV to a search line at half supply, replica ML at the trip to STROBE (each the worst of two
-    searches), and STROBE to MATCH settled, rising in the first search and falling in the second.
-
-    The search line is one of the array's, with its array load. The replica's own line is loaded to match it.
-    """
-    half = supply / 2
-    delays = {"t_clk_ev": 0.0, "t_sl": 0.0, "t_strobe": 0.0}
-    for number, edge, stop in windows(path, supply):
-        evaluate = first_crossing(path, "v(ev)", half, True, edge)
-        line = first_crossing(path, "v(sl0)", half, True, evaluate)
-        tripped = first_crossing(path, "v(xtiming.ml)", trip, False, evaluate)
-        strobe = first_crossing(path, "v(strobe)", half, True, tripped)
-        for name, delay in (("t_clk_ev", evaluate - edge), ("t_sl", line - evaluate), ("t_strobe", strobe - tripped)):
-            delays[name] = max(delays[name], delay)
-        match = path["v(match)"]
-        final = path.at("v(match)", stop)
-        if (final > half) != (number == 0):
-            raise ModelError(f"MATCH of the flag bench is {final:.3g} V after search {number + 1}")
-        delays["t_flag_rise" if number == 0 else "t_flag_fall"] = settle_time(path.time, match, strobe, stop, supply)
-    return delays
 
 
 def wrong_flags(pins, supply):
@@ -161,11 +241,34 @@ def search_time(pins, supply):
     return worst
 
 
+def transistor_segments(pins, supply, trip):
+    """Segments of the transistor search in the model's terms, the worst of its two searches: CLK to EV, EV to the
+    replica line at half VDDP, that to the replica ML at the trip, that to the replica MISS at half VDDP, that to
+    STROBE, STROBE to the rising and the falling MATCH settled, and EV to the rising array line."""
+    half = supply / 2
+    segments = dict.fromkeys(SEGMENTS, 0.0)
+    for number, edge, stop in windows(pins, supply):
+        evaluate = first_crossing(pins, "v(ev)", half, True, edge)
+        line = first_crossing(pins, "v(xtiming.sl0)", half, True, evaluate)
+        tripped = first_crossing(pins, "v(xtiming.ml)", trip, False, evaluate)
+        sensed = first_crossing(pins, "v(xtiming.miss)", half, True, tripped)
+        strobe = first_crossing(pins, "v(strobe)", half, True, sensed)
+        array = first_crossing(pins, ARRAY_LINES[number], half, True, evaluate)
+        times = {"ev": evaluate - edge, "sl": line - evaluate, "ml": tripped - line, "sense": sensed - tripped,
+                 "strobe": strobe - sensed, "array_sl": array - evaluate}
+        word = EXPECTED[number].index(1)
+        flag = "flag_rise" if number == 0 else "flag_fall"
+        times[flag] = settle_time(pins.time, pins[PINS[word]], strobe, stop, supply)
+        for name, value in times.items():
+            segments[name] = max(segments[name], value)
+    return segments
+
+
 # RUNS
 def measure_blocks(folder, header, netlist, netlist_text, vdd):
-    """The model's parameters in SI units, from the line and the path decks."""
+    """The model's parameters in SI units, from the line and the gate decks."""
     supply = float(vdd)
-    run_deck(deck_text(LINES_DECK, header, netlist, netlist_text, [("vdd", vdd)]), folder, "lines")
+    log = run_deck(deck_text(LINES_DECK, header, netlist, netlist_text, [("vdd", vdd)]), folder, "lines")
 
     stack = waves.read(folder / "model_ml_stack.txt", "v-sweep")
     keeper = waves.read(folder / "model_ml_keeper.txt", "v-sweep")
@@ -174,14 +277,26 @@ def measure_blocks(folder, header, netlist, netlist_text, vdd):
     keeper_current = keeper["i(vmlsweep)"]
     stack_current = np.interp(keeper.time, stack.time, -stack["i(vmlsweep)"]) + keeper_current
     precharge_current = np.interp(keeper.time, precharge.time, precharge["i(vmlsweep)"]) - keeper_current
-    ramps = waves.read(folder / "model_ramps.txt")
     parameters = {
+        "v_trip": trip,
         "i_stack": swing_mean(keeper.time, stack_current, trip, supply, harmonic=True),
         "i_keeper": swing_mean(keeper.time, keeper_current, trip, supply),
         "i_precharge": swing_mean(keeper.time, precharge_current, 0.0, (1 - LINEAR_POINT) * supply, harmonic=True),
-        "c_ml": ramp_capacitance(ramps.time, ramps["v(ml_forced)"], -ramps["i(vmlramp)"], trip, supply),
-        "v_trip": trip,
     }
+
+    # The keeper's current at SL = 0 is taken off, which leaves the stack alone.
+    line = waves.read(folder / "model_sl_stack.txt", "v-sweep")
+    line_current = -line["i(vmlsweep)"]
+    parameters["v_stack"], parameters["alpha_stack"] = alpha_power(line.time, line_current - line_current[0],
+                                                                   supply)
+
+    sense = waves.read(folder / "model_sense.txt", "v-sweep")
+    parameters["i_sense"], parameters["alpha_sense"] = sense_law(sense.time, sense["i(vmissheld)"], trip)
+    parameters["c_miss"] = printed_values(log, "c_miss", 3)
+    parameters["c_sl_word"] = (printed_values(log, "c_sl_on", 5) + printed_values(log, "c_sl_off", 5)) / 2
+
+    ramps = waves.read(folder / "model_ramps.txt")
+    parameters["c_ml"] = ramp_capacitance(ramps.time, ramps["v(ml_forced)"], -ramps["i(vmlramp)"], trip, supply)
 
     weak = waves.read(folder / "model_header_weak.txt", "v-sweep")
     both = waves.read(folder / "model_header_both.txt", "v-sweep")
@@ -194,23 +309,20 @@ def measure_blocks(folder, header, netlist, netlist_text, vdd):
     parameters["c_vddp"] = ramp_capacitance(ramps.time, ramps["v(vddp_header)"], -ramps["i(vheader)"],
                                             LINEAR_POINT * supply, (1 - LINEAR_POINT) * supply)
 
-    run_deck(deck_text(PATH_DECK, header, netlist, netlist_text, [("vdd", vdd)]), folder, "path")
-    path = waves.read(folder / "model_path.txt")
-    parameters.update(path_delays(path, trip, supply))
+    # The NAND of the driver sees the array line's load, from the word just measured.
+    load = WORDS * parameters["c_sl_word"]
+    log = run_deck(deck_text(GATES_DECK, header, netlist, netlist_text, [("vdd", vdd), ("c_sl_array", f"{load:.6e}")]),
+                   folder, "gates")
+    pull = waves.read(folder / "model_sl_pull.txt", "v-sweep")
+    parameters["i_sl"], parameters["g_sl"] = device(pull.time, pull["i(vpull_sl)"], supply, +1)
+    parameters["c_sl_driver"] = printed_values(log, "c_sl_driver", 5)
+    parameters["c_sl_replica"] = printed_values(log, "c_sl_replica", 5)
+    parameters.update(gate_delays(waves.read(folder / "model_gates.txt"), supply))
     return parameters
 
 
-def model_search_time(parameters, vdd, folder):
-    """Search time of the model in Icarus with the block parameters, in seconds."""
-    plusargs = [f"+vdd={vdd}"] + [f"+{name}={value:.6e}" for name, value in parameters.items()]
-    try:
-        output = icarus.run(MODEL_SOURCES, folder, "model", plusargs=plusargs)
-    except icarus.IcarusError as error:
-        raise ModelError(str(error)) from None
-    return parse_model_log(output)
-
-
 def parse_model_log(text):
+    """(search time, segments) in seconds from the model bench's output."""
     failures = re.findall(r"(?m)^failures = (\d+)\s*$", text)
     found = re.findall(rf"(?m)^t_search_model_ns = ({NUMBER})\s*$", text)
     if len(failures) != 1 or len(found) != 1:
@@ -220,18 +332,36 @@ def parse_model_log(text):
     value = float(found[0]) * 1e-9
     if not value > 0:
         raise ModelError(f"the model gave a search time of {found[0]} ns")
-    return value
+    segments = {}
+    for name in SEGMENTS:
+        printed = re.findall(rf"(?m)^model_{name}_ns = ({NUMBER})\s*$", text)
+        if len(printed) != 1:
+            raise ModelError(f"the model printed its {name} segment {len(printed)} times")
+        segments[name] = float(printed[0]) * 1e-9
+    return value, segments
 
 
-def transistor_search_time(folder, header, netlist, netlist_text, vdd):
+def model_search(parameters, vdd, folder, name="model"):
+    """Search time and segments of the model in Icarus with the block parameters, in seconds."""
+    try:
+        output = icarus.run(MODEL_SOURCES, folder, name, plusargs=plusargs(parameters, vdd))
+    except icarus.IcarusError as error:
+        raise ModelError(str(error)) from None
+    return parse_model_log(output)
+
+
+def transistor_search(folder, header, netlist, netlist_text, vdd):
+    """The pins of the transistor search, and the error of its deck if any: the pins are written first, so a missing
+    probe of the replica leaves them readable."""
     flat = drawn(netlist_text)
     rename = {storage(word, digit, cell, node, False): storage(word, digit, cell, node, True)
               for word in SEARCH_WORDS for digit in range(8) for cell in "ab" for node in ("d", "db")} if flat else {}
     text = deck_text(SEARCH_DECK, header, netlist, netlist_text, [("vdd", vdd)], rename=rename)
-    run_deck(text, folder, "search")
-    pins = waves.read(folder / "model_search.txt")
-    wrong = wrong_flags(pins, float(vdd))
-    return wrong, (search_time(pins, float(vdd)) if wrong == 0 else None)
+    try:
+        run_deck(text, folder, "search")
+    except DeckError as error:
+        return waves.read(folder / "model_search.txt"), error
+    return waves.read(folder / "model_search.txt"), None
 
 
 def error_pct(model, transistor):
@@ -240,31 +370,95 @@ def error_pct(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
-UNITS = {"i": ("ua", 1e6), "g": ("ms", 1e3), "c": ("ff", 1e15), "v": ("v", 1), "t": ("ns", 1e9)}
+def logged_parameters(text):
+    """The parameters in SI units from a model bench's log, each printed exactly once."""
+    parameters = {}
+    for name, (_, scale) in PARAMETERS.items():
+        found = re.findall(rf"(?m)^{figure_name(name)} = (\S+)\s*$", text)
+        if len(found) != 1:
+            raise ModelError(f"the model bench's log gives {figure_name(name)} {len(found)} times")
+        try:
+            parameters[name] = float(found[0]) / scale
+        except ValueError:
+            raise ModelError(f"{figure_name(name)} = {found[0]} is not a number") from None
+    return parameters
+
+
+def rerun(folder, scales, work):
+    """The model again on the parameters of a finished model bench run, some scaled: (model, transistors) in s.
+
+    folder holds that run's command.log and header.spice; scales maps parameter names to factors.
+    """
+    log, header = Path(folder) / "command.log", Path(folder) / "header.spice"
+    if not log.is_file() or not header.is_file():
+        raise ModelError(f"{folder} holds no command.log and header.spice of the model bench")
+    text = log.read_text()
+    parameters = logged_parameters(text)
+    for name, factor in scales.items():
+        if name not in parameters:
+            raise ModelError(f"{name} is no parameter of the model")
+        parameters[name] *= factor
+    vdd = re.findall(rf"(?m)^\.param vdd=({NUMBER})\s*$", header.read_text())
+    transistor = re.findall(rf"(?m)^t_search_transistor_ns = ({NUMBER})\s*$", text)
+    if len(vdd) != 1 or len(transistor) != 1:
+        raise ModelError(f"{folder} gives no single supply and transistor search time")
+    return model_search(parameters, vdd[0], Path(work))[0], float(transistor[0]) * 1e-9
 
 
 def main():
     folder, header, netlist, netlist_text, vdd = environment()
+    supply = float(vdd)
+
+    # The transistor search's flags stand printed when its replica probes, a block run or the model fail. A wrong
+    # flag leaves the search time undefined, so the agreement row fails for want of its figure.
+    pins, failure = transistor_search(folder, header, netlist, netlist_text, vdd)
+    wrong = wrong_flags(pins, supply)
+    waves.report("flags_wrong", wrong)
+    if wrong:
+        print(f"model: {wrong} wrong flags; the model was not run" + (f" ({failure})" if failure else ""))
+        return
+    if failure:
+        raise failure
+
     parameters = measure_blocks(folder, header, netlist, netlist_text, vdd)
     for name, value in parameters.items():
-        unit, scale = UNITS[name[0]]
-        waves.report(f"{name}_{unit}", value * scale)
-    model = model_search_time(parameters, vdd, folder)
+        waves.report(figure_name(name), value * PARAMETERS[name][1])
+    model, modelled = model_search(parameters, vdd, folder)
     waves.report("t_search_model_ns", model * 1e9)
-
-    # The model's figures stand printed when the transistor search fails.
-    wrong, transistor = transistor_search_time(folder, header, netlist, netlist_text, vdd)
-    waves.report("flags_wrong", wrong)
-    if transistor is None:
-        # A wrong flag leaves the search time undefined, so the agreement row fails for want of its figure.
-        return
+    for name, value in modelled.items():
+        waves.report(f"model_{name}_ns", value * 1e9)
+    replica = waves.read(folder / "model_replica.txt")
+    for name, value in transistor_segments(replica, supply, parameters["v_trip"]).items():
+        waves.report(f"transistor_{name}_ns", value * 1e9)
+    transistor = search_time(pins, supply)
     waves.report("t_search_transistor_ns", transistor * 1e9)
     waves.report("t_search_error_pct", error_pct(model, transistor))
 
 
+def rerun_main(arguments):
+    """python3 -m easematch.model --rerun RUN_FOLDER [NAME=FACTOR ...]: the model on a run's parameters, scaled."""
+    if not arguments:
+        raise ModelError("--rerun needs the folder of a model bench run")
+    scales = {}
+    for argument in arguments[1:]:
+        name, _, factor = argument.partition("=")
+        try:
+            scales[name] = float(factor)
+        except ValueError:
+            raise ModelError(f"{argument!r} is not NAME=FACTOR") from None
+    with tempfile.TemporaryDirectory() as work:
+        model, transistor = rerun(arguments[0], scales, work)
+    print(f"t_search_model_ns = {model * 1e9:.4f}")
+    print(f"t_search_transistor_ns = {transistor * 1e9:.4f}")
+    print(f"t_search_error_pct = {error_pct(model, transistor):.2f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:2] == ["--rerun"]:
+            rerun_main(sys.argv[2:])
+        else:
+            main()
     except (ModelError, DeckError, SearchError, waves.WaveError) as error:
         print(f"model: {error}")
         sys.exit(1)

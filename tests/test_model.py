@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from easematch import model, waves
+from easematch import icarus, model, waves
 from easematch.search import SearchError
 
 VDD = 1.8
@@ -107,76 +107,115 @@ def test_header_and_hold_devices():
         model.device(volts, -pull_up, VDD, +1)
 
 
-# PATH DELAYS
 TRIP = 0.8
 
 
-def path_waves(first, second, flag_rise=0.4 * NS, flag_fall=0.3 * NS, match_rises_first=True):
-    """Two searches at 2 and 12 ns; first and second are (CLK to EV, EV to SL, trip to STROBE) of each.
+# STACK, SENSE AND SMALL-SIGNAL FIGURES
+@pytest.mark.parametrize("threshold, exponent", [(0.5, 1.3), (0.8, 1.0), (0.3, 2.0)])
+def test_alpha_power_law_of_a_known_stack(threshold, exponent):
+    volts = np.linspace(0, VDD, 181)
+    current = 200e-6 * (np.clip(volts - threshold, 0, None) / (VDD - threshold)) ** exponent
+    found = model.alpha_power(volts, current, VDD)
+    assert found == pytest.approx((threshold, exponent), rel=0.01, abs=5e-3)
 
-    The replica ML falls 1 V/ns from the SL edge, and MATCH ramps over 0.2 ns from the strobe plus its delay less
-    the 90% part of the ramp.
-    """
-    time = np.linspace(0, 20 * NS, 20001)
-    ev, sl, strobe, ml = [], [], [], np.full_like(time, VDD)
-    for clock, (to_ev, to_sl, to_strobe) in zip((2 * NS, 12 * NS), (first, second)):
-        ev.append(clock + to_ev)
-        sl.append(ev[-1] + to_sl)
-        tripped = sl[-1] + (VDD - TRIP) / 1e9
-        strobe.append(tripped + to_strobe)
-        falling = (time >= sl[-1]) & (time < clock + 5 * NS)
-        ml = np.where(falling, np.maximum(VDD - 1e9 * (time - sl[-1]), 0), ml)
+
+def test_alpha_power_of_a_falling_current_fails():
+    volts = np.linspace(0, VDD, 181)
+    with pytest.raises(model.ModelError):
+        model.alpha_power(volts, 200e-6 * (1 - volts / VDD), VDD)
+
+
+def test_alpha_power_of_a_dead_stack_fails():
+    volts = np.linspace(0, VDD, 181)
+    with pytest.raises(model.ModelError):
+        model.alpha_power(volts, np.zeros_like(volts), VDD)
+
+
+@pytest.mark.parametrize("exponent", [1.0, 2.0])
+def test_sense_law_of_a_known_sense(exponent):
+    volts = np.linspace(0, VDD, 181)
+    below = np.clip(TRIP - volts, 0, None)
+    current_up = 100e-6 * (below / (TRIP / 2)) ** exponent - 20e-6 * np.clip(volts - TRIP, 0, None)
+    assert model.sense_law(volts, current_up, TRIP) == pytest.approx((100e-6, exponent), rel=0.01)
+
+
+def test_sense_law_of_a_reversed_current_fails():
+    volts = np.linspace(0, VDD, 181)
+    with pytest.raises(model.ModelError):
+        model.sense_law(volts, -100e-6 * np.clip(TRIP - volts, 0, None), TRIP)
+
+
+def test_printed_values_are_averaged():
+    log = "c_sl_on = 2.0e-15,0.000000e+00\nother = 5\nc_sl_on = 4.0e-15,0.000000e+00\n"
+    assert model.printed_values(log, "c_sl_on", 2) == pytest.approx(3.0e-15)
+    assert model.printed_values(log.replace("c_sl_on = 4.0", "c_sl_on = 6.0"), "c_sl_on", 2) == pytest.approx(4e-15)
+
+
+@pytest.mark.parametrize("log", ["c_miss = 2e-15\n", "c_miss = 2e-15\nc_miss = -1e-15\n",
+                                 "c_miss = nan\nc_miss = 1e-15\n"])
+def test_printed_values_missing_or_negative_fail(log):
+    with pytest.raises(model.ModelError):
+        model.printed_values(log, "c_miss", 2)
+
+
+# GATE DELAYS
+def gate_waves(to_ev=0.2 * NS, to_gate=0.05 * NS, edge=0.04 * NS, chain=(0.3 * NS, 0.3 * NS), flag_rise=0.4 * NS,
+               flag_fall=0.45 * NS, match_rises_first=True):
+    """CLK rises at 2 ns, the strobe delay's input at 6 and 14 ns, and MATCH ramps over 0.2 ns to settle within
+    10% at each flag delay after STROBE. The NAND output falls linearly, from half VDDP to 10% in edge."""
+    time = np.linspace(0, 20 * NS, 40001)
+    evaluate = 2 * NS + to_ev
+    gate = evaluate + to_gate
+    slope = 0.4 * VDD / edge
+    nand = np.clip(VDD / 2 - slope * (time - gate), 0, VDD)
+    strobes = [6 * NS + chain[0], 14 * NS + chain[1]]
     match = np.zeros_like(time)
-    for at, delay, rising in ((strobe[0], flag_rise, match_rises_first), (strobe[1], flag_fall, not match_rises_first)):
+    for at, delay, rising in ((strobes[0], flag_rise, match_rises_first),
+                              (strobes[1], flag_fall, not match_rises_first)):
         begin = at + delay - 0.9 * 0.2 * NS
         low, high = (0, VDD) if rising else (VDD, 0)
         match = np.where(time >= begin, np.interp(time, [begin, begin + 0.2 * NS], [low, high]), match)
     columns = {
-        "v(clk)": edges(time, [2 * NS, 7 * NS, 12 * NS, 17 * NS]),
-        "v(ev)": edges(time, [ev[0], strobe[0] + 0.1 * NS, ev[1], strobe[1] + 0.1 * NS]),
-        "v(sl0)": edges(time, [sl[0], strobe[0] + 0.2 * NS, sl[1], strobe[1] + 0.2 * NS]),
-        "v(xtiming.ml)": ml,
-        "v(strobe)": edges(time, [strobe[0], 8 * NS, strobe[1], 18 * NS]),
+        "v(clk)": edges(time, [2 * NS]),
+        "v(ev)": edges(time, [evaluate, strobes[0] + 0.1 * NS]),
+        "v(xsl0.sl_n)": nand,
+        "v(src_miss)": edges(time, [6 * NS, 9 * NS, 14 * NS, 17 * NS]),
+        "v(strobe)": edges(time, [strobes[0], 9.3 * NS, strobes[1], 17.3 * NS]),
         "v(match)": match,
     }
     return waves.Waves(time, columns)
 
 
-def test_path_delays_of_known_waves():
-    delays = model.path_delays(path_waves((0.3 * NS, 0.2 * NS, 0.5 * NS), (0.3 * NS, 0.2 * NS, 0.5 * NS)), TRIP, VDD)
-    assert delays["t_clk_ev"] == pytest.approx(0.3 * NS, abs=2e-12)
-    assert delays["t_sl"] == pytest.approx(0.2 * NS, abs=2e-12)
-    assert delays["t_strobe"] == pytest.approx(0.5 * NS, abs=2e-12)
-    assert delays["t_flag_rise"] == pytest.approx(0.4 * NS, abs=2e-12)
-    assert delays["t_flag_fall"] == pytest.approx(0.3 * NS, abs=2e-12)
+def test_gate_delays_of_known_waves():
+    delays = model.gate_delays(gate_waves(), VDD)
+    expected = {"t_clk_ev": 0.2 * NS, "t_sl_gate": 0.05 * NS, "t_sl_edge": 0.04 * NS, "t_strobe_chain": 0.3 * NS,
+                "t_flag_rise": 0.4 * NS, "t_flag_fall": 0.45 * NS}
+    assert set(delays) == set(expected)
+    for name, value in expected.items():
+        assert delays[name] == pytest.approx(value, abs=2e-12), name
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_path_delays_take_the_worst_search(order):
-    slow, fast = (0.4 * NS, 0.25 * NS, 0.6 * NS), (0.2 * NS, 0.1 * NS, 0.3 * NS)
-    first, second = (slow, fast) if order == 0 else (fast, slow)
-    delays = model.path_delays(path_waves(first, second), TRIP, VDD)
-    assert delays["t_clk_ev"] == pytest.approx(0.4 * NS, abs=2e-12)
-    assert delays["t_sl"] == pytest.approx(0.25 * NS, abs=2e-12)
-    assert delays["t_strobe"] == pytest.approx(0.6 * NS, abs=2e-12)
+@pytest.mark.parametrize("chain", [(0.5 * NS, 0.3 * NS), (0.3 * NS, 0.5 * NS)])
+def test_strobe_chain_takes_the_slower_pulse(chain):
+    assert model.gate_delays(gate_waves(chain=chain), VDD)["t_strobe_chain"] == pytest.approx(0.5 * NS, abs=2e-12)
 
 
 def test_flag_delays_keep_their_edges():
-    delays = model.path_delays(path_waves((0.3 * NS,) * 3, (0.3 * NS,) * 3, 0.5 * NS, 0.25 * NS), TRIP, VDD)
-    assert delays["t_flag_rise"] == pytest.approx(0.5 * NS, abs=2e-12)
+    delays = model.gate_delays(gate_waves(flag_rise=0.6 * NS, flag_fall=0.25 * NS), VDD)
+    assert delays["t_flag_rise"] == pytest.approx(0.6 * NS, abs=2e-12)
     assert delays["t_flag_fall"] == pytest.approx(0.25 * NS, abs=2e-12)
 
 
 def test_flag_moving_the_wrong_way_fails():
     with pytest.raises(model.ModelError):
-        model.path_delays(path_waves((0.3 * NS,) * 3, (0.3 * NS,) * 3, match_rises_first=False), TRIP, VDD)
+        model.gate_delays(gate_waves(match_rises_first=False), VDD)
 
 
-def test_path_without_a_strobe_fails():
-    wave = path_waves((0.3 * NS,) * 3, (0.3 * NS,) * 3)
+def test_gates_without_a_strobe_fail():
+    wave = gate_waves()
     wave.columns["v(strobe)"] = np.zeros_like(wave.time)
     with pytest.raises(model.ModelError):
-        model.path_delays(wave, TRIP, VDD)
+        model.gate_delays(wave, VDD)
 
 
 # TRANSISTOR SEARCH TIME
@@ -238,17 +277,82 @@ def test_search_with_one_clock_edge_fails():
         model.search_time(wave, VDD)
 
 
+# TRANSISTOR SEGMENTS
+def segment_waves(first, second):
+    """pin_waves with the replica and the array line: first and second are (CLK to EV, EV to the replica line,
+    line to the ML trip, trip to MISS, MISS to STROBE) of each search; the flags settle 0.4 ns after STROBE."""
+    wave = pin_waves(1.0 * NS, 1.0 * NS, 1.0 * NS)
+    time = wave.time
+    ev, line, miss, strobe, array, ml = [], [], [], [], [], np.full_like(time, VDD)
+    for clock, (to_ev, to_line, to_trip, to_miss, to_strobe) in zip((3 * NS, 13 * NS), (first, second)):
+        ev.append(clock + to_ev)
+        line.append(ev[-1] + to_line)
+        array.append(ev[-1] + to_line + 0.05 * NS)
+        tripped = line[-1] + to_trip
+        miss.append(tripped + to_miss)
+        strobe.append(miss[-1] + to_strobe)
+        falling = (time >= tripped - 0.1 * NS) & (time < clock + 5 * NS)
+        ml = np.where(falling, np.maximum(TRIP + (VDD - TRIP) / 2 - 5e9 * (time - tripped + 0.1 * NS), 0), ml)
+    settle = [at + 0.4 * NS for at in strobe]
+    fresh = pin_waves(settle[0] - 3 * NS, settle[1] - 13 * NS, settle[1] - 13 * NS)
+    wave.columns.update(fresh.columns)
+    wave.columns.update({
+        "v(ev)": edges(time, [ev[0], strobe[0] + 0.1 * NS, ev[1], strobe[1] + 0.1 * NS]),
+        "v(xtiming.sl0)": edges(time, [line[0], strobe[0] + 0.2 * NS, line[1], strobe[1] + 0.2 * NS]),
+        "v(xtiming.ml)": ml,
+        "v(xtiming.miss)": edges(time, [miss[0], 8.5 * NS, miss[1], 18.5 * NS]),
+        "v(strobe)": edges(time, [strobe[0], 8.6 * NS, strobe[1], 18.6 * NS]),
+        "v(slb7)": edges(time, [array[0], 8.7 * NS]),
+        "v(sl7)": edges(time, [array[1], 18.7 * NS]),
+    })
+    return wave
+
+
+def test_transistor_segments_of_known_waves():
+    times = (0.3 * NS, 0.15 * NS, 0.2 * NS, 0.1 * NS, 0.35 * NS)
+    found = model.transistor_segments(segment_waves(times, times), VDD, TRIP)
+    for name, value in zip(("ev", "sl", "ml", "sense", "strobe"), times):
+        assert found[name] == pytest.approx(value, abs=3e-12), name
+    assert found["array_sl"] == pytest.approx(0.2 * NS, abs=3e-12)
+    assert found["flag_rise"] == pytest.approx(0.4 * NS, abs=3e-12)
+    assert found["flag_fall"] == pytest.approx(0.4 * NS, abs=3e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_transistor_segments_take_the_worst_search(order):
+    slow = (0.4 * NS, 0.25 * NS, 0.3 * NS, 0.2 * NS, 0.5 * NS)
+    fast = (0.2 * NS, 0.1 * NS, 0.1 * NS, 0.05 * NS, 0.3 * NS)
+    first, second = (slow, fast) if order == 0 else (fast, slow)
+    found = model.transistor_segments(segment_waves(first, second), VDD, TRIP)
+    for name, value in zip(("ev", "sl", "ml", "sense", "strobe"), slow):
+        assert found[name] == pytest.approx(value, abs=3e-12), name
+
+
+def test_transistor_segments_without_a_replica_miss_fail():
+    times = (0.3 * NS, 0.15 * NS, 0.2 * NS, 0.1 * NS, 0.35 * NS)
+    wave = segment_waves(times, times)
+    wave.columns["v(xtiming.miss)"] = np.zeros_like(wave.time)
+    with pytest.raises(model.ModelError):
+        model.transistor_segments(wave, VDD, TRIP)
+
+
 # MODEL OUTPUT AND ERROR
+SEGMENT_TEXT = "".join(f"model_{name}_ns = 0.1\n" for name in model.SEGMENTS)
+
+
 def test_model_log():
-    assert model.parse_model_log("failures = 0\nt_search_model_ns = 1.5\n") == pytest.approx(1.5e-9)
+    value, segments = model.parse_model_log("failures = 0\nt_search_model_ns = 1.5\n" + SEGMENT_TEXT)
+    assert value == pytest.approx(1.5e-9)
+    assert segments == pytest.approx(dict.fromkeys(model.SEGMENTS, 0.1e-9))
 
 
 @pytest.mark.parametrize("text", [
-    "failures = 2\nt_search_model_ns = 1.5\n",
-    "failures = 0\n",
-    "failures = 0\nt_search_model_ns = 1.5\nt_search_model_ns = 1.6\n",
-    "failures = 0\nt_search_model_ns = fast\n",
-    "failures = 0\nt_search_model_ns = 0\n",
+    "failures = 2\nt_search_model_ns = 1.5\n" + SEGMENT_TEXT,
+    "failures = 0\n" + SEGMENT_TEXT,
+    "failures = 0\nt_search_model_ns = 1.5\nt_search_model_ns = 1.6\n" + SEGMENT_TEXT,
+    "failures = 0\nt_search_model_ns = fast\n" + SEGMENT_TEXT,
+    "failures = 0\nt_search_model_ns = 0\n" + SEGMENT_TEXT,
+    "failures = 0\nt_search_model_ns = 1.5\n" + SEGMENT_TEXT.replace("model_sense_ns", "model_sens_ns"),
     "",
 ])
 def test_model_log_that_fails(text):
@@ -264,37 +368,92 @@ def test_error_is_absolute_and_relative_to_the_transistors():
         model.error_pct(1.0e-9, 0.0)
 
 
-# MODEL IN ICARUS
+# PLUSARGS
+# Lines that reach their rail within one integration step, so the stacks carry their full current from the first
+# picosecond after the NAND, and MISS rises as (I_sense / C_miss) (r t)^2 / (2 V_trip / 2) for ML falling at r.
 PARAMETERS = {
-    "i_stack": 200e-6, "i_keeper": 5e-6, "i_precharge": 120e-6, "c_ml": 39e-15, "v_trip": 0.8,
     "i_weak": 600e-6, "g_weak": 1e-3, "i_strong": 25e-3, "g_strong": 40e-3, "i_hold": 170e-6, "g_hold": 0.3e-3,
-    "c_vddp": 1.9e-12, "t_clk_ev": 0.3e-9, "t_sl": 0.2e-9, "t_strobe": 0.4e-9, "t_flag_rise": 0.5e-9,
-    "t_flag_fall": 0.45e-9,
+    "c_vddp": 1.9e-12, "i_sl": 1.0, "g_sl": 17e-3, "c_sl_word": 1e-15, "c_sl_driver": 1e-15, "c_sl_replica": 17e-15,
+    "i_stack": 200e-6, "v_stack": 0.5, "alpha_stack": 1.3, "i_keeper": 5e-6, "i_precharge": 120e-6, "c_ml": 39e-15,
+    "v_trip": 0.8, "i_sense": 100e-6, "alpha_sense": 1.0, "c_miss": 6e-15, "t_clk_ev": 0.3e-9, "t_sl_gate": 0.05e-9,
+    "t_sl_edge": 0.1e-12, "t_strobe_chain": 0.4e-9, "t_flag_rise": 0.5e-9, "t_flag_fall": 0.45e-9,
 }
+STEP = 1e-12
 
 
 def expected_search(parameters, vdd=VDD):
-    fall = parameters["c_ml"] * (vdd - parameters["v_trip"]) / (parameters["i_stack"] - parameters["i_keeper"])
-    return (parameters["t_clk_ev"] + parameters["t_sl"] + fall + parameters["t_strobe"]
+    rate = (parameters["i_stack"] - parameters["i_keeper"]) / parameters["c_ml"]
+    fall = (vdd - parameters["v_trip"]) / rate
+    gain = parameters["i_sense"] / parameters["c_miss"] / (parameters["v_trip"] / 2)
+    sense = np.sqrt(vdd / (gain * rate))
+    return (parameters["t_clk_ev"] + parameters["t_sl_gate"] + STEP + fall + sense + parameters["t_strobe_chain"]
             + max(parameters["t_flag_rise"], parameters["t_flag_fall"]))
 
 
-def test_model_search_time_follows_its_equations(tmp_path):
+def test_plusargs_name_every_parameter_once():
+    arguments = model.plusargs(PARAMETERS, "1.8")
+    assert arguments[0] == "+vdd=1.8"
+    assert len(arguments) == 1 + len(model.PARAMETERS)
+    assert "+c_ml=3.900000e-14" in arguments
+
+
+def test_plusargs_with_a_missing_parameter_fail():
+    short = dict(PARAMETERS)
+    del short["c_ml"]
+    with pytest.raises(model.ModelError, match="missing: c_ml"):
+        model.plusargs(short, "1.8")
+
+
+def test_plusargs_with_a_misnamed_parameter_fail():
+    renamed = dict(PARAMETERS)
+    renamed["c_mll"] = renamed.pop("c_ml")
+    with pytest.raises(model.ModelError, match="unknown: c_mll"):
+        model.plusargs(renamed, "1.8")
+
+
+# MODEL IN ICARUS
+def icarus_needed():
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed for the model"
-    assert model.model_search_time(PARAMETERS, VDD, tmp_path) == pytest.approx(expected_search(PARAMETERS), rel=1e-4)
+
+
+def test_model_search_time_follows_its_equations(tmp_path):
+    icarus_needed()
+    value, segments = model.model_search(PARAMETERS, VDD, tmp_path)
+    assert value == pytest.approx(expected_search(PARAMETERS), abs=4e-12)
+    assert segments["ev"] == pytest.approx(0.3e-9, abs=1e-13)
+    assert segments["strobe"] == pytest.approx(0.4e-9, abs=1e-13)
 
 
 def test_model_with_twice_the_stack_current(tmp_path):
+    icarus_needed()
     faster = dict(PARAMETERS, i_stack=2 * PARAMETERS["i_stack"] - PARAMETERS["i_keeper"])
-    slow = model.model_search_time(PARAMETERS, VDD, tmp_path)
-    fast = model.model_search_time(faster, VDD, tmp_path)
-    fall = PARAMETERS["c_ml"] * (VDD - 0.8) / (PARAMETERS["i_stack"] - PARAMETERS["i_keeper"])
-    assert slow - fast == pytest.approx(fall / 2, rel=1e-3)
+    slow = model.model_search(PARAMETERS, VDD, tmp_path)[0]
+    fast = model.model_search(faster, VDD, tmp_path)[0]
+    assert slow - fast == pytest.approx(expected_search(PARAMETERS) - expected_search(faster), abs=4e-12)
+    assert slow - fast > 0.1e-9
+
+
+def test_model_without_a_match_line_is_fast(tmp_path):
+    icarus_needed()
+    bare = dict(PARAMETERS, c_ml=1e-18)
+    assert model.model_search(PARAMETERS, VDD, tmp_path)[0] - model.model_search(bare, VDD, tmp_path)[0] > 0.15e-9
 
 
 def test_model_takes_the_slower_flag_edge(tmp_path):
+    icarus_needed()
     swapped = dict(PARAMETERS, t_flag_rise=PARAMETERS["t_flag_fall"], t_flag_fall=PARAMETERS["t_flag_rise"])
-    assert model.model_search_time(swapped, VDD, tmp_path) == pytest.approx(expected_search(PARAMETERS), rel=1e-4)
+    assert model.model_search(swapped, VDD, tmp_path)[0] == pytest.approx(expected_search(PARAMETERS), abs=4e-12)
+
+
+@pytest.mark.parametrize("change", ["missing", "misnamed"])
+def test_model_in_icarus_without_a_parameter_fails(tmp_path, change):
+    icarus_needed()
+    arguments = [argument for argument in model.plusargs(PARAMETERS, VDD) if not argument.startswith("+c_ml=")]
+    if change == "misnamed":
+        arguments.append("+c_mll=3.9e-14")
+    with pytest.raises(icarus.IcarusError):
+        icarus.run(model.MODEL_SOURCES, tmp_path, "model", plusargs=arguments)
+    assert "model: no +c_ml" in (tmp_path / "model.log").read_text()
 
 
 # DC SWEEP FILES
@@ -333,8 +492,12 @@ def write_columns(path, scale, columns, name="v-sweep"):
     path.write_text("\n".join(lines) + "\n")
 
 
+LINES_LOG = ("c_miss = 6e-15\n" * 3 + "c_sl_on = 2.2e-15\n" * 5 + "c_sl_off = 1.8e-15\n" * 5)
+GATES_LOG = "c_sl_driver = 5e-15\n" * 5 + "c_sl_replica = 40e-15\n" * 5
+
+
 def block_files(folder):
-    """Files of the line and path decks as ngspice writes them, for currents and delays of known size.
+    """Files of the line and gate decks as ngspice writes them, for currents, capacitances and delays of known size.
 
     Source currents follow ngspice: positive into the source's positive node, so a device that pulls its node up
     pushes a positive current into the bench source that holds the node.
@@ -345,38 +508,92 @@ def block_files(folder):
     write_columns(folder / "model_ml_keeper.txt", volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper})
     write_columns(folder / "model_ml_stack.txt", volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper - 200e-6})
     write_columns(folder / "model_ml_precharge.txt", volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper + 150e-6})
+    stack = 200e-6 * (np.clip(volts - 0.6, 0, None) / (VDD - 0.6)) ** 1.2
+    write_columns(folder / "model_sl_stack.txt", volts, {"i(vmlsweep)": keeper - stack})
+    sense = 80e-6 * (np.clip(TRIP - volts, 0, None) / (TRIP / 2)) ** 1.5 - 30e-6 * np.clip(volts - TRIP, 0, None)
+    write_columns(folder / "model_sense.txt", volts, {"i(vmissheld)": sense})
     weak = np.minimum(600e-6, 1e-3 * (VDD - volts))
     write_columns(folder / "model_header_weak.txt", volts, {"i(vheader)": weak})
-    write_columns(folder / "model_header_both.txt", volts, {"i(vheader)": weak + np.minimum(25e-3, 40e-3 * (VDD - volts))})
+    both = weak + np.minimum(25e-3, 40e-3 * (VDD - volts))
+    write_columns(folder / "model_header_both.txt", volts, {"i(vheader)": both})
     write_columns(folder / "model_header_hold.txt", volts, {"i(vheader)": -np.minimum(170e-6, 0.3e-3 * volts)})
+    write_columns(folder / "model_sl_pull.txt", volts, {"i(vpull_sl)": np.minimum(700e-6, 1e-3 * (VDD - volts))})
     time, line, line_in = triangle(36e-15, lambda v: 6e-6 + 0 * v)
     _, supply, supply_in = triangle(1.9e-12, lambda v: -np.minimum(170e-6, 0.3e-3 * v))
     write_columns(folder / "model_ramps.txt", time, {"v(ml_forced)": line, "i(vmlramp)": -line_in,
                                                     "v(vddp_header)": supply, "i(vheader)": -supply_in}, "time")
-    path = path_waves((0.3 * NS, 0.2 * NS, 0.5 * NS), (0.3 * NS, 0.2 * NS, 0.5 * NS))
-    write_columns(folder / "model_path.txt", path.time, path.columns, "time")
+    gates = gate_waves()
+    write_columns(folder / "model_gates.txt", gates.time, gates.columns, "time")
+
+
+def measured(folder, monkeypatch, logs=None):
+    logs = logs or {"lines": LINES_LOG, "gates": GATES_LOG}
+    decks = []
+    monkeypatch.setattr(model, "run_deck", lambda text, folder, name: logs[name])
+    monkeypatch.setattr(model, "deck_text", lambda *arguments, **options: decks.append(arguments[4]) or "")
+    return model.measure_blocks(folder, "header", "netlist", "", str(VDD)), decks
 
 
 def test_block_files_give_the_parameters(tmp_path, monkeypatch):
     block_files(tmp_path)
-    monkeypatch.setattr(model, "run_deck", lambda text, folder, name: "")
-    monkeypatch.setattr(model, "deck_text", lambda *arguments, **options: "")
-    found = model.measure_blocks(tmp_path, "header", "netlist", "", str(VDD))
+    found, decks = measured(tmp_path, monkeypatch)
     expected = {
         "i_stack": 200e-6, "i_keeper": 6e-6, "i_precharge": 150e-6, "c_ml": 36e-15, "v_trip": TRIP,
+        "v_stack": 0.6, "alpha_stack": 1.2, "i_sense": 80e-6, "alpha_sense": 1.5, "c_miss": 6e-15,
+        "c_sl_word": 2e-15, "c_sl_driver": 5e-15, "c_sl_replica": 40e-15, "i_sl": 700e-6, "g_sl": 1e-3,
         "i_weak": 600e-6, "g_weak": 1e-3, "i_strong": 25e-3, "g_strong": 40e-3, "i_hold": 170e-6, "g_hold": 0.3e-3,
-        "c_vddp": 1.9e-12, "t_clk_ev": 0.3 * NS, "t_sl": 0.2 * NS, "t_strobe": 0.5 * NS, "t_flag_rise": 0.4 * NS,
-        "t_flag_fall": 0.3 * NS,
+        "c_vddp": 1.9e-12, "t_clk_ev": 0.2 * NS, "t_sl_gate": 0.05 * NS, "t_sl_edge": 0.04 * NS,
+        "t_strobe_chain": 0.3 * NS, "t_flag_rise": 0.4 * NS, "t_flag_fall": 0.45 * NS,
     }
-    assert set(found) == set(expected)
+    assert set(found) == set(expected) == set(model.PARAMETERS)
     for name, value in expected.items():
-        assert found[name] == pytest.approx(value, rel=0.01), name
+        assert found[name] == pytest.approx(value, rel=0.01, abs=2e-12 if name.startswith("t_") else 0), name
+    # The gate deck's array line carries 16 words of the word just measured.
+    assert ("c_sl_array", "3.200000e-14") in decks[1]
 
 
 def test_block_files_with_a_missing_sweep_fail(tmp_path, monkeypatch):
     block_files(tmp_path)
-    (tmp_path / "model_header_hold.txt").unlink()
-    monkeypatch.setattr(model, "run_deck", lambda text, folder, name: "")
-    monkeypatch.setattr(model, "deck_text", lambda *arguments, **options: "")
+    (tmp_path / "model_sense.txt").unlink()
     with pytest.raises(waves.WaveError):
-        model.measure_blocks(tmp_path, "header", "netlist", "", str(VDD))
+        measured(tmp_path, monkeypatch)
+
+
+def test_block_log_without_the_replica_line_fails(tmp_path, monkeypatch):
+    block_files(tmp_path)
+    with pytest.raises(model.ModelError, match="c_sl_replica"):
+        measured(tmp_path, monkeypatch, {"lines": LINES_LOG, "gates": "c_sl_driver = 5e-15\n" * 5})
+
+
+# RERUN ON A FINISHED RUN
+def run_log(parameters=PARAMETERS, transistor=1.5):
+    lines = [f"{model.figure_name(name)} = {value * model.PARAMETERS[name][1]:.6g}"
+             for name, value in parameters.items()]
+    return "flags_wrong = 0\n" + "\n".join(lines) + f"\nt_search_transistor_ns = {transistor}\n"
+
+
+def test_logged_parameters_in_si_units():
+    found = model.logged_parameters(run_log())
+    assert found == pytest.approx(PARAMETERS, rel=1e-5)
+
+
+@pytest.mark.parametrize("change", [("c_ml_ff", "c_mll_ff"), ("alpha_sense = 1", "alpha_sense = one"),
+                                    ("i_sl_ua = 1e+06", "i_sl_ua = 1e+06\ni_sl_ua = 2e+06")])
+def test_garbled_log_fails(change):
+    assert change[0] in run_log()
+    with pytest.raises(model.ModelError, match=change[0].split()[0]):
+        model.logged_parameters(run_log().replace(*change))
+
+
+def test_rerun_scales_a_parameter(tmp_path):
+    icarus_needed()
+    (tmp_path / "command.log").write_text(run_log())
+    (tmp_path / "header.spice").write_text(".temp 25\n.param vdd=1.8\n")
+    plain, transistor = model.rerun(tmp_path, {}, tmp_path)
+    slower, _ = model.rerun(tmp_path, {"i_stack": 0.5}, tmp_path)
+    assert transistor == pytest.approx(1.5e-9)
+    assert plain == pytest.approx(expected_search(PARAMETERS), abs=4e-12)
+    halved = dict(PARAMETERS, i_stack=PARAMETERS["i_stack"] / 2)
+    assert slower == pytest.approx(expected_search(halved), abs=4e-12)
+    with pytest.raises(model.ModelError):
+        model.rerun(tmp_path, {"i_stak": 0.5}, tmp_path)

@@ -1,31 +1,45 @@
-// Real-number model of the easematch macro at its pins, with the analog timing from block parameters.
+// Real-number model of the easematch macro at its pins, its analog timing computed from block parameters.
 `timescale 1ns / 1fs
 module easematch_model #(
-  // Defaults are the figures of the model bench at tt (1.8 V, 25 C, extracted word).
+  // The model bench gives every parameter by plusarg and fails where one is missing. These defaults, from its
+  // tt run, serve the logic bench, which judges the sequencer and not the timing.
 
   // SUPPLY AND HEADER
-  parameter real vdd = 1.8,              // V
-  parameter real i_weak = 640e-6,        // weak step at VDDP = 0 (A)
-  parameter real g_weak = 1.01e-3,       // weak step near VDD (S)
-  parameter real i_strong = 26.1e-3,     // strong step at VDDP = 0 (A)
-  parameter real g_strong = 41.5e-3,     // strong step near VDD (S)
-  parameter real i_hold = 174e-6,        // VDDP hold device at VDDP = VDD (A)
-  parameter real g_hold = 0.328e-3,      // VDDP hold device near 0 V (S)
-  parameter real c_vddp = 1.89e-12,      // header decoupling and drains (F)
+  parameter real vdd = 1.8,               // V
+  parameter real i_weak = 640e-6,         // weak step at VDDP = 0 (A)
+  parameter real g_weak = 1.01e-3,        // weak step near VDD (S)
+  parameter real i_strong = 26.1e-3,      // strong step at VDDP = 0 (A)
+  parameter real g_strong = 41.5e-3,      // strong step near VDD (S)
+  parameter real i_hold = 174e-6,         // VDDP hold device at VDDP = VDD (A)
+  parameter real g_hold = 0.328e-3,       // VDDP hold device near 0 V (S)
+  parameter real c_vddp = 1.89e-12,       // header decoupling and drains (F)
 
-  // MATCH LINE
-  parameter real i_stack = 229e-6,       // one read stack over the swing (A)
-  parameter real i_keeper = 6.5e-6,      // keeper while MISS is low (A)
-  parameter real i_precharge = 123e-6,   // precharge device over the swing (A)
-  parameter real c_ml = 36.4e-15,        // F
-  parameter real v_trip = 0.929,         // sense trip (V)
+  // SEARCH LINES
+  parameter real i_sl = 699e-6,           // driver pull-up at SL = 0 (A)
+  parameter real g_sl = 0.958e-3,         // driver pull-up near VDDP (S)
+  parameter real c_sl_word = 2.10e-15,    // one word on a search line (F)
+  parameter real c_sl_driver = 5.18e-15,  // driver output and clamp (F)
+  parameter real c_sl_replica = 39.2e-15, // replica search line (F)
 
-  // PATH DELAYS
-  parameter real t_clk_ev = 0.206e-9,    // CLK to evaluate phase (s)
-  parameter real t_sl = 0.140e-9,        // evaluate phase to a search line at half VDDP (s)
-  parameter real t_strobe = 0.343e-9,    // replica ML at the trip to STROBE (s)
-  parameter real t_flag_rise = 0.419e-9, // STROBE to a rising MATCH settled (s)
-  parameter real t_flag_fall = 0.412e-9  // STROBE to a falling MATCH settled (s)
+  // MATCH LINE AND SENSE
+  parameter real i_stack = 229e-6,        // one read stack, SL at VDDP, over the swing (A)
+  parameter real v_stack = 0.811,         // stack threshold on its search line (V)
+  parameter real alpha_stack = 0.996,     // alpha-power exponent of the stack on its search line
+  parameter real i_keeper = 6.48e-6,      // keeper while MISS is low (A)
+  parameter real i_precharge = 123e-6,    // precharge device over the swing (A)
+  parameter real c_ml = 36.7e-15,         // F
+  parameter real v_trip = 0.929,          // sense trip (V)
+  parameter real i_sense = 128e-6,        // sense pull on MISS with ML at half the trip (A)
+  parameter real alpha_sense = 1.10,      // exponent of the sense pull on ML below the trip
+  parameter real c_miss = 6.97e-15,       // MISS with the strobe delay's input (F)
+
+  // GATE DELAYS AT THEIR LOADS
+  parameter real t_clk_ev = 0.207e-9,     // clock_phase, CLK to EV into 17 driver inputs (s)
+  parameter real t_sl_gate = 0.0536e-9,   // driver NAND, EV to its output into the driver's inverter (s)
+  parameter real t_sl_edge = 0.0391e-9,   // driver NAND output from half VDDP to 10% (s)
+  parameter real t_strobe_chain = 0.265e-9,// strobe_delay into 16 flag clocks (s)
+  parameter real t_flag_rise = 0.415e-9,  // STROBE to a rising MATCH settled, four inv_1 (s)
+  parameter real t_flag_fall = 0.407e-9   // STROBE to a falling MATCH settled, four inv_1 (s)
 ) (
   input  logic        CLK, RST_N, WAKE,
   input  logic        SE, WE,
@@ -35,36 +49,62 @@ module easematch_model #(
   output logic [15:0] MATCH
 );
 
-  localparam real NS = 1e-9;             // seconds in one time unit
-  localparam int STEPS = 32;             // node updates over one ramp, for waveform viewing only
+  localparam real NS = 1e-9;              // seconds in one time unit
+  localparam int WORDS = 16;
+  localparam int STEPS = 32;              // VDDP and precharge updates over one ramp
+  localparam real STEP = 1e-12;           // integration step of the evaluate phase (s)
+  localparam real EVALUATE_MOST = 20e-9;  // a replica that has not tripped by then is a model failure (s)
 
   // RUN-TIME PARAMETERS
-  real vdd_run = vdd, i_weak_run = i_weak, g_weak_run = g_weak, i_strong_run = i_strong;
-  real g_strong_run = g_strong, i_hold_run = i_hold, g_hold_run = g_hold, c_vddp_run = c_vddp;
-  real i_stack_run = i_stack, i_keeper_run = i_keeper, i_precharge_run = i_precharge;
-  real c_ml_run = c_ml, v_trip_run = v_trip;
-  real t_clk_ev_run = t_clk_ev, t_sl_run = t_sl, t_strobe_run = t_strobe;
-  real t_flag_rise_run = t_flag_rise, t_flag_fall_run = t_flag_fall;
+  // Each comes from a plusarg of its own name; a missing one is counted and named.
+  int parameters_missing = 0;
+
+  function automatic real take(input string name, input real default_value);
+    real value;
+    if ($value$plusargs({name, "=%g"}, value)) return value;
+    parameters_missing++;
+    $display("model: no +%s", name);
+    return default_value;
+  endfunction
+
+  real vdd_run, i_weak_run, g_weak_run, i_strong_run, g_strong_run, i_hold_run, g_hold_run, c_vddp_run;
+  real i_sl_run, g_sl_run, c_sl_word_run, c_sl_driver_run, c_sl_replica_run;
+  real i_stack_run, v_stack_run, alpha_stack_run, i_keeper_run, i_precharge_run, c_ml_run, v_trip_run;
+  real i_sense_run, alpha_sense_run, c_miss_run;
+  real t_clk_ev_run, t_sl_gate_run, t_sl_edge_run, t_strobe_chain_run, t_flag_rise_run, t_flag_fall_run;
+  real c_sl_array;
 
   initial begin
-    void'($value$plusargs("vdd=%g", vdd_run));
-    void'($value$plusargs("i_weak=%g", i_weak_run));
-    void'($value$plusargs("g_weak=%g", g_weak_run));
-    void'($value$plusargs("i_strong=%g", i_strong_run));
-    void'($value$plusargs("g_strong=%g", g_strong_run));
-    void'($value$plusargs("i_hold=%g", i_hold_run));
-    void'($value$plusargs("g_hold=%g", g_hold_run));
-    void'($value$plusargs("c_vddp=%g", c_vddp_run));
-    void'($value$plusargs("i_stack=%g", i_stack_run));
-    void'($value$plusargs("i_keeper=%g", i_keeper_run));
-    void'($value$plusargs("i_precharge=%g", i_precharge_run));
-    void'($value$plusargs("c_ml=%g", c_ml_run));
-    void'($value$plusargs("v_trip=%g", v_trip_run));
-    void'($value$plusargs("t_clk_ev=%g", t_clk_ev_run));
-    void'($value$plusargs("t_sl=%g", t_sl_run));
-    void'($value$plusargs("t_strobe=%g", t_strobe_run));
-    void'($value$plusargs("t_flag_rise=%g", t_flag_rise_run));
-    void'($value$plusargs("t_flag_fall=%g", t_flag_fall_run));
+    vdd_run = take("vdd", vdd);
+    i_weak_run = take("i_weak", i_weak);
+    g_weak_run = take("g_weak", g_weak);
+    i_strong_run = take("i_strong", i_strong);
+    g_strong_run = take("g_strong", g_strong);
+    i_hold_run = take("i_hold", i_hold);
+    g_hold_run = take("g_hold", g_hold);
+    c_vddp_run = take("c_vddp", c_vddp);
+    i_sl_run = take("i_sl", i_sl);
+    g_sl_run = take("g_sl", g_sl);
+    c_sl_word_run = take("c_sl_word", c_sl_word);
+    c_sl_driver_run = take("c_sl_driver", c_sl_driver);
+    c_sl_replica_run = take("c_sl_replica", c_sl_replica);
+    i_stack_run = take("i_stack", i_stack);
+    v_stack_run = take("v_stack", v_stack);
+    alpha_stack_run = take("alpha_stack", alpha_stack);
+    i_keeper_run = take("i_keeper", i_keeper);
+    i_precharge_run = take("i_precharge", i_precharge);
+    c_ml_run = take("c_ml", c_ml);
+    v_trip_run = take("v_trip", v_trip);
+    i_sense_run = take("i_sense", i_sense);
+    alpha_sense_run = take("alpha_sense", alpha_sense);
+    c_miss_run = take("c_miss", c_miss);
+    t_clk_ev_run = take("t_clk_ev", t_clk_ev);
+    t_sl_gate_run = take("t_sl_gate", t_sl_gate);
+    t_sl_edge_run = take("t_sl_edge", t_sl_edge);
+    t_strobe_chain_run = take("t_strobe_chain", t_strobe_chain);
+    t_flag_rise_run = take("t_flag_rise", t_flag_rise);
+    t_flag_fall_run = take("t_flag_fall", t_flag_fall);
+    c_sl_array = WORDS * c_sl_word_run + c_sl_driver_run;
   end
 
   // SEQUENCER
@@ -76,18 +116,18 @@ module easematch_model #(
   );
 
   // VDDP
-  // Each header step is a saturation current that turns into a conductance as VDDP nears VDD, and the hold
-  // device the same toward 0 V. An unknown step output counts as off.
+  // A step, a driver or the hold device is a saturation current that turns into a conductance near its rail.
   real vddp = 0.0;
+
+  function automatic real pull(input real saturation, input real conductance, input real drop);
+    return (saturation < conductance * drop) ? saturation : conductance * drop;
+  endfunction
 
   function automatic real header_current(input real volts);
     real current = 0.0;
-    if (weak_on === 1'b1) current += (i_weak_run < g_weak_run * (vdd_run - volts)) ? i_weak_run
-                                                                                 : g_weak_run * (vdd_run - volts);
-    if (strong_on === 1'b1) current += (i_strong_run < g_strong_run * (vdd_run - volts)) ? i_strong_run
-                                                                                       : g_strong_run * (vdd_run - volts);
-    if (weak_on !== 1'b1 && strong_on !== 1'b1)
-      current -= (i_hold_run < g_hold_run * volts) ? i_hold_run : g_hold_run * volts;
+    if (weak_on === 1'b1) current += pull(i_weak_run, g_weak_run, vdd_run - volts);
+    if (strong_on === 1'b1) current += pull(i_strong_run, g_strong_run, vdd_run - volts);
+    if (weak_on !== 1'b1 && strong_on !== 1'b1) current -= pull(i_hold_run, g_hold_run, volts);
     return current;
   endfunction
 
@@ -95,7 +135,7 @@ module easematch_model #(
     return (weak_on === 1'b1 || strong_on === 1'b1) ? vdd_run : 0.0;
   endfunction
 
-  // The step is a share of the fastest ramp of the present state, from the larger of its two limits.
+  // The step is a share of the fastest ramp of the present state. An unknown step output counts as off.
   function automatic real vddp_step();
     real current = (weak_on === 1'b1) ? i_weak_run : 0.0;
     if (strong_on === 1'b1) current += i_strong_run;
@@ -109,6 +149,7 @@ module easematch_model #(
 
   always begin
     real step;
+    #0;
     while (!vddp_settled()) begin
       step = vddp_step();
       #(step / NS);
@@ -140,18 +181,21 @@ module easematch_model #(
 
   // ARRAY
   // Storage powers up unknown and is kept through power-down on the footer.
-  logic [7:0] data_a [16];
-  logic [7:0] data_b [16];
+  logic [7:0] data_a [WORDS];
+  logic [7:0] data_b [WORDS];
   int writes_done = 0, searches_done = 0;
 
-  // MATCH LINES
-  // Between searches every ML sits precharged at VDDP.
-  real ml [16];
-  real ml_replica;
+  // LINES
+  // Between searches every ML sits precharged at VDDP, and the search lines and MISS nodes at 0 V.
+  real ml [WORDS];
+  real miss_node [WORDS];
+  real ml_replica = 0.0, miss_replica = 0.0, sl_array = 0.0, sl_replica = 0.0;
   logic searching = 1'b0;
 
-  initial foreach (ml[word]) ml[word] = 0.0;
-  initial ml_replica = 0.0;
+  initial foreach (ml[word]) begin
+    ml[word] = 0.0;
+    miss_node[word] = 0.0;
+  end
 
   always @(vddp) begin
     if (!searching) begin
@@ -160,26 +204,35 @@ module easematch_model #(
     end
   end
 
-  // Charge balance of one ML: mismatched stacks against the keeper down to the trip, where the sense turns the
-  // keeper off, then the stacks alone. The stacks draw their current from the search line's half point on.
-  function automatic real fall_rate(input int stacks, input real volts);
-    real current = stacks * i_stack_run;
-    if (volts > v_trip_run) current -= i_keeper_run;
-    return (current > 0.0) ? current / c_ml_run : 0.0;
+  // C_sl dV/dt = the driver's pull-up, which turns on linearly over the fall of its NAND's output
+  function automatic real line_slope(input real volts, input real capacitance, input real supply,
+                                     input real elapsed);
+    real share = (elapsed < t_sl_edge_run) ? elapsed / t_sl_edge_run : 1.0;
+    return share * pull(i_sl_run, g_sl_run, supply - volts) / capacitance;
   endfunction
 
-  function automatic real ml_after(input int stacks, input real start, input real time_s);
-    real rate_above = fall_rate(stacks, start), rate_below = fall_rate(stacks, 0.0);
-    real to_trip;
-    if (stacks == 0 || rate_above == 0.0) return start;
-    to_trip = (start - v_trip_run) / rate_above;
-    if (time_s <= to_trip) return start - rate_above * time_s;
-    return (v_trip_run - rate_below * (time_s - to_trip) > 0.0) ? v_trip_run - rate_below * (time_s - to_trip)
-                                                                 : 0.0;
+  // One stack on a search line at volts, alpha-power law above its threshold.
+  function automatic real stack_current(input real volts, input real supply);
+    if (volts <= v_stack_run) return 0.0;
+    return i_stack_run * ((volts - v_stack_run) / (supply - v_stack_run)) ** alpha_stack_run;
   endfunction
 
-  function automatic real trip_time(input int stacks, input real start);
-    return (start - v_trip_run) / fall_rate(stacks, start);
+  // C_ml dV/dt = -(n I_stack(SL) - I_keeper), the keeper on while MISS is below half VDDP
+  function automatic real ml_slope(input int stacks, input real line, input real volts, input real miss,
+                                   input real supply);
+    real current = stacks * stack_current(line, supply);
+    if (miss < supply / 2) current -= i_keeper_run;
+    if (current < 0.0 && volts >= supply) return 0.0;
+    if (current > 0.0 && volts <= 0.0) return 0.0;
+    return -current / c_ml_run;
+  endfunction
+
+  // C_miss dV/dt = I_sense ((V_trip - ML) / (V_trip / 2))^alpha below the trip, between the rails. Above the
+  // trip the sense holds MISS at 0 V.
+  function automatic real miss_after(input real miss, input real volts, input real supply);
+    real next = (volts >= v_trip_run) ? 0.0
+              : miss + i_sense_run * ((v_trip_run - volts) / (v_trip_run / 2)) ** alpha_sense_run * STEP / c_miss_run;
+    return (next < 0.0) ? 0.0 : (next > supply) ? supply : next;
   endfunction
 
   // Unknown data or key gives -1, which leaves the ML precharged and the flag unknown.
@@ -216,47 +269,96 @@ module easematch_model #(
     join
   endtask
 
+  // SEGMENTS OF THE FIRST SEARCH
+  // From EV: the replica's line at half VDDP, its ML at the trip, its MISS at half VDDP; and an array line.
+  real segment_sl = -1.0, segment_ml = -1.0, segment_sense = -1.0, segment_array_sl = -1.0;
+  logic segments_shown = 1'b0;
+
+  task automatic show_segments();
+    $display("model_ev_ns = %.6f", t_clk_ev_run / NS);
+    $display("model_sl_ns = %.6f", segment_sl / NS);
+    $display("model_ml_ns = %.6f", (segment_ml - segment_sl) / NS);
+    $display("model_sense_ns = %.6f", (segment_sense - segment_ml) / NS);
+    $display("model_strobe_ns = %.6f", t_strobe_chain_run / NS);
+    $display("model_flag_rise_ns = %.6f", t_flag_rise_run / NS);
+    $display("model_flag_fall_ns = %.6f", t_flag_fall_run / NS);
+    $display("model_array_sl_ns = %.6f", segment_array_sl / NS);
+    segments_shown = 1'b1;
+  endtask
+
   // SEARCH
-  // The replica word has exactly one stack on, so its ML reaches the trip after the slowest real mismatch;
-  // the strobe follows by the margin chain, and precharge starts at the later of CLK falling and the strobe.
+  // The replica word has exactly one stack on, so its MISS rises after the slowest real mismatch; the strobe
+  // follows by the strobe chain, and precharge starts at the later of CLK falling and the strobe.
   task automatic search(input logic [7:0] key);
-    int stacks [16];
+    int stacks [WORDS];
     logic [15:0] miss;
-    real start = vddp, to_strobe, elapsed, step;
+    real supply = vddp, elapsed = 0.0, strobe = -1.0;
+    real sl_half = -1.0, ml_trip = -1.0, miss_half = -1.0, array_half = -1.0;
 
     foreach (stacks[word]) stacks[word] = mismatches(word, key);
     searching = 1'b1;
-    #((t_clk_ev_run + t_sl_run) / NS);
+    #((t_clk_ev_run + t_sl_gate_run) / NS);
 
     // EVALUATE
-    to_strobe = trip_time(1, start) + t_strobe_run;
-    step = to_strobe / STEPS;
-    for (int count = 1; count <= STEPS; count++) begin
-      #(step / NS);
-      elapsed = count * step;
-      foreach (ml[word]) ml[word] = ml_after((stacks[word] > 0) ? stacks[word] : 0, start, elapsed);
-      ml_replica = ml_after(1, start, elapsed);
+    sl_array = 0.0;
+    sl_replica = 0.0;
+    while (strobe < 0.0 || elapsed < strobe) begin
+      #(STEP / NS);
+      elapsed += STEP;
+      foreach (ml[word]) begin
+        ml[word] += ml_slope((stacks[word] > 0) ? stacks[word] : 0, sl_array, ml[word], miss_node[word], supply)
+                    * STEP;
+        miss_node[word] = miss_after(miss_node[word], ml[word], supply);
+      end
+      ml_replica += ml_slope(1, sl_replica, ml_replica, miss_replica, supply) * STEP;
+      miss_replica = miss_after(miss_replica, ml_replica, supply);
+      sl_array += line_slope(sl_array, c_sl_array, supply, elapsed) * STEP;
+      sl_replica += line_slope(sl_replica, c_sl_replica_run, supply, elapsed) * STEP;
+
+      if (array_half < 0.0 && sl_array >= supply / 2) array_half = elapsed;
+      if (sl_half < 0.0 && sl_replica >= supply / 2) sl_half = elapsed;
+      if (ml_trip < 0.0 && ml_replica <= v_trip_run) ml_trip = elapsed;
+      if (miss_half < 0.0 && miss_replica >= supply / 2) begin
+        miss_half = elapsed;
+        strobe = elapsed + t_strobe_chain_run;
+      end
+      if (elapsed > EVALUATE_MOST) $fatal(1, "model: the replica MISS has not risen %g ns after EV", elapsed / NS);
     end
+
+    if (!segments_shown) begin
+      segment_sl = t_sl_gate_run + sl_half;
+      segment_ml = t_sl_gate_run + ml_trip;
+      segment_sense = t_sl_gate_run + miss_half;
+      segment_array_sl = t_sl_gate_run + array_half;
+      show_segments();
+    end
+
     // SENSE AT THE STROBE
-    foreach (miss[word]) miss[word] = (stacks[word] < 0) ? 1'bx : (ml[word] < v_trip_run);
+    foreach (miss[word]) miss[word] = (stacks[word] < 0) ? 1'bx : (miss_node[word] >= supply / 2);
     fork
       drive_flags(miss);
-      precharge(start);
+      precharge(supply);
     join
   endtask
 
-  task automatic precharge(input real start);
+  task automatic precharge(input real supply);
     real lowest = ml_replica, rate = i_precharge_run / c_ml_run, step;
     foreach (ml[word]) if (ml[word] < lowest) lowest = ml[word];
     if (CLK === 1'b1) @(negedge CLK);
-    step = (start - lowest) / rate / STEPS;
+    sl_array = 0.0;
+    sl_replica = 0.0;
+    step = (supply - lowest) / rate / STEPS;
     for (int count = 0; count < STEPS; count++) begin
       #(step / NS);
       foreach (ml[word]) ml[word] = (ml[word] + rate * step < vddp) ? ml[word] + rate * step : vddp;
       ml_replica = (ml_replica + rate * step < vddp) ? ml_replica + rate * step : vddp;
     end
-    foreach (ml[word]) ml[word] = vddp;
+    foreach (ml[word]) begin
+      ml[word] = vddp;
+      miss_node[word] = 0.0;
+    end
     ml_replica = vddp;
+    miss_replica = 0.0;
     searching = 1'b0;
   endtask
 
