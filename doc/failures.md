@@ -269,3 +269,23 @@ wake_early 30.7, retention 22.3, mlmargin 13.1, wake_latched 12.7, energy 4.6, m
 2.7, flow 0.9. The wake runs took 5.8 to 11.6 minutes each with five of them side by side, while the same wake run
 at ss_cold took 6.5 minutes the same evening with three other simulations beside it, and 6.8 minutes on average in
 the CI run of f79ba0e. The whole-macro runs hold 3.3 GB each and slow each other down. CI now runs four at a time.
+
+## Evaluate phase high from the start of the model's gate deck
+The first run of benches/model_gates.sp at ss_cold gave t_clk_ev = 7.44 ns, and the model's search time came out
+360% over the transistors'. EV sat high from the operating point: the evaluate latch of clock_phase powered up set,
+and with RDYL high from 0 ns nothing cleared it until the strobe reset it, so the first rise of EV came after the
+strobe pulse. In the macro READY is low at power-up, which clears the latch. The deck now holds RDYL low until 1 ns,
+as CLAMP is held high, and gave 0.317 ns at ss_cold.
+
+## Sense of the model linear at the trip
+The model first took the sense as a conductance, the slope of the current into a MISS held at half VDDP against the
+ML at the trip. At tt this gave 0.25 mS and a sense segment within 2 ps of the transistors, but at ss_cold the
+sense devices sit near their threshold at the trip, the slope was 0.017 mS, and the model's sense took 0.48 ns
+against 0.156 ns. The sense is now a power law of the ML's drop below the trip, through the currents at half and
+three quarters of the trip (exponent 1.10 at tt and 2.19 at ss_cold), which gave 0.141 ns at ss_cold.
+
+## Block deck figures lost between analyses
+The first run of benches/model_lines.sp stopped on "&miss_level: no such variable" and printed no search-line
+capacitance. A vector made by let after an analysis belongs to that analysis's plot and is gone once the next
+analysis opens its own, and a source current left out of .save is not kept for an AC analysis either. The deck now
+makes its levels before the first analysis and saves the current of every source that an AC run reads.

@@ -1,104 +1,156 @@
 # Real-number model
 
 The model is the macro at its pins in SystemVerilog, run in Icarus (rtl/model/easematch_model.sv). It holds the real
-sequencer, wake_seq, and replaces the analog blocks by real-valued nodes whose timing follows from a handful of block
-parameters. Every parameter is a module parameter with its typical value as the default, and a plusarg of the same
-name overrides it at run time. The model bench gives it the parameters of its corner this way.
+sequencer, wake_seq, and replaces the analog blocks by real-valued nodes. Their timing is computed from physical
+quantities of the blocks: drive currents, capacitances, the sense trip and the delays of plain logic gates at their
+loads. The model bench measures every one of them at its corner and passes each as a plusarg of its own name. A
+parameter that is not given is named in the log and stops the bench. The module defaults, from the tt run below,
+serve only the logic bench, which judges the sequencer and not the timing.
 
-## Nodes and equations
+## Equations
 
-The periphery supply `vddp` is a charge balance on the VDDP capacitance. Each header step acts as its saturation
-current until its own drop falls below I/G, and as the conductance G from there on. The hold device pulls VDDP to
-0 V in the same way while both steps are off.
+A search starts at the CLK edge. EV follows after t_clk_ev, and the search-line NAND of each driver switches
+t_sl_gate later. From there the model integrates its nodes in steps of 1 ps.
 
-Each match line `ml[w]` starts from VDDP at the search line's half point and falls as
+Each search line charges through its driver's pull-up, a saturation current that turns into a conductance near
+VDDP. The pull-up turns on linearly over t_sl_edge, the fall of the NAND's output from half VDDP to 10%:
 
-    C_ml dV/dt = -(n I_stack - I_keeper)    above the trip
-    C_ml dV/dt = -n I_stack                 below it, where the sense has turned the keeper off
+    C_sl dV_sl/dt = s(t) min(I_sl, G_sl (VDDP - V_sl))
+    C_sl = 16 C_sl,word + C_sl,driver      for an array line
+    C_sl = C_sl,replica                    for the replica's line
 
-for n mismatched digits. The replica word has n = 1, so its ML reaches the trip after
+A read stack follows its search line by the alpha-power law, and each match line falls through its mismatched stacks
+against the keeper, which MISS turns off:
 
-    t_ml = C_ml (VDDP - V_trip) / (I_stack - I_keeper)
+    I(V_sl) = I_stack ((V_sl - V_stack) / (VDDP - V_stack))^alpha_stack
+    C_ml dV_ml/dt = -(n I(V_sl) - I_keeper)        while MISS < VDDP/2
+    C_ml dV_ml/dt = -n I(V_sl)                     after
 
-The strobe follows by t_strobe, which holds the sense inverter and the strobe chain. At the strobe every flag takes
-ML below the trip as a miss, and MATCH settles t_flag_rise or t_flag_fall later. The search time is therefore
+MISS rises by the sense's pull once the match line is below the trip:
 
-    t_search = t_clk_ev + t_sl + t_ml + t_strobe + max(t_flag_rise, t_flag_fall)
+    C_miss dV_miss/dt = I_sense ((V_trip - V_ml) / (V_trip/2))^alpha_sense
 
-The ML precharge starts at the later of CLK falling and the strobe and recharges with I_precharge. Storage powers up
-unknown, so a search of a word never written gives an unknown flag. The clamp presets the flags and holds MATCH at 0.
+The replica word has exactly one stack on. STROBE follows its MISS at half VDDP by t_strobe_chain, and at the strobe
+every word whose MISS is above half VDDP is flagged as a miss. MATCH settles t_flag_rise or t_flag_fall later. The
+match lines precharge from the later of the strobe and CLK falling, with I_precharge into C_ml.
+
+The periphery supply VDDP is a charge balance on c_vddp. Each header step is its saturation current until its drop
+falls below I/G and the conductance G from there on, and the hold device pulls VDDP to 0 V in the same way while both
+steps are off. Storage powers up unknown, so a search of a word never written gives an unknown flag.
 
 ## Parameters
 
-| Parameter | Meaning | Block run | tt |
-|---|---|---|---|
-| i_stack | one read stack, harmonic mean from VDDP down to the trip | DC sweep of the ML of the extracted word, SL0 high less SL0 low | 229 uA |
-| i_keeper | keeper, mean over the same swing | the same sweep with SL0 low | 6.5 uA |
-| i_precharge | precharge device, harmonic mean from 0 V to 90% of VDDP | the same sweep with PCH_N low | 123 uA |
-| c_ml | ML capacitance over the swing | triangle on the ML, rising and falling currents at each level | 36.4 fF |
-| v_trip | sense trip | ML where MISS crosses half VDDP in the sweep | 0.929 V |
-| i_weak, g_weak | weak header step | DC sweep of VDDP at 0 V and 90% of VDD | 640 uA, 1.01 mS |
-| i_strong, g_strong | strong header step | both steps on, less the weak step | 26.1 mA, 41.5 mS |
-| i_hold, g_hold | VDDP hold device | both steps off, at VDD and 10% of VDD | 174 uA, 0.33 mS |
-| c_vddp | header decoupling and drains | triangle on VDDP of the header cell | 1.89 pF |
-| t_clk_ev | CLK to the evaluate phase, 16 search-line drivers and the replica's on EV | two searches, worst | 0.206 ns |
-| t_sl | EV to a search line of the array at half VDDP, array load | two searches, worst | 0.140 ns |
-| t_strobe | replica ML at the trip to STROBE into 16 flag clocks | two searches, worst | 0.343 ns |
-| t_flag_rise, t_flag_fall | STROBE to MATCH within 10% of its rail into four sky130_fd_sc_hd__inv_1 | first and second search | 0.419 ns, 0.412 ns |
+Every parameter comes from a block on its own next-stage load, in benches/model_lines.sp or benches/model_gates.sp.
+Capacitances are small-signal figures at 1 GHz, averaged over several levels of the node, unless a triangle ramp is
+named. The figures are those of the runs in the next section.
+
+| Parameter | Meaning | Block run | tt | ss_cold |
+|---|---|---|---|---|
+| i_stack | one read stack with its line at VDDP, harmonic mean from VDDP to the trip | DC sweep of the ML of the extracted word, SL0 high less SL0 low | 229.5 uA | 166.5 uA |
+| v_stack, alpha_stack | stack current against its search line | DC sweep of SL0 with the ML held at 75% of VDDP, through a quarter and half of the full current | 0.811 V, 0.996 | 0.868 V, 1.027 |
+| i_keeper | keeper, mean from VDDP to the trip | the ML sweep with SL0 low | 6.48 uA | 4.16 uA |
+| i_precharge | precharge device, harmonic mean from 0 V to 90% of VDDP | the ML sweep with PCH_N low | 123.2 uA | 73.2 uA |
+| c_ml | ML over the swing | triangle ramp on the ML | 36.67 fF | 37.17 fF |
+| v_trip | sense trip | ML where MISS crosses half VDDP in the sweep | 0.929 V | 0.786 V |
+| i_sense, alpha_sense | sense pull on MISS held at half VDDP, at half and three quarters of the trip | DC sweep of the ML of a held word | 127.7 uA, 1.10 | 44.8 uA, 2.19 |
+| c_miss | MISS with the strobe delay's input | held word, MISS at three levels | 6.97 fF | 6.61 fF |
+| c_sl_word | one word on a search line, mean of a line over a stack that conducts and one that does not | held word, SL0 and SLB0 | 2.10 fF | 2.09 fF |
+| c_sl_driver | driver output and its clamp | idle sl_driver | 5.18 fF | 5.84 fF |
+| c_sl_replica | replica search line | idle match_timing, on its line | 39.20 fF | 39.81 fF |
+| i_sl, g_sl | driver pull-up at 0 V and near VDDP | DC sweep of an sl_driver output with its NAND on | 698.6 uA, 0.958 mS | 400.2 uA, 0.748 mS |
+| i_weak, g_weak | weak header step | DC sweep of VDDP of the header cell | 640.4 uA, 1.009 mS | 341.0 uA, 0.756 mS |
+| i_strong, g_strong | strong header step | both steps on, less the weak step | 26.09 mA, 41.5 mS | 13.46 mA, 31.0 mS |
+| i_hold, g_hold | VDDP hold device | both steps off | 174.4 uA, 0.328 mS | 116.9 uA, 0.287 mS |
+| c_vddp | header decoupling and drains | triangle ramp on VDDP of the header cell | 1.888 pF | 2.113 pF |
+| t_clk_ev | clock_phase, CLK to EV into 16 driver inputs, the replica's and the EV clamp | gate deck | 0.207 ns | 0.317 ns |
+| t_sl_gate, t_sl_edge | driver NAND, EV to its output at half VDDP, and on to 10%, its line loaded with 16 c_sl_word | gate deck | 0.054 ns, 0.039 ns | 0.071 ns, 0.042 ns |
+| t_strobe_chain | strobe_delay into 16 flag clocks and the EV reset of clock_phase, input ramp of 150 ps | gate deck | 0.265 ns | 0.377 ns |
+| t_flag_rise, t_flag_fall | match_flag, STROBE to MATCH within 10% of its rail into four sky130_fd_sc_hd__inv_1 | gate deck | 0.415 ns, 0.407 ns | 0.649 ns, 0.696 ns |
+
+No parameter is a delay of the composed path. The array line's 16 words in the NAND's load are 16 times the
+c_sl_word just measured, so a redrawn word reaches the model through its extraction alone.
 
 ## Model bench
 
-The command bench `model` (easematch/model.py) runs three ngspice decks through the corner's header and netlist,
-with the extracted word in every one:
+The command bench `model` (easematch/model.py) runs three ngspice decks through the corner's models and netlist,
+with the extracted word in each:
 
-- benches/model_lines.sp sweeps and ramps the ML of a forced word and the VDDP of the header cell,
-- benches/model_path.sp runs two searches through clock_phase, sixteen search-line drivers with the array's load,
-  match_timing and two match_flag cells, with MATCH rising in the first and falling in the second,
-- benches/model_search.sp is the transistor search, a matching and a one-digit-miss word of the mlmargin bench
-  searched twice so that MATCH both rises and falls.
+- benches/model_search.sp is the transistor search. A matching and a one-digit-miss word are searched twice, so
+  that MATCH both rises and falls, through clock_phase, the drivers, match_timing and the flags. VDDP comes from
+  power_header with both steps on.
+- benches/model_lines.sp sweeps and ramps the word, the header cell and a word with its ML, MISS and lines on
+  sources.
+- benches/model_gates.sp runs the logic blocks at their loads and the driver and replica lines.
 
-The model then runs benches/model_search_tb.sv, which wakes the macro, writes the same two words and searches them.
-Search time is taken from CLK at half supply to the last MATCH pin within 10% of its rail, and the error is the
-model's search time against the transistors', in percent. A failed simulation, a wrong flag in either search or a
-figure that cannot be read stops the bench with a non-zero exit.
+The transistor search runs first and its wrong flags are printed as flags_wrong (row model_path_flags). A wrong flag
+ends the bench there, so model_search_time fails for want of its figure. The model then runs
+benches/model_search_tb.sv, which wakes the macro, writes the same two words and searches them. Search time is taken
+from CLK at half supply to the last MATCH pin within 10% of its rail, and the error is the model's search time
+against the transistors', in percent (row model_search_time, at most 15%). The bench also prints each segment of
+the model and of the transistor search. A failed simulation, a missing probe or parameter, or a figure that cannot
+be read stops the bench with a non-zero exit.
 
-## Results
+## Segments against the transistors
 
-Each row is one run of `signoff sim signoff/easematch.toml model --corner CORNER --out build/work/model_final_CORNER`
-on revision bdc8082. CPU time is that of the whole run on one core.
+Runs of `signoff sim signoff/easematch.toml model --corner CORNER --out build/sim-model-CORNER` on revision
+2e23510, 2026-12-26. The transistor segments are the worst of the two searches. The replica's segments set the
+strobe, and the array line (EV to one of its search lines at half VDDP) sets only whether a real miss is seen.
 
-| Corner | Model (ns) | Transistors (ns) | Error (%) | CPU (s) |
+| Segment | Model, tt (ns) | Transistors, tt (ns) | Model, ss_cold (ns) | Transistors, ss_cold (ns) |
 |---|---|---|---|---|
-| tt | 1.250 | 1.289 | 3.0 | 21 |
-| ss_cold | 1.940 | 2.002 | 3.1 | 21 |
-| ff_hot | 0.961 | 0.988 | 2.7 | 19 |
-| sf_cold | 1.694 | 1.757 | 3.6 | 17 |
-| fs_hot | 1.129 | 1.161 | 2.7 | 18 |
+| CLK to EV | 0.207 | 0.207 | 0.317 | 0.315 |
+| EV to the replica line at half VDDP | 0.124 | 0.143 | 0.173 | 0.211 |
+| replica line to its ML at the trip | 0.182 | 0.192 | 0.255 | 0.271 |
+| ML at the trip to MISS at half VDDP | 0.088 | 0.086 | 0.141 | 0.156 |
+| MISS to STROBE | 0.265 | 0.262 | 0.377 | 0.385 |
+| STROBE to MATCH rising, settled | 0.415 | 0.427 | 0.649 | 0.666 |
+| STROBE to MATCH falling, settled | 0.407 | 0.427 | 0.696 | 0.668 |
+| EV to an array line at half VDDP | 0.124 | 0.147 | 0.172 | 0.215 |
+| Search time | 1.280 | 1.317 | 1.961 | 2.050 |
+| Error | 2.8% | | 4.4% | |
 
-The model is short by about 3% at every corner, and nearly all of it is in the ML. In the path deck the replica ML
-took 255 ps at ss_cold and 180 ps at tt from the search line's half point to the trip, against the model's 190 and
-142 ps. The model lets the stack draw its full current from that half point, while the stack still gains current as
-its search line rises to the top.
+The search line is the weakest segment, 13% short at tt and 18% at ss_cold. The driver's pull-up is taken with its
+gate at 0 V and ramped in over the NAND's fall to 10%, while the transistor's gate is still settling below that.
+The match line is 5 to 6% short and the flags within 4%. CPU time was 63 s at tt and 42 s at ss_cold on one core,
+with other simulations on the machine.
 
-The transistor search of this bench is the one-word search path of the mlmargin bench. At ss_cold it gave 2.00 ns,
-against 2.443 ns from the search bench in the CI run of e3cbbb1, whose clock passes the always-on gate and whose
-inputs pass the input stage. The model is compared with the transistors on the same path.
+## Sensitivity
+
+The model was rerun in Icarus on the parameters of the same runs with one parameter scaled
+(`python3 -m easematch.model --rerun build/sim-model-CORNER/spec/model/CORNER NAME=FACTOR`), against the same
+transistor search:
+
+| Parameters | Model, tt (ns) | Error, tt | Model, ss_cold (ns) | Error, ss_cold |
+|---|---|---|---|---|
+| as measured | 1.280 | 2.8% | 1.961 | 4.4% |
+| no match line (c_ml = 1e-18 F) | 1.014 | 23.0% | 1.589 | 22.5% |
+| i_stack halved | 1.474 | 12.0% | 2.254 | 9.9% |
+| c_ml doubled | 1.462 | 11.0% | 2.239 | 9.2% |
+
+Without a match line the row fails at both corners. Halving the stack current moves the search time by 194 ps at tt
+and 293 ps at ss_cold, and the error from 2.8% to 12.0% and from 4.4% to 9.9%.
 
 ## Limits
 
+- VDDP droops during a search (to 1.720 V at tt and 1.560 V at ss_cold in the transistor search), while the model's
+  lines charge from the VDDP of the search's start.
+- The transistor search holds two extracted words. The other 14 words of each search line are one wide stack device
+  and 20 fF of wire estimated from an earlier extraction, while the model's array line is 16 extracted words.
+- The strobe delay is timed from a 150 ps input ramp. The MISS of an array word carries the replica's c_miss, with
+  the strobe delay's input in place of the flag register's.
 - c_vddp holds the header cell alone, not the gates and wells of the periphery, so the model's VDDP ramp is faster
   than the macro's. No row judges it.
-- Writes take effect at the edge, with no wordline timing.
-- A search edge before the last search has precharged is not modelled; the pins allow none.
+- Writes take effect at the edge, with no wordline timing, and a search edge before the last search has precharged
+  is not modelled; the pins allow none.
 
 ## Planted fault
 
 The fault replica_strobe_without_margin (tests/faults/) searches the replica word straight from EV and takes its
-sense output as the strobe. Its [[fault]] entry is judged by the model bench's own row model_path_flags. In a
-patched copy at ss_cold (`signoff sim signoff/easematch.toml model --corner ss_cold`, revision 8aad6b3 with the
-row added), the model bench printed t_strobe 0.274 ns (0.535 ns without the fault) and a model search time of
-1.729 ns (1.940 ns), and flags_wrong 2, because its transistor search read the one-digit miss as a match; with a
-wrong flag it prints no transistor search time, so model_search_time fails for want of its figure. The mlmargin
-bench on a patched copy of revision bdc8082 gave ml_margin_miss 39.8 mV in the worst of 30 samples, which fails
-that row as well; the fault entry names the model bench's row because 30 mismatch samples cost about five times
-as much.
+sense output as the strobe. On a patched copy of revision 2e23510 at ss_cold the transistor search read the
+one-digit miss as a match (flags_wrong 2, row model_path_flags missed), and model_search_time had no figure.
+
+A single slip, the margin pair left out of strobe_delay, fails no row of this bench. On a copy with that slip at
+ss_cold the block run gave t_strobe_chain 0.156 ns (0.377 ns without it), the model 1.744 ns (1.961 ns) and the
+transistors 1.838 ns (2.050 ns), an error of 5.1%, and both flags read right. The strobe comes earlier in the
+model and in the transistors alike, and a one-digit miss on the array line is already far below the trip without the
+margin pair. The planted fault therefore stays the three-edit one.
