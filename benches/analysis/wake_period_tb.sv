@@ -1,4 +1,4 @@
-// Wake-up time of the real-number model at one CLK period, WAKE rising just after a falling edge.
+// Wake-up time of the real-number model at one CLK period, WAKE rising 0.5 ns after a falling edge.
 `timescale 1ns/1ps
 module wake_period_tb;
 
@@ -19,6 +19,8 @@ module wake_period_tb;
     if (!$value$plusargs("period=%f", period)) $fatal(1, "no +period");
     if (!$value$plusargs("high=%f", high)) $fatal(1, "no +high");
     if (high < 4.0 || period - high < 4.0) $fatal(1, "high and low times must be at least 4 ns");
+    #0.001;
+    if (dut.parameters_missing != 0) $fatal(1, "the model lacks %0d parameters", dut.parameters_missing);
     forever begin
       #(period - high) CLK = 1;
       #(high) CLK = 0;
@@ -50,9 +52,9 @@ module wake_period_tb;
     repeat (8) @(negedge CLK);
     if (MATCH !== 16'h0) $fatal(1, "MATCH is %h in power-down", MATCH);
 
-    // wake with SE held high
+    // wake with SE held high, WAKE in the phase of the transistor wake bench
     @(negedge CLK);
-    #0.1;
+    #0.5;
     WAKE = 1;
     SE = 1;
     KEY = 8'ha5;
