@@ -75,41 +75,24 @@ xsl7 KEY7 EV SL7 VDDP VSS sl_driver
 xslb7 KEYN7 EV SLB7 VDDP VSS sl_driver
 
 * SEARCH LINE LOADS
-* The other 14 words of the array are one wide stack device per line, gate on the line.
-xgates_sl0 VSS SL0 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb0 VSS SLB0 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl1 VSS SL1 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb1 VSS SLB1 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl2 VSS SL2 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb2 VSS SLB2 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl3 VSS SL3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb3 VSS SLB3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl4 VSS SL4 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb4 VSS SLB4 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl5 VSS SL5 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb5 VSS SLB5 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl6 VSS SL6 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb6 VSS SLB6 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl7 VSS SL7 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb7 VSS SLB7 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-
-* Wire of the other 14 words, estimated from the extracted word's 1.4 fF a line.
-cwire_sl0 SL0 VSS 20f
-cwire_slb0 SLB0 VSS 20f
-cwire_sl1 SL1 VSS 20f
-cwire_slb1 SLB1 VSS 20f
-cwire_sl2 SL2 VSS 20f
-cwire_slb2 SLB2 VSS 20f
-cwire_sl3 SL3 VSS 20f
-cwire_slb3 SLB3 VSS 20f
-cwire_sl4 SL4 VSS 20f
-cwire_slb4 SLB4 VSS 20f
-cwire_sl5 SL5 VSS 20f
-cwire_slb5 SLB5 VSS 20f
-cwire_sl6 SL6 VSS 20f
-cwire_slb6 SLB6 VSS 20f
-cwire_sl7 SL7 VSS 20f
-cwire_slb7 SLB7 VSS 20f
+* The other 14 words of the array load each line with c_sl_others, 14 times the search-line capacitance of the
+* extracted word from the model bench's line deck. Fourteen more extracted words cost ten times this deck's run.
+cothers_sl0 SL0 VSS {c_sl_others}
+cothers_slb0 SLB0 VSS {c_sl_others}
+cothers_sl1 SL1 VSS {c_sl_others}
+cothers_slb1 SLB1 VSS {c_sl_others}
+cothers_sl2 SL2 VSS {c_sl_others}
+cothers_slb2 SLB2 VSS {c_sl_others}
+cothers_sl3 SL3 VSS {c_sl_others}
+cothers_slb3 SLB3 VSS {c_sl_others}
+cothers_sl4 SL4 VSS {c_sl_others}
+cothers_slb4 SLB4 VSS {c_sl_others}
+cothers_sl5 SL5 VSS {c_sl_others}
+cothers_slb5 SLB5 VSS {c_sl_others}
+cothers_sl6 SL6 VSS {c_sl_others}
+cothers_slb6 SLB6 VSS {c_sl_others}
+cothers_sl7 SL7 VSS {c_sl_others}
+cothers_slb7 SLB7 VSS {c_sl_others}
 
 xclamp_sl0 SL0 CLAMP VSS power_clamp
 xclamp_slb0 SLB0 CLAMP VSS power_clamp

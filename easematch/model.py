@@ -265,8 +265,8 @@ def transistor_segments(pins, supply, trip):
 
 
 # RUNS
-def measure_blocks(folder, header, netlist, netlist_text, vdd):
-    """The model's parameters in SI units, from the line and the gate decks."""
+def measure_lines(folder, header, netlist, netlist_text, vdd):
+    """The word's and the header's parameters in SI units, from the line deck."""
     supply = float(vdd)
     log = run_deck(deck_text(LINES_DECK, header, netlist, netlist_text, [("vdd", vdd)]), folder, "lines")
 
@@ -309,15 +309,30 @@ def measure_blocks(folder, header, netlist, netlist_text, vdd):
     parameters["c_vddp"] = ramp_capacitance(ramps.time, ramps["v(vddp_header)"], -ramps["i(vheader)"],
                                             LINEAR_POINT * supply, (1 - LINEAR_POINT) * supply)
 
-    # The NAND of the driver sees the array line's load, from the word just measured.
+    return parameters
+
+
+def measure_gates(folder, header, netlist, netlist_text, vdd, parameters):
+    """The gates' and drivers' parameters in SI units, from the gate deck, with the word's already measured."""
+    supply = float(vdd)
+
+    # The NAND of the driver sees the array line's load, from the word.
     load = WORDS * parameters["c_sl_word"]
     log = run_deck(deck_text(GATES_DECK, header, netlist, netlist_text, [("vdd", vdd), ("c_sl_array", f"{load:.6e}")]),
                    folder, "gates")
     pull = waves.read(folder / "model_sl_pull.txt", "v-sweep")
-    parameters["i_sl"], parameters["g_sl"] = device(pull.time, pull["i(vpull_sl)"], supply, +1)
-    parameters["c_sl_driver"] = printed_values(log, "c_sl_driver", 5)
-    parameters["c_sl_replica"] = printed_values(log, "c_sl_replica", 5)
-    parameters.update(gate_delays(waves.read(folder / "model_gates.txt"), supply))
+    parameters_sl = device(pull.time, pull["i(vpull_sl)"], supply, +1)
+    driver = printed_values(log, "c_sl_driver", 5)
+    replica = printed_values(log, "c_sl_replica", 5)
+    found = gate_delays(waves.read(folder / "model_gates.txt"), supply)
+    found.update({"i_sl": parameters_sl[0], "g_sl": parameters_sl[1], "c_sl_driver": driver, "c_sl_replica": replica})
+    return found
+
+
+def measure_blocks(folder, header, netlist, netlist_text, vdd):
+    """The model's parameters in SI units, from the line and the gate decks."""
+    parameters = measure_lines(folder, header, netlist, netlist_text, vdd)
+    parameters.update(measure_gates(folder, header, netlist, netlist_text, vdd, parameters))
     return parameters
 
 
@@ -350,13 +365,15 @@ def model_search(parameters, vdd, folder, name="model"):
     return parse_model_log(output)
 
 
-def transistor_search(folder, header, netlist, netlist_text, vdd):
+def transistor_search(folder, header, netlist, netlist_text, vdd, word_line):
     """The pins of the transistor search, and the error of its deck if any: the pins are written first, so a missing
-    probe of the replica leaves them readable."""
+    probe of the replica leaves them readable. word_line is the search-line capacitance of one word."""
     flat = drawn(netlist_text)
     rename = {storage(word, digit, cell, node, False): storage(word, digit, cell, node, True)
               for word in SEARCH_WORDS for digit in range(8) for cell in "ab" for node in ("d", "db")} if flat else {}
-    text = deck_text(SEARCH_DECK, header, netlist, netlist_text, [("vdd", vdd)], rename=rename)
+    others = (WORDS - len(SEARCH_WORDS)) * word_line
+    text = deck_text(SEARCH_DECK, header, netlist, netlist_text, [("vdd", vdd), ("c_sl_others", f"{others:.6e}")],
+                     rename=rename)
     try:
         run_deck(text, folder, "search")
     except DeckError as error:
@@ -409,9 +426,10 @@ def main():
     folder, header, netlist, netlist_text, vdd = environment()
     supply = float(vdd)
 
-    # The transistor search's flags stand printed when its replica probes, a block run or the model fail. A wrong
+    # The transistor search's flags stand printed when its replica probes, a gate run or the model fail. A wrong
     # flag leaves the search time undefined, so the agreement row fails for want of its figure.
-    pins, failure = transistor_search(folder, header, netlist, netlist_text, vdd)
+    parameters = measure_lines(folder, header, netlist, netlist_text, vdd)
+    pins, failure = transistor_search(folder, header, netlist, netlist_text, vdd, parameters["c_sl_word"])
     wrong = wrong_flags(pins, supply)
     waves.report("flags_wrong", wrong)
     if wrong:
@@ -420,7 +438,7 @@ def main():
     if failure:
         raise failure
 
-    parameters = measure_blocks(folder, header, netlist, netlist_text, vdd)
+    parameters.update(measure_gates(folder, header, netlist, netlist_text, vdd, parameters))
     for name, value in parameters.items():
         waves.report(figure_name(name), value * PARAMETERS[name][1])
     model, modelled = model_search(parameters, vdd, folder)

@@ -597,3 +597,15 @@ def test_rerun_scales_a_parameter(tmp_path):
     assert slower == pytest.approx(expected_search(halved), abs=4e-12)
     with pytest.raises(model.ModelError):
         model.rerun(tmp_path, {"i_stak": 0.5}, tmp_path)
+
+
+def test_transistor_search_loads_its_lines_with_the_other_words(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(model, "deck_text", lambda *arguments, **options: decks.append(arguments[4]) or "")
+    monkeypatch.setattr(model, "run_deck", lambda text, folder, name: "")
+    wave = pin_waves(1.0 * NS, 1.0 * NS, 1.0 * NS)
+    write_columns(tmp_path / "model_search.txt", wave.time, wave.columns, "time")
+    pins, failure = model.transistor_search(tmp_path, "header", "netlist", "", "1.8", 2e-15)
+    assert failure is None
+    assert model.wrong_flags(pins, VDD) == 0
+    assert ("c_sl_others", "2.800000e-14") in decks[0]
