@@ -28,16 +28,14 @@ xforced VDD
 xforced_load miss_forced strobe_forced VDDP VSS strobe_delay
 
 * HELD WORD
-* The same data, with ML, MISS and both lines of digit 0 on sources: the sense current at a held MISS, and the
-* small-signal capacitance of a search line and of MISS. MISS carries the replica's load, the strobe delay.
+* The same data, with ML and MISS on sources: the sense current into a held MISS, and the small-signal capacitance
+* of MISS. MISS carries the replica's load, the strobe delay.
 vmlheld ml_held 0 {vdd}
 vmissheld miss_held 0 0 ac 1
-vslheld sl_held 0 0 ac 1
-vslbheld slb_held 0 0 ac 1
 xheld VDD
 + VDD VSS VSS VDD VSS VDD VSS VDD VSS VDD VSS VDD VSS VDD VSS VDD
 + VSS VDD VSS VDD VSS VDD VSS VDD VSS VDD VSS VDD VSS VDD VSS VDD
-+ sl_held slb_held VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + pch_forced ml_held miss_held VDD VDDP VSSA VSS tcam_word
 xheld_load miss_held strobe_held VDDP VSS strobe_delay
 
@@ -50,8 +48,7 @@ vheader vddp_header 0 pwl(0 0 2n 0 4n {vdd} 5n {vdd} 7n 0)
 xheader weak_on strong_on VDD vddp_header VSS power_header
 
 .tran 10p 7n
-.save v(miss_forced) i(vmlsweep) v(ml_forced) i(vmlramp) v(vddp_header) i(vheader) i(vmissheld) i(vslheld)
-+ i(vslbheld)
+.save v(miss_forced) i(vmlsweep) v(ml_forced) i(vmlramp) v(vddp_header) i(vheader) i(vmissheld)
 
 .control
 set wr_singlescale
@@ -86,8 +83,6 @@ wrdata model_sense.txt i(vmissheld)
 
 * MISS CAPACITANCE, ML AT HALF VDDP
 * The small-signal capacitance at 1 GHz, MISS at three levels; the sources' conductances fall in the real part.
-alter @vslheld[acmag] = 0
-alter @vslbheld[acmag] = 0
 alter vmlheld dc = $&miss_level
 foreach share 0.25 0.5 0.75
   let bias = $share * supply
@@ -96,31 +91,6 @@ foreach share 0.25 0.5 0.75
   let c_miss = real(-imag(i(vmissheld))/(2*pi*frequency))
   print c_miss
 end
-
-* SEARCH-LINE CAPACITANCE OF ONE WORD, ML PRECHARGED, MISS LOW
-* SL0 has its stack's storage device on and SLB0 off, as for a mismatching and a matching digit.
-alter vmlheld dc = $&supply
-alter vmissheld dc = 0
-alter @vmissheld[acmag] = 0
-alter @vslheld[acmag] = 1
-foreach share 0.1 0.3 0.5 0.7 0.9
-  let bias = $share * supply
-  alter vslheld dc = $&bias
-  ac lin 1 $&frequency_ac $&frequency_ac
-  let c_sl_on = real(-imag(i(vslheld))/(2*pi*frequency))
-  print c_sl_on
-end
-alter vslheld dc = 0
-alter @vslheld[acmag] = 0
-alter @vslbheld[acmag] = 1
-foreach share 0.1 0.3 0.5 0.7 0.9
-  let bias = $share * supply
-  alter vslbheld dc = $&bias
-  ac lin 1 $&frequency_ac $&frequency_ac
-  let c_sl_off = real(-imag(i(vslbheld))/(2*pi*frequency))
-  print c_sl_off
-end
-alter vslbheld dc = 0
 
 * HEADER: WEAK STEP, BOTH STEPS, HOLD DEVICE
 alter vweak dc = $&supply

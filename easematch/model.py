@@ -12,6 +12,7 @@ from .decks import NUMBER, DeckError, deck_text, drawn, environment, run_deck, s
 from .search import SearchError, settle_time
 
 ROOT = Path(__file__).resolve().parent.parent
+WORD_DECK = ROOT / "benches" / "model_word.sp"
 LINES_DECK = ROOT / "benches" / "model_lines.sp"
 GATES_DECK = ROOT / "benches" / "model_gates.sp"
 SEARCH_DECK = ROOT / "benches" / "model_search.sp"
@@ -265,6 +266,12 @@ def transistor_segments(pins, supply, trip):
 
 
 # RUNS
+def measure_word(folder, header, netlist, netlist_text, vdd):
+    """One word's search-line capacitance, the mean of a line over a stack that conducts and one that does not."""
+    log = run_deck(deck_text(WORD_DECK, header, netlist, netlist_text, [("vdd", vdd)]), folder, "word")
+    return (printed_values(log, "c_sl_on", 5) + printed_values(log, "c_sl_off", 5)) / 2
+
+
 def measure_lines(folder, header, netlist, netlist_text, vdd):
     """The word's and the header's parameters in SI units, from the line deck."""
     supply = float(vdd)
@@ -293,7 +300,6 @@ def measure_lines(folder, header, netlist, netlist_text, vdd):
     sense = waves.read(folder / "model_sense.txt", "v-sweep")
     parameters["i_sense"], parameters["alpha_sense"] = sense_law(sense.time, sense["i(vmissheld)"], trip)
     parameters["c_miss"] = printed_values(log, "c_miss", 3)
-    parameters["c_sl_word"] = (printed_values(log, "c_sl_on", 5) + printed_values(log, "c_sl_off", 5)) / 2
 
     ramps = waves.read(folder / "model_ramps.txt")
     parameters["c_ml"] = ramp_capacitance(ramps.time, ramps["v(ml_forced)"], -ramps["i(vmlramp)"], trip, supply)
@@ -330,8 +336,9 @@ def measure_gates(folder, header, netlist, netlist_text, vdd, parameters):
 
 
 def measure_blocks(folder, header, netlist, netlist_text, vdd):
-    """The model's parameters in SI units, from the line and the gate decks."""
-    parameters = measure_lines(folder, header, netlist, netlist_text, vdd)
+    """The model's parameters in SI units, from the word, line and gate decks."""
+    parameters = {"c_sl_word": measure_word(folder, header, netlist, netlist_text, vdd)}
+    parameters.update(measure_lines(folder, header, netlist, netlist_text, vdd))
     parameters.update(measure_gates(folder, header, netlist, netlist_text, vdd, parameters))
     return parameters
 
@@ -426,9 +433,9 @@ def main():
     folder, header, netlist, netlist_text, vdd = environment()
     supply = float(vdd)
 
-    # The transistor search's flags stand printed when its replica probes, a gate run or the model fail. A wrong
+    # The transistor search's flags stand printed when its replica probes, a block run or the model fail. A wrong
     # flag leaves the search time undefined, so the agreement row fails for want of its figure.
-    parameters = measure_lines(folder, header, netlist, netlist_text, vdd)
+    parameters = {"c_sl_word": measure_word(folder, header, netlist, netlist_text, vdd)}
     pins, failure = transistor_search(folder, header, netlist, netlist_text, vdd, parameters["c_sl_word"])
     wrong = wrong_flags(pins, supply)
     waves.report("flags_wrong", wrong)
@@ -438,6 +445,7 @@ def main():
     if failure:
         raise failure
 
+    parameters.update(measure_lines(folder, header, netlist, netlist_text, vdd))
     parameters.update(measure_gates(folder, header, netlist, netlist_text, vdd, parameters))
     for name, value in parameters.items():
         waves.report(figure_name(name), value * PARAMETERS[name][1])

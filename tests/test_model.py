@@ -492,7 +492,8 @@ def write_columns(path, scale, columns, name="v-sweep"):
     path.write_text("\n".join(lines) + "\n")
 
 
-LINES_LOG = ("c_miss = 6e-15\n" * 3 + "c_sl_on = 2.2e-15\n" * 5 + "c_sl_off = 1.8e-15\n" * 5)
+WORD_LOG = "c_sl_on = 2.2e-15\n" * 5 + "c_sl_off = 1.8e-15\n" * 5
+LINES_LOG = "c_miss = 6e-15\n" * 3
 GATES_LOG = "c_sl_driver = 5e-15\n" * 5 + "c_sl_replica = 40e-15\n" * 5
 
 
@@ -527,7 +528,7 @@ def block_files(folder):
 
 
 def measured(folder, monkeypatch, logs=None):
-    logs = logs or {"lines": LINES_LOG, "gates": GATES_LOG}
+    logs = logs or {"word": WORD_LOG, "lines": LINES_LOG, "gates": GATES_LOG}
     decks = []
     monkeypatch.setattr(model, "run_deck", lambda text, folder, name: logs[name])
     monkeypatch.setattr(model, "deck_text", lambda *arguments, **options: decks.append(arguments[4]) or "")
@@ -549,7 +550,7 @@ def test_block_files_give_the_parameters(tmp_path, monkeypatch):
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=0.01, abs=2e-12 if name.startswith("t_") else 0), name
     # The gate deck's array line carries 16 words of the word just measured.
-    assert ("c_sl_array", "3.200000e-14") in decks[1]
+    assert ("c_sl_array", "3.200000e-14") in decks[2]
 
 
 def test_block_files_with_a_missing_sweep_fail(tmp_path, monkeypatch):
@@ -562,7 +563,7 @@ def test_block_files_with_a_missing_sweep_fail(tmp_path, monkeypatch):
 def test_block_log_without_the_replica_line_fails(tmp_path, monkeypatch):
     block_files(tmp_path)
     with pytest.raises(model.ModelError, match="c_sl_replica"):
-        measured(tmp_path, monkeypatch, {"lines": LINES_LOG, "gates": "c_sl_driver = 5e-15\n" * 5})
+        measured(tmp_path, monkeypatch, {"word": WORD_LOG, "lines": LINES_LOG, "gates": "c_sl_driver = 5e-15\n" * 5})
 
 
 # RERUN ON A FINISHED RUN
@@ -609,3 +610,9 @@ def test_transistor_search_loads_its_lines_with_the_other_words(tmp_path, monkey
     assert failure is None
     assert model.wrong_flags(pins, VDD) == 0
     assert ("c_sl_others", "2.800000e-14") in decks[0]
+
+
+def test_word_log_with_a_line_missing_fails(tmp_path, monkeypatch):
+    block_files(tmp_path)
+    with pytest.raises(model.ModelError, match="c_sl_off"):
+        measured(tmp_path, monkeypatch, {"word": "c_sl_on = 2.2e-15\n" * 5, "lines": LINES_LOG, "gates": GATES_LOG})
