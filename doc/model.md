@@ -40,7 +40,8 @@ steps are off. Storage powers up unknown, so a search of a word never written gi
 
 ## Parameters
 
-Every parameter comes from a block on its own next-stage load, in benches/model_lines.sp or benches/model_gates.sp.
+Every parameter comes from a block on its own next-stage load, in benches/model_word.sp, benches/model_lines.sp or
+benches/model_gates.sp.
 Capacitances are small-signal figures at 1 GHz, averaged over several levels of the node, unless a triangle ramp is
 named. The figures are those of the runs in the next section.
 
@@ -54,7 +55,7 @@ named. The figures are those of the runs in the next section.
 | v_trip | sense trip | ML where MISS crosses half VDDP in the sweep | 0.929 V | 0.786 V |
 | i_sense, alpha_sense | sense pull on MISS held at half VDDP, at half and three quarters of the trip | DC sweep of the ML of a held word | 127.7 uA, 1.10 | 44.8 uA, 2.19 |
 | c_miss | MISS with the strobe delay's input | held word, MISS at three levels | 6.97 fF | 6.61 fF |
-| c_sl_word | one word on a search line, mean of a line over a stack that conducts and one that does not | held word, SL0 and SLB0 | 2.10 fF | 2.09 fF |
+| c_sl_word | one word on a search line, mean of a line over a stack that conducts and one that does not | word deck, SL0 and SLB0 | 2.10 fF | 2.09 fF |
 | c_sl_driver | driver output and its clamp | idle sl_driver | 5.18 fF | 5.84 fF |
 | c_sl_replica | replica search line | idle match_timing, on its line | 39.20 fF | 39.81 fF |
 | i_sl, g_sl | driver pull-up at 0 V and near VDDP | DC sweep of an sl_driver output with its NAND on | 698.6 uA, 0.958 mS | 400.2 uA, 0.748 mS |
@@ -72,17 +73,18 @@ c_sl_word just measured, so a redrawn word reaches the model through its extract
 
 ## Model bench
 
-The command bench `model` (easematch/model.py) runs three ngspice decks through the corner's models and netlist,
+The command bench `model` (easematch/model.py) runs four ngspice decks through the corner's models and netlist,
 with the extracted word in each:
 
+- benches/model_word.sp gives the search-line capacitance of one word.
 - benches/model_search.sp is the transistor search. A matching and a one-digit-miss word are searched twice, so
   that MATCH both rises and falls, through clock_phase, the drivers, match_timing and the flags. VDDP comes from
-  power_header with both steps on.
-- benches/model_lines.sp sweeps and ramps the word, the header cell and a word with its ML, MISS and lines on
-  sources.
+  power_header with both steps on. The other 14 words load each search line with 14 times the word's capacitance.
+- benches/model_lines.sp sweeps and ramps the word, the header cell and a word with its ML and MISS on sources.
 - benches/model_gates.sp runs the logic blocks at their loads and the driver and replica lines.
 
-The transistor search runs first and its wrong flags are printed as flags_wrong (row model_path_flags). A wrong flag
+The transistor search runs after the word deck, and its wrong flags are printed as flags_wrong (row
+model_path_flags). A wrong flag
 ends the bench there, so model_search_time fails for want of its figure. The model then runs
 benches/model_search_tb.sv, which wakes the macro, writes the same two words and searches them. Search time is taken
 from CLK at half supply to the last MATCH pin within 10% of its rail, and the error is the model's search time
@@ -93,26 +95,28 @@ be read stops the bench with a non-zero exit.
 ## Segments against the transistors
 
 Runs of `signoff sim signoff/easematch.toml model --corner CORNER --out build/sim-model-CORNER` on revision
-2e23510, 2026-12-26. The transistor segments are the worst of the two searches. The replica's segments set the
+0bb21c9, 2026-12-26. The transistor segments are the worst of the two searches. The replica's segments set the
 strobe, and the array line (EV to one of its search lines at half VDDP) sets only whether a real miss is seen.
 
 | Segment | Model, tt (ns) | Transistors, tt (ns) | Model, ss_cold (ns) | Transistors, ss_cold (ns) |
 |---|---|---|---|---|
 | CLK to EV | 0.207 | 0.207 | 0.317 | 0.315 |
 | EV to the replica line at half VDDP | 0.124 | 0.143 | 0.173 | 0.211 |
-| replica line to its ML at the trip | 0.182 | 0.192 | 0.255 | 0.271 |
+| replica line to its ML at the trip | 0.182 | 0.191 | 0.255 | 0.271 |
 | ML at the trip to MISS at half VDDP | 0.088 | 0.086 | 0.141 | 0.156 |
 | MISS to STROBE | 0.265 | 0.262 | 0.377 | 0.385 |
-| STROBE to MATCH rising, settled | 0.415 | 0.427 | 0.649 | 0.666 |
-| STROBE to MATCH falling, settled | 0.407 | 0.427 | 0.696 | 0.668 |
-| EV to an array line at half VDDP | 0.124 | 0.147 | 0.172 | 0.215 |
-| Search time | 1.280 | 1.317 | 1.961 | 2.050 |
-| Error | 2.8% | | 4.4% | |
+| STROBE to MATCH rising, settled | 0.415 | 0.426 | 0.649 | 0.666 |
+| STROBE to MATCH falling, settled | 0.407 | 0.427 | 0.697 | 0.668 |
+| EV to an array line at half VDDP | 0.124 | 0.142 | 0.172 | 0.210 |
+| Search time | 1.280 | 1.315 | 1.961 | 2.052 |
+| Error | 2.7% | | 4.4% | |
 
 The search line is the weakest segment, 13% short at tt and 18% at ss_cold. The driver's pull-up is taken with its
 gate at 0 V and ramped in over the NAND's fall to 10%, while the transistor's gate is still settling below that.
-The match line is 5 to 6% short and the flags within 4%. CPU time was 63 s at tt and 42 s at ss_cold on one core,
-with other simulations on the machine.
+The match line is 5 to 6% short and the flags within 4%. The same bench on the same code gave 2.6% at ff_hot, 4.5%
+at sf_cold and 1.0% at fs_hot. Its decks alone took 28 s of CPU time at tt, and the whole bench 53 to 85 s at a
+corner with other simulations on the machine. The planted fault stops after the word deck and the transistor
+search, in 13 s at ss_cold.
 
 ## Sensitivity
 
@@ -122,20 +126,21 @@ transistor search:
 
 | Parameters | Model, tt (ns) | Error, tt | Model, ss_cold (ns) | Error, ss_cold |
 |---|---|---|---|---|
-| as measured | 1.280 | 2.8% | 1.961 | 4.4% |
-| no match line (c_ml = 1e-18 F) | 1.014 | 23.0% | 1.589 | 22.5% |
-| i_stack halved | 1.474 | 12.0% | 2.254 | 9.9% |
-| c_ml doubled | 1.462 | 11.0% | 2.239 | 9.2% |
+| as measured | 1.280 | 2.7% | 1.961 | 4.4% |
+| no match line (c_ml = 1e-18 F) | 1.014 | 22.9% | 1.589 | 22.6% |
+| i_stack halved | 1.474 | 12.1% | 2.254 | 9.8% |
+| c_ml doubled | 1.462 | 11.2% | 2.239 | 9.1% |
 
 Without a match line the row fails at both corners. Halving the stack current moves the search time by 194 ps at tt
-and 293 ps at ss_cold, and the error from 2.8% to 12.0% and from 4.4% to 9.9%.
+and 293 ps at ss_cold, and the error from 2.7% to 12.1% and from 4.4% to 9.8%.
 
 ## Limits
 
-- VDDP droops during a search (to 1.720 V at tt and 1.560 V at ss_cold in the transistor search), while the model's
+- VDDP droops during a search (to 1.722 V at tt and 1.561 V at ss_cold in the transistor search), while the model's
   lines charge from the VDDP of the search's start.
-- The transistor search holds two extracted words. The other 14 words of each search line are one wide stack device
-  and 20 fF of wire estimated from an earlier extraction, while the model's array line is 16 extracted words.
+- The transistor search holds two extracted words, and the other 14 are a linear capacitor on each search line.
+  Their stacks draw no current from the line and their match lines are not there. Fourteen more extracted words
+  took 156 s of CPU time and 2.6 GB at tt, against 13 s for the deck as it is.
 - The strobe delay is timed from a 150 ps input ramp. The MISS of an array word carries the replica's c_miss, with
   the strobe delay's input in place of the flag register's.
 - c_vddp holds the header cell alone, not the gates and wells of the periphery, so the model's VDDP ramp is faster
@@ -146,11 +151,12 @@ and 293 ps at ss_cold, and the error from 2.8% to 12.0% and from 4.4% to 9.9%.
 ## Planted fault
 
 The fault replica_strobe_without_margin (tests/faults/) searches the replica word straight from EV and takes its
-sense output as the strobe. On a patched copy of revision 2e23510 at ss_cold the transistor search read the
+sense output as the strobe. On a patched copy of revision 0bb21c9 at ss_cold the transistor search read the
 one-digit miss as a match (flags_wrong 2, row model_path_flags missed), and model_search_time had no figure.
 
-A single slip, the margin pair left out of strobe_delay, fails no row of this bench. On a copy with that slip at
-ss_cold the block run gave t_strobe_chain 0.156 ns (0.377 ns without it), the model 1.744 ns (1.961 ns) and the
-transistors 1.838 ns (2.050 ns), an error of 5.1%, and both flags read right. The strobe comes earlier in the
-model and in the transistors alike, and a one-digit miss on the array line is already far below the trip without the
-margin pair. The planted fault therefore stays the three-edit one.
+A single slip, the margin pair left out of strobe_delay, fails no row of this bench. On a patched copy of revision
+0bb21c9 at ss_cold the block run gave t_strobe_chain 0.156 ns (0.377 ns without the slip), the model 1.744 ns
+(1.961 ns) and the transistors 1.834 ns (2.052 ns), an error of 4.9%, and both flags read right. The strobe comes
+earlier in the model and in the transistors alike, and without mismatch a one-digit miss is already below the trip
+at the earlier strobe (see "Strobe-chain faults that failed no row" in doc/failures.md). The planted fault therefore
+stays the three-edit one.
