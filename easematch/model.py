@@ -99,9 +99,8 @@ PARAMETERS = {
     "i_sl": ("ua", 1e6), "g_sl": ("ms", 1e3), "c_sl_word": ("ff", 1e15), "c_sl_driver": ("ff", 1e15),
     "c_sl_replica": ("ff", 1e15),
     "i_stack": ("ua", 1e6), "v_stack": ("v", 1), "alpha_stack": ("", 1), "i_keeper": ("ua", 1e6),
-    "i_precharge": ("ua", 1e6), "c_ml": ("ff", 1e15), "v_trip": ("v", 1), "i_sense": ("ua", 1e6),
-    "alpha_sense": ("", 1),
-    "c_miss": ("ff", 1e15),
+    "i_precharge": ("ua", 1e6), "c_ml": ("ff", 1e15), "v_trip": ("v", 1),
+    "i_sense": ("ua", 1e6), "alpha_sense": ("", 1), "c_miss": ("ff", 1e15),
     "t_clk_ev": ("ns", 1e9), "t_sl_gate": ("ns", 1e9), "t_sl_edge": ("ns", 1e9), "t_strobe_chain": ("ns", 1e9),
     "t_flag_rise": ("ns", 1e9), "t_flag_fall": ("ns", 1e9),
 }
