@@ -1,4 +1,4 @@
-* model bench transistor search: a matching and a one-digit-miss word searched twice, MATCH rising and falling
+* model bench transistor search: a matching and a one-digit-miss word searched twice through the header
 .include ../spice/tcam_word.sp
 .include ../spice/tcam_digit.sp
 .include ../spice/match_timing.sp
@@ -8,9 +8,8 @@
 .option trtol=2
 
 * SUPPLIES
-* VDDP comes from the bench here, so the header and its decoupling are left out of this one-word bench.
+* VDDP comes through the header with both steps on, as after a wake-up.
 vdd VDD 0 {vdd}
-vddp VDDP 0 {vdd}
 vssa VSSA 0 0
 vss VSS 0 0
 vdrv VDRV 0 {vdd}
@@ -29,6 +28,11 @@ xdrv_sel high VSS VSS VDRV VDRV SEL sky130_fd_sc_hd__buf_2
 xdrv_wel low VSS VSS VDRV VDRV WEL sky130_fd_sc_hd__buf_2
 xdrv_rdyl high VSS VSS VDRV VDRV RDYL sky130_fd_sc_hd__buf_2
 xdrv_clamp src_clamp VSS VSS VDRV VDRV CLAMP sky130_fd_sc_hd__buf_2
+xdrv_weak high VSS VSS VDRV VDRV WEAK_ON sky130_fd_sc_hd__buf_2
+xdrv_strong high VSS VSS VDRV VDRV STRONG_ON sky130_fd_sc_hd__buf_2
+
+* HEADER
+xheader WEAK_ON STRONG_ON VDD VDDP VSS power_header
 
 * KEY 0 1 0 0 1 1 0 1 ON DIGITS 7 TO 0, THEN 1 1 0 0 1 1 0 1
 xdrv_key0 high VSS VSS VDRV VDRV KEY0 sky130_fd_sc_hd__buf_2
@@ -71,41 +75,24 @@ xsl7 KEY7 EV SL7 VDDP VSS sl_driver
 xslb7 KEYN7 EV SLB7 VDDP VSS sl_driver
 
 * SEARCH LINE LOADS
-* The other 14 words of the array are one wide stack device per line, gate on the line.
-xgates_sl0 VSS SL0 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb0 VSS SLB0 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl1 VSS SL1 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb1 VSS SLB1 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl2 VSS SL2 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb2 VSS SLB2 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl3 VSS SL3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb3 VSS SLB3 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl4 VSS SL4 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb4 VSS SLB4 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl5 VSS SL5 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb5 VSS SLB5 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl6 VSS SL6 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb6 VSS SLB6 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_sl7 VSS SL7 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-xgates_slb7 VSS SLB7 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
-
-* Wire of the other 14 words, estimated from the extracted word's 1.4 fF a line.
-cwire_sl0 SL0 VSS 20f
-cwire_slb0 SLB0 VSS 20f
-cwire_sl1 SL1 VSS 20f
-cwire_slb1 SLB1 VSS 20f
-cwire_sl2 SL2 VSS 20f
-cwire_slb2 SLB2 VSS 20f
-cwire_sl3 SL3 VSS 20f
-cwire_slb3 SLB3 VSS 20f
-cwire_sl4 SL4 VSS 20f
-cwire_slb4 SLB4 VSS 20f
-cwire_sl5 SL5 VSS 20f
-cwire_slb5 SLB5 VSS 20f
-cwire_sl6 SL6 VSS 20f
-cwire_slb6 SLB6 VSS 20f
-cwire_sl7 SL7 VSS 20f
-cwire_slb7 SLB7 VSS 20f
+* The other 14 words of the array load each line with c_sl_others, 14 times the search-line capacitance of the
+* extracted word from the model bench's line deck. Fourteen more extracted words cost ten times this deck's run.
+cothers_sl0 SL0 VSS {c_sl_others}
+cothers_slb0 SLB0 VSS {c_sl_others}
+cothers_sl1 SL1 VSS {c_sl_others}
+cothers_slb1 SLB1 VSS {c_sl_others}
+cothers_sl2 SL2 VSS {c_sl_others}
+cothers_slb2 SLB2 VSS {c_sl_others}
+cothers_sl3 SL3 VSS {c_sl_others}
+cothers_slb3 SLB3 VSS {c_sl_others}
+cothers_sl4 SL4 VSS {c_sl_others}
+cothers_slb4 SLB4 VSS {c_sl_others}
+cothers_sl5 SL5 VSS {c_sl_others}
+cothers_slb5 SLB5 VSS {c_sl_others}
+cothers_sl6 SL6 VSS {c_sl_others}
+cothers_slb6 SLB6 VSS {c_sl_others}
+cothers_sl7 SL7 VSS {c_sl_others}
+cothers_slb7 SLB7 VSS {c_sl_others}
 
 xclamp_sl0 SL0 CLAMP VSS power_clamp
 xclamp_slb0 SLB0 CLAMP VSS power_clamp
@@ -179,12 +166,15 @@ xclocks_p clocks_n STROBE VDDP VDDP sky130_fd_pr__pfet_01v8_hvt w=8.96 l=0.15 ad
 xclocks_n clocks_n STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.71 as=1.71 pd=12.3 ps=12.3
 
 .tran 50p 22n
-.save v(VDDP) v(CLK) v(MATCH_FIRST) v(MATCH_SECOND)
+.save v(VDDP) v(CLK) v(EV) v(SL7) v(SLB7) v(xtiming.sl0) v(xtiming.ml) v(xtiming.miss) v(STROBE)
++ v(MATCH_FIRST) v(MATCH_SECOND)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+* The pins go first, so that their flags can be read where a probe of the replica is missing.
 wrdata model_search.txt v(VDDP) v(CLK) v(MATCH_FIRST) v(MATCH_SECOND)
+wrdata model_replica.txt v(CLK) v(EV) v(SL7) v(SLB7) v(xtiming.sl0) v(xtiming.ml) v(xtiming.miss) v(STROBE) v(MATCH_FIRST) v(MATCH_SECOND)
 .endc
 .end
