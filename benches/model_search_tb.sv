@@ -61,10 +61,6 @@ module model_search_tb;
   endtask
 
   initial begin
-    // PARAMETERS
-    #0.001;
-    if (dut.parameters_missing != 0) $fatal(1, "the model lacks %0d parameters", dut.parameters_missing);
-
     // WAKE-UP
     #(PERIOD * 1.25) RST_N = 1'b1;
     WAKE = 1'b1;

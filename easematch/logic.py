@@ -17,6 +17,7 @@ RTL = ROOT / "rtl" / "wake_seq.sv"
 MODEL = ROOT / "rtl" / "model" / "easematch_model.sv"
 BENCH = ROOT / "benches" / "logic" / "wake_seq_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic" / "wake_seq_reset_tb.sv"
+TIMING = ROOT / "benches" / "logic" / "model_timing.txt"
 GATES = ROOT / "build" / "sequencer" / "wake_seq.v"
 
 
@@ -53,9 +54,23 @@ def unknown_outputs(output):
 
 
 # RUNS
-def icarus(sources, folder, name, defines=()):
+def model_timing(path):
+    """The model's plusargs, one '+name=value' a line; a line of any other form is an error."""
+    plusargs = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        if not re.fullmatch(r"\+\w+=[-+0-9.eE]+", line.strip()):
+            raise LogicError(f"{path}:{number} is not a +name=value plusarg: {line!r}")
+        plusargs.append(line.strip())
+    if not plusargs:
+        raise LogicError(f"{path} gives the model no parameter")
+    return plusargs
+
+
+def icarus(sources, folder, name, defines=(), plusargs=()):
     try:
-        return simulator.run(sources, folder, name, defines)
+        return simulator.run(sources, folder, name, defines, plusargs)
     except simulator.IcarusError as error:
         raise LogicError(str(error)) from None
 
@@ -85,13 +100,13 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        for source in (arguments.rtl, MODEL, BENCH, RESET_BENCH):
+        for source in (arguments.rtl, MODEL, BENCH, RESET_BENCH, TIMING):
             if not Path(source).is_file():
                 raise LogicError(f"missing source {source}")
         if not Path(arguments.gates).is_file():
             raise LogicError(f"missing gate netlist {arguments.gates} (make sequencer)")
 
-        output = icarus([arguments.rtl, MODEL, BENCH], folder, "bench")
+        output = icarus([arguments.rtl, MODEL, BENCH], folder, "bench", plusargs=model_timing(TIMING))
         for line in output.splitlines():
             if line.startswith("failed: "):
                 print(line)

@@ -77,3 +77,24 @@ def test_register_left_out_of_reset_is_counted(tmp_path, capsys):
 def test_missing_netlist_fails(tmp_path, capsys):
     assert logic.main(["--out", str(tmp_path), "--gates", str(tmp_path / "none.v")]) == 1
     assert "missing gate netlist" in capsys.readouterr().out
+
+
+# MODEL TIMING OF THE LOGIC BENCH
+def test_model_timing_gives_every_parameter_of_the_model():
+    from easematch import model
+    names = {argument[1:].split("=")[0] for argument in logic.model_timing(logic.TIMING)}
+    assert names == set(model.PARAMETERS) | {"vdd"}
+
+
+def test_model_timing_reads_values(tmp_path):
+    path = tmp_path / "timing.txt"
+    path.write_text("# comment\n+vdd=1.8\n\n+c_ml=36.7e-15\n")
+    assert logic.model_timing(path) == ["+vdd=1.8", "+c_ml=36.7e-15"]
+
+
+@pytest.mark.parametrize("text", ["+vdd=1.8\nc_ml=36.7e-15\n", "+vdd=1.8\n+c_ml=fast\n", "# nothing\n", ""])
+def test_garbled_or_empty_model_timing_fails(tmp_path, text):
+    path = tmp_path / "timing.txt"
+    path.write_text(text)
+    with pytest.raises(logic.LogicError):
+        logic.model_timing(path)

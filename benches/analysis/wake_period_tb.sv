@@ -19,8 +19,6 @@ module wake_period_tb;
     if (!$value$plusargs("period=%f", period)) $fatal(1, "no +period");
     if (!$value$plusargs("high=%f", high)) $fatal(1, "no +high");
     if (high < 4.0 || period - high < 4.0) $fatal(1, "high and low times must be at least 4 ns");
-    #0.001;
-    if (dut.parameters_missing != 0) $fatal(1, "the model lacks %0d parameters", dut.parameters_missing);
     forever begin
       #(period - high) CLK = 1;
       #(high) CLK = 0;

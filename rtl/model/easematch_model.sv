@@ -1,46 +1,6 @@
 // Real-number model of the easematch macro at its pins, its analog timing computed from block parameters.
 `timescale 1ns / 1fs
-module easematch_model #(
-  // The model bench gives every parameter by plusarg and fails where one is missing. These defaults, from its
-  // tt run, serve the logic bench, which judges the sequencer and not the timing.
-
-  // SUPPLY AND HEADER
-  parameter real vdd = 1.8,               // V
-  parameter real i_weak = 640e-6,         // weak step at VDDP = 0 (A)
-  parameter real g_weak = 1.01e-3,        // weak step near VDD (S)
-  parameter real i_strong = 26.1e-3,      // strong step at VDDP = 0 (A)
-  parameter real g_strong = 41.5e-3,      // strong step near VDD (S)
-  parameter real i_hold = 174e-6,         // VDDP hold device at VDDP = VDD (A)
-  parameter real g_hold = 0.328e-3,       // VDDP hold device near 0 V (S)
-  parameter real c_vddp = 1.89e-12,       // header decoupling and drains (F)
-
-  // SEARCH LINES
-  parameter real i_sl = 699e-6,           // driver pull-up at SL = 0 (A)
-  parameter real g_sl = 0.958e-3,         // driver pull-up near VDDP (S)
-  parameter real c_sl_word = 2.10e-15,    // one word on a search line (F)
-  parameter real c_sl_driver = 5.18e-15,  // driver output and clamp (F)
-  parameter real c_sl_replica = 39.2e-15, // replica search line (F)
-
-  // MATCH LINE AND SENSE
-  parameter real i_stack = 229e-6,        // one read stack, SL at VDDP, over the swing (A)
-  parameter real v_stack = 0.811,         // stack threshold on its search line (V)
-  parameter real alpha_stack = 0.996,     // alpha-power exponent of the stack on its search line
-  parameter real i_keeper = 6.48e-6,      // keeper while MISS is low (A)
-  parameter real i_precharge = 123e-6,    // precharge device over the swing (A)
-  parameter real c_ml = 36.7e-15,         // F
-  parameter real v_trip = 0.929,          // sense trip (V)
-  parameter real i_sense = 128e-6,        // sense pull on MISS with ML at half the trip (A)
-  parameter real alpha_sense = 1.10,      // exponent of the sense pull on ML below the trip
-  parameter real c_miss = 6.97e-15,       // MISS with the strobe delay's input (F)
-
-  // GATE DELAYS AT THEIR LOADS
-  parameter real t_clk_ev = 0.207e-9,     // clock_phase, CLK to EV into 17 driver inputs (s)
-  parameter real t_sl_gate = 0.0536e-9,   // driver NAND, EV to its output into the driver's inverter (s)
-  parameter real t_sl_edge = 0.0391e-9,   // driver NAND output from half VDDP to 10% (s)
-  parameter real t_strobe_chain = 0.265e-9,// strobe_delay into 16 flag clocks (s)
-  parameter real t_flag_rise = 0.415e-9,  // STROBE to a rising MATCH settled, four inv_1 (s)
-  parameter real t_flag_fall = 0.407e-9   // STROBE to a falling MATCH settled, four inv_1 (s)
-) (
+module easematch_model (
   input  logic        CLK, RST_N, WAKE,
   input  logic        SE, WE,
   input  logic [7:0]  KEY, WDATA, WCARE,
@@ -56,54 +16,84 @@ module easematch_model #(
   localparam real EVALUATE_MOST = 20e-9;  // a replica that has not tripped by then is a model failure (s)
 
   // RUN-TIME PARAMETERS
-  // Each comes from a plusarg of its own name; a missing one is counted and named.
-  int parameters_missing = 0;
+  // Each comes from a plusarg of its own name, and a missing one stops the run, so no typed value can stand in
+  // for a block run.
 
-  function automatic real take(input string name, input real default_value);
-    real value;
-    if ($value$plusargs({name, "=%g"}, value)) return value;
-    parameters_missing++;
-    $display("model: no +%s", name);
-    return default_value;
-  endfunction
+  // SUPPLY AND HEADER
+  real vdd_run;              // V
+  real i_weak_run;           // weak step at VDDP = 0 (A)
+  real g_weak_run;           // weak step near VDD (S)
+  real i_strong_run;         // strong step at VDDP = 0 (A)
+  real g_strong_run;         // strong step near VDD (S)
+  real i_hold_run;           // VDDP hold device at VDDP = VDD (A)
+  real g_hold_run;           // VDDP hold device near 0 V (S)
+  real c_vddp_run;           // header decoupling and drains (F)
 
-  real vdd_run, i_weak_run, g_weak_run, i_strong_run, g_strong_run, i_hold_run, g_hold_run, c_vddp_run;
-  real i_sl_run, g_sl_run, c_sl_word_run, c_sl_driver_run, c_sl_replica_run;
-  real i_stack_run, v_stack_run, alpha_stack_run, i_keeper_run, i_precharge_run, c_ml_run, v_trip_run;
-  real i_sense_run, alpha_sense_run, c_miss_run;
-  real t_clk_ev_run, t_sl_gate_run, t_sl_edge_run, t_strobe_chain_run, t_flag_rise_run, t_flag_fall_run;
+  // SEARCH LINES
+  real i_sl_run;             // driver pull-up at SL = 0 (A)
+  real g_sl_run;             // driver pull-up near VDDP (S)
+  real c_sl_word_run;        // one word on a search line (F)
+  real c_sl_driver_run;      // driver output and clamp (F)
+  real c_sl_replica_run;     // replica search line (F)
+
+  // MATCH LINE AND SENSE
+  real i_stack_run;          // one read stack, SL at VDDP, over the swing (A)
+  real v_stack_run;          // stack threshold on its search line (V)
+  real alpha_stack_run;      // alpha-power exponent of the stack on its search line
+  real i_keeper_run;         // keeper while MISS is low (A)
+  real i_precharge_run;      // precharge device over the swing (A)
+  real c_ml_run;             // F
+  real v_trip_run;           // sense trip (V)
+  real i_sense_run;          // sense pull on MISS with ML at half the trip (A)
+  real alpha_sense_run;      // exponent of the sense pull on ML below the trip
+  real c_miss_run;           // MISS with the strobe delay's input (F)
+
+  // GATE DELAYS AT THEIR LOADS
+  real t_clk_ev_run;         // clock_phase, CLK to EV into 17 driver inputs (s)
+  real t_sl_gate_run;        // driver NAND, EV to its output into the driver's inverter (s)
+  real t_sl_edge_run;        // driver NAND output from half VDDP to 10% (s)
+  real t_strobe_chain_run;   // strobe_delay into 16 flag clocks (s)
+  real t_flag_rise_run;      // STROBE to a rising MATCH settled, four inv_1 (s)
+  real t_flag_fall_run;      // STROBE to a falling MATCH settled, four inv_1 (s)
+
   real c_sl_array;
 
+  function automatic real take(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%g"}, value)) $fatal(1, "model: no +%s", name);
+    return value;
+  endfunction
+
   initial begin
-    vdd_run = take("vdd", vdd);
-    i_weak_run = take("i_weak", i_weak);
-    g_weak_run = take("g_weak", g_weak);
-    i_strong_run = take("i_strong", i_strong);
-    g_strong_run = take("g_strong", g_strong);
-    i_hold_run = take("i_hold", i_hold);
-    g_hold_run = take("g_hold", g_hold);
-    c_vddp_run = take("c_vddp", c_vddp);
-    i_sl_run = take("i_sl", i_sl);
-    g_sl_run = take("g_sl", g_sl);
-    c_sl_word_run = take("c_sl_word", c_sl_word);
-    c_sl_driver_run = take("c_sl_driver", c_sl_driver);
-    c_sl_replica_run = take("c_sl_replica", c_sl_replica);
-    i_stack_run = take("i_stack", i_stack);
-    v_stack_run = take("v_stack", v_stack);
-    alpha_stack_run = take("alpha_stack", alpha_stack);
-    i_keeper_run = take("i_keeper", i_keeper);
-    i_precharge_run = take("i_precharge", i_precharge);
-    c_ml_run = take("c_ml", c_ml);
-    v_trip_run = take("v_trip", v_trip);
-    i_sense_run = take("i_sense", i_sense);
-    alpha_sense_run = take("alpha_sense", alpha_sense);
-    c_miss_run = take("c_miss", c_miss);
-    t_clk_ev_run = take("t_clk_ev", t_clk_ev);
-    t_sl_gate_run = take("t_sl_gate", t_sl_gate);
-    t_sl_edge_run = take("t_sl_edge", t_sl_edge);
-    t_strobe_chain_run = take("t_strobe_chain", t_strobe_chain);
-    t_flag_rise_run = take("t_flag_rise", t_flag_rise);
-    t_flag_fall_run = take("t_flag_fall", t_flag_fall);
+    vdd_run = take("vdd");
+    i_weak_run = take("i_weak");
+    g_weak_run = take("g_weak");
+    i_strong_run = take("i_strong");
+    g_strong_run = take("g_strong");
+    i_hold_run = take("i_hold");
+    g_hold_run = take("g_hold");
+    c_vddp_run = take("c_vddp");
+    i_sl_run = take("i_sl");
+    g_sl_run = take("g_sl");
+    c_sl_word_run = take("c_sl_word");
+    c_sl_driver_run = take("c_sl_driver");
+    c_sl_replica_run = take("c_sl_replica");
+    i_stack_run = take("i_stack");
+    v_stack_run = take("v_stack");
+    alpha_stack_run = take("alpha_stack");
+    i_keeper_run = take("i_keeper");
+    i_precharge_run = take("i_precharge");
+    c_ml_run = take("c_ml");
+    v_trip_run = take("v_trip");
+    i_sense_run = take("i_sense");
+    alpha_sense_run = take("alpha_sense");
+    c_miss_run = take("c_miss");
+    t_clk_ev_run = take("t_clk_ev");
+    t_sl_gate_run = take("t_sl_gate");
+    t_sl_edge_run = take("t_sl_edge");
+    t_strobe_chain_run = take("t_strobe_chain");
+    t_flag_rise_run = take("t_flag_rise");
+    t_flag_fall_run = take("t_flag_fall");
     c_sl_array = WORDS * c_sl_word_run + c_sl_driver_run;
   end
 
