@@ -99,13 +99,13 @@ timing: all
 	$(TIMING_COMMAND)
 	$(PYTHON) tools/timing_report.py "$(TIMING_COMMAND)" build/analysis/timing
 
-# The wake-up time against the CLK period from the real-number model. MODEL_RUN names a signoff folder of the
-# model bench that gives the model its MODEL_CORNER parameters, and WAKE_RUN one whose wake_time anchors it (both
-# build/signoff/easematch after CI).
+# The wake-up time against the CLK period from the real-number model. Each run is NAME=FOLDER, the name with its
+# revision and date: MODEL_RUN gives the model its MODEL_CORNER parameters, SEARCH_RUN the search time and WAKE_RUN
+# the transistor wake-up that anchors it (all three build/signoff/easematch after CI).
 MODEL_CORNER ?= ss_cold
 wake-period:
-	$(PYTHON) tools/wake_period.py $(if $(MODEL_RUN),--params $(MODEL_RUN) --corner $(MODEL_CORNER)) \
-	  $(if $(WAKE_RUN),--anchor $(WAKE_RUN))
+	$(PYTHON) tools/wake_period.py --params "$(MODEL_RUN)" --corner $(MODEL_CORNER) --search "$(SEARCH_RUN)" \
+	  --anchor "$(WAKE_RUN)"
 
 # The datasheet's and the README's tables from signoff folders inside the project:
 # make datasheet RUNS="build/signoff/easematch build/signoff/word" RUN_NAME="run of abc1234". The tables name each
@@ -116,8 +116,10 @@ datasheet:
 	$(PYTHON) tools/datasheet.py $(foreach run,$(RUNS),"$(RUN_NAME), $(notdir $(run))=$(run)")
 
 # After CI, in a minute: the plots, the wake-up table and the tables of the datasheet and README from the CI run's
-# report folders. CI_RUN names the run in the tables by its revision, that of the checkout unless given.
-CI_RUN ?= CI run of $(REVISION)
+# report folders. CI_RUN names the run in the tables by its revision and date, those of the checkout and today
+# unless given.
+CI_DATE ?= $(shell date -u +%Y-%m-%d)
+CI_RUN ?= CI run of $(REVISION) on $(CI_DATE)
 CI_FOLDER ?= build/signoff/easematch
 WORD_FOLDER ?= build/signoff/word
 datasheet-ci:
@@ -125,7 +127,8 @@ datasheet-ci:
 	  "retention=$(CI_FOLDER)/spec/retention/ss_cold_vdd_1.62_sample_1:ss_cold, 1.62 V, sample 1, $(CI_RUN)" \
 	  "margin=$(CI_FOLDER)/spec/mlmargin/ss_cold_sample_1:ss_cold, sample 1, $(CI_RUN)" \
 	  "wake=$(CI_FOLDER)/spec/wake/tt:tt, $(CI_RUN)"
-	$(PYTHON) tools/wake_period.py --params $(CI_FOLDER) --corner ss_cold --anchor $(CI_FOLDER)
+	$(PYTHON) tools/wake_period.py --params "$(CI_RUN)=$(CI_FOLDER)" --corner ss_cold \
+	  --search "$(CI_RUN)=$(CI_FOLDER)" --anchor "$(CI_RUN)=$(CI_FOLDER)"
 	$(PYTHON) tools/datasheet.py "$(CI_RUN)=$(CI_FOLDER)" "$(CI_RUN), word=$(WORD_FOLDER)"
 
 clean:
