@@ -212,11 +212,18 @@ def test_timing_missing_figure_fails(tmp_path):
 def test_wake_lines_mark_the_limit(tmp_path):
     path = tmp_path / "wake.json"
     points = [{"period_ns": 14.286, "formula_ns": 69.9, "model_ns": 69.0},
+              {"period_ns": 15.5, "formula_ns": 75.5, "model_ns": 76.5},
+              {"period_ns": 15.6, "formula_ns": 76.5, "model_ns": 75.5},
               {"period_ns": 20.0, "formula_ns": 98.5, "model_ns": None}]
-    path.write_text(json.dumps({"points": points, "slowest_mhz": 61.3, "slowest_from": "the edge count"}))
+    path.write_text(json.dumps({"points": points, "limit_ns": 80, "margin_ns": 4, "slowest_mhz": 61.3,
+                                "slowest_from": "the edge count"}))
     lines = datasheet.wake_lines(path)
+    assert lines[0].endswith("| Within 76 ns |")
     assert lines[2].endswith("| 69.0 | yes |")
-    assert lines[3].endswith("| no run | no |")
+    assert lines[3].endswith("| 76.5 | no |")
+    assert lines[4].endswith("| 75.5 | no |")
+    assert lines[5].endswith("| no run | no |")
+    assert "meets 80 ns with 4 ns of margin: 61.3 MHz" in lines[7]
 
 
 def test_wake_missing_fails(tmp_path):

@@ -514,17 +514,19 @@ def wake_lines(path=WAKE_PERIOD):
     try:
         data = json.loads(path.read_text())
         points = data["points"]
-        lines = ["| CLK (MHz) | Period (ns) | Edge count bound (ns) | Model (ns) | Meets 80 ns |",
+        bound = data["limit_ns"] - data["margin_ns"]
+        lines = [f"| CLK (MHz) | Period (ns) | Edge count bound (ns) | Model (ns) | Within {bound:g} ns |",
                  "|---|---|---|---|---|"]
         for point in points:
             model = f"{point['model_ns']:.1f}" if point.get("model_ns") is not None else "no run"
-            worst = point["model_ns"] if point.get("model_ns") is not None else point["formula_ns"]
+            worst = max(point["formula_ns"], point["model_ns"] if point.get("model_ns") is not None else 0)
             lines.append(f"| {1e3 / point['period_ns']:.1f} | {point['period_ns']:.2f} | "
-                         f"{point['formula_ns']:.1f} | {model} | {'yes' if worst <= 80 else 'no'} |")
-        lines += ["", f"Slowest CLK that meets 80 ns: {data['slowest_mhz']:.1f} MHz (period "
-                  f"{1e3 / data['slowest_mhz']:.2f} ns), from {data['slowest_from']}."]
+                         f"{point['formula_ns']:.1f} | {model} | {'yes' if worst <= bound else 'no'} |")
+        lines += ["", f"Slowest CLK that meets {data['limit_ns']:g} ns with {data['margin_ns']:g} ns of margin: "
+                  f"{data['slowest_mhz']:.1f} MHz (period {1e3 / data['slowest_mhz']:.2f} ns), from "
+                  f"{data['slowest_from']}."]
         if data.get("formula_slowest_period_ns"):
-            lines.append(f"The edge count with a {data['search_ns']} ns search gives "
+            lines.append(f"The edge count with the {data['search_ns']:.3f} ns search of that run gives "
                          f"{1e3 / data['formula_slowest_period_ns']:.1f} MHz (period "
                          f"{data['formula_slowest_period_ns']:.2f} ns).")
         anchor = data.get("anchor", {})

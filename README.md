@@ -138,7 +138,7 @@ there to the first search. The layout plot, doc/plots/word_layout.png, is drawn 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, always on |
-| CLK | input | operation and sequencer clock, at most 100 MHz, high and low times at least 4 ns each; at least 61.3 MHz where the 80 ns wake-up time must hold (58 MHz at 50 % duty cycle), from the sequence's edge count and the model, with the transistors run at 70 MHz; may run in power-down |
+| CLK | input | operation and sequencer clock, at most 100 MHz, high and low times at least 4 ns each; at least 70 MHz where the 80 ns wake-up time must hold, the CLK of the transistor wake bench; may run in power-down |
 | RST_N | input | asynchronous reset of the sequencer, leaves the macro powered down |
 | WAKE | input | asynchronous level: high requests operation, low requests power-down; power-down is complete (READY low, clamps on, headers and footer off) at most six CLK periods after WAKE falls |
 | READY | output | operations are accepted |
@@ -157,9 +157,10 @@ The sequencer counts CLK edges, so the wake-up time is the wait from WAKE to the
 periods, and the search. At 70 MHz with WAKE just after a falling edge, the worst case, that is about 66.9 ns before
 the search; the wake bench runs there, with the shortest high time that the pins allow (4 ns), and then at 100 MHz
 through power-down, where the six periods of the pin table leave the analog steps the least time. The datasheet
-gives the wake-up time against the CLK period: with the shortest high time the 80 ns wake-up time holds down to
-about 61 MHz, and with a CLK of 50 % duty cycle down to about 58 MHz. A running CLK in power-down reaches only an always-on gate ahead of the
-periphery, and the sleep current counts the charge that it draws through the CLK pin.
+gives the wake-up time against the CLK period from the real-number model and the edge count. With 4 ns of margin
+they hold down to about 64 MHz, but the pin table states 70 MHz, the slowest CLK at which the transistors have run.
+A running CLK in power-down reaches only an always-on gate ahead of the periphery, and the sleep current counts the
+charge that it draws through the CLK pin.
 
 ## Running it
 
