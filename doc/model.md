@@ -4,8 +4,9 @@ The model is the macro at its pins in SystemVerilog, run in Icarus (rtl/model/ea
 sequencer, wake_seq, and replaces the analog blocks by real-valued nodes. Their timing is computed from physical
 quantities of the blocks: drive currents, capacitances, the sense trip and the delays of plain logic gates at their
 loads. The model bench measures every one of them at its corner and passes each as a plusarg of its own name. A
-parameter that is not given is named in the log and stops the bench. The module defaults, from the tt run below,
-serve only the logic bench, which judges the sequencer and not the timing.
+parameter that is not given is named in the log and stops the model, which has no defaults. The logic bench, which
+judges the sequencer and not the timing, gives the model a stated set of tt figures from
+benches/logic/model_timing.txt.
 
 ## Equations
 
