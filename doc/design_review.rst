@@ -321,14 +321,15 @@ from its final run.
    * - PCH_N, EV, STROBE, WPH and LATCH_N carried no wire load in any product netlist, while the README said that
        the schematic periphery had estimated wire loads.
      - Minor
-     - tools/gen_levels.py estimates each from the array's geometry. The cell's column and row pitch (4.6 and
-       6.55 um, named constants) give the array's width (73.6 um) and height (104.8 um). Met2 at its minimum
-       width over substrate, from the area and fringe figures of the kit's Magic extraction rules (17.5 aF/um2
-       and 37.76 aF/um a side), gives 0.078 fF/um. PCH_N runs the sense column (8.17 fF, in tcam_array). EV runs
-       the search-line drivers (5.74 fF), WPH and STROBE the wordline drivers and the flags (8.17 fF each), and
-       LATCH_N the key, data and address latches along both edges (13.91 fF), all in tcam_core.
-     - search at tt (signoff sim, 2026-12-26): 256 flags correct, no cell changed, search time 1.588 ns
-       against 1.564 ns without the estimates in the review's run. energy at tt (above): 6.796 pJ against
+     - tools/gen_levels.py estimates each from the array's geometry. The compact cell's column and row pitch
+       (2.52 and 4.41 um, named constants) give the array's width (40.3 um) and height (70.6 um). Met2 at its
+       minimum width over substrate, from the area and fringe figures of the kit's Magic extraction rules
+       (17.5 aF/um2 and 37.76 aF/um a side), gives 0.078 fF/um. PCH_N runs the sense column (5.50 fF, in
+       tcam_array). EV runs the search-line drivers (3.14 fF), WPH and STROBE the wordline drivers and the flags
+       (5.50 fF each), and LATCH_N the key, data and address latches along both edges (8.65 fF), all in
+       tcam_core. With the Release 0.3 cell (4.6 and 6.55 um) they were 8.17, 5.74, 8.17, 8.17 and 13.91 fF.
+     - search at tt (signoff sim, 2026-12-26, Release 0.3 cell): 256 flags correct, no cell changed, search
+       time 1.588 ns against 1.564 ns without the estimates in the review's run. energy at tt (above): 6.796 pJ against
        6.692 pJ in the CI run of e3cbbb1.
    * - The README's results table gave "no run" for both stretch rows, while the datasheet gave them met from the
        same runs.
@@ -366,3 +367,51 @@ from its final run.
      - The README explains both phrases (signoff sim's own words when any block is a schematic, and only
        ``signoff run`` signs off) and gives the time and memory of the search run at tt.
      - search at tt (above): 13 min 33 s on one core, at most 3.49 GB resident.
+   * - The model's agreement row passed almost by construction. Every term of its search time but the match-line
+       fall was a transistor delay measured on the same clock_phase, replica, drivers and flags as the reference
+       deck, so it read 14.0 % at tt with no match line at all (c_ml = 1e-18 F). The reference deck fed VDDP from
+       an ideal source, and a missing parameter fell back to a typed tt value.
+     - Serious
+     - The model takes physical quantities from blocks, each on its own load (drive currents, capacitances, the
+       sense trip, gate delays at stated loads), and integrates the search lines, match lines and MISS by its
+       equations. The reference search runs through power_header. A missing or misnamed parameter stops the
+       model, which has no defaults; the logic bench gives it a stated set of tt figures. doc/model.md gives each
+       segment against its transistor run.
+     - model at every corner (CI). Sensitivity in doc/model.md (Release 0.3 cell, revision 0bb21c9): with no match
+       line the error is 22.9 % at tt and 22.6 % at ss_cold, and the row fails. ``make test``:
+       test_model_in_icarus_without_a_parameter_fails, test_model_timing_gives_every_parameter_of_the_model.
+   * - The pin table's 61.3 MHz wake-up floor came from a search time typed into tools/wake_period.py, with no
+       margin and no transistor run there, and the model raised WAKE 0.1 ns after the falling edge against the
+       transistor bench's 0.5 ns.
+     - Serious
+     - The model's WAKE rises 0.5 ns after the falling edge. tools/wake_period.py reads the search time from a
+       search-bench run and the model's parameters from a model-bench run, each named by revision and date, and
+       holds the wake-up time 4 ns under its limit (about 64 MHz by the model). The pin table states 70 MHz, the
+       CLK of the transistor wake bench, with the shortest high time and WAKE just after a falling edge.
+     - wake at every corner (CI), wake_time. doc/wake_period.json and the datasheet's wake-up table.
+   * - The drawn word did not tile at its own pitch. Two stacked copies failed drc(full) (met1.2, diff/tap.11 and
+       diff/tap.3 in one orientation; nwell.2a and hvi.5 mirrored, where ml_sense's n-well stopped short of the
+       row edge), so the array could not be built from it.
+     - Serious
+     - The compact cell is drawn for rows mirrored about their shared edges, with VDD, VSS and the n-wells shared,
+       and ml_sense's VDDP well reaches the row edge. signoff/word.toml judges a stack of three mirrored words
+       (both shared edges) as a cell of its own, in DRC and in LVS against three word instances. The middle word
+       placed without its flip is a planted fault.
+     - word.toml (CI): DRC and LVS of tcam_word and tcam_word_stack, and the fault middle_word_unflipped, caught
+       by DRC (KLayout difftap.3, 32 errors, in the run of the cell's branch).
+   * - The replica's search-line load was an ideal 32 fF, stated as 15 stack gates and 10 fF of wire, while the
+       extraction gave 20.8 fF of wire for 15 words, so the replica's line was lighter than an array line.
+     - Serious
+     - Until the drawn dummy column of the next release, the estimate is 43 fF: 15 read-stack gates of about
+       1.5 fF and 15 words of the compact word's extracted 1.35 fF of column wire, rounded up, so the replica
+       line is at least as loaded as an array line. The model bench measures the replica line from the netlist
+       (c_sl_replica).
+     - mlmargin and search at every corner (CI), where the margins are judged at the replica's strobe.
+   * - The cell was 4.6 x 6.55 um (30.1 um2) and the word 529 um2, while a 16 x 8 ternary CAM synthesized to kit
+       standard cells takes 6,026 um2 of cells, so the drawn array gave a user no reason to take it.
+     - Serious
+     - The cell is redrawn at 2.52 x 4.41 um (11.1 um2) with its devices painted by the layout script, the
+       latch as one diffusion strip mirrored about the cell's centre and the read stack drawn vertically with a
+       substrate tie beside its match-line drain. The word is 205 um2 (signoff's area figure). No device size
+       changed.
+     - word.toml (CI): tcam_word.area_um2. The README and the datasheet give cell, word and stack area.
