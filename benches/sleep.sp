@@ -81,6 +81,9 @@ print i_sleep_ua
 meas tran vddp_v avg v(xdut.xcore.vddp) from=22n to=72n
 meas tran vssa_v avg v(xdut.xcore.vssa) from=22n to=72n
 meas tran clamp_min_v min v(xdut.clamp) from=2n to=80n
+meas tran vdd_v avg v(VDD) from=2n to=80n
+let clamp_min_pct = clamp_min_v / vdd_v * 100
+print clamp_min_pct
 meas tran strong_on_max_v max v(xdut.strong_on) from=2n to=80n
 meas tran weak_on_max_v max v(xdut.weak_on) from=2n to=80n
 meas tran clk_core_max_v max v(xdut.clk_core) from=2n to=80n

@@ -302,9 +302,9 @@ from its final run.
      - Serious
      - Own rows at the corner of the row whose window they hold. At tt: energy_flags_low (no MATCH pin above
        VDD/2, since every stored word misses both keys) and energy_strobe_span (69.5 to 70.5 ns from the first to
-       the eighth strobe, seven CLK periods of 10 ns). At ff_hot: sleep_clamps_on (CLAMP at least 1.78 V, 90 % of
-       1.98 V), and sleep_strong_off, sleep_weak_off and sleep_clock_stopped (within 0.2 V of ground, a tenth of
-       the supply).
+       the eighth strobe, seven CLK periods of 10 ns). At ff_hot: sleep_clamps_on (CLAMP at least 90 % of VDD;
+       a first bound of 1.78 V, 90 % of 1.98 V, failed the crossings at 1.62 V), and sleep_strong_off,
+       sleep_weak_off and sleep_clock_stopped (within 0.2 V of ground, about a tenth of the supply).
      - energy at tt (signoff sim, 2026-12-26): flags_high 0, strobe_span_ns 70.011, e_search_pj 6.796. sleep at
        ff_hot (signoff sim, 2026-12-26): clamp_min_v 1.980 V, strong_on_max_v 0.39 mV, weak_on_max_v 2.5 mV,
        clk_core_max_v 9.4 uV, i_sleep_ua 0.371. All rows met.

@@ -305,3 +305,9 @@ The first run of benches/model_lines.sp stopped on "&miss_level: no such variabl
 capacitance. A vector made by let after an analysis belongs to that analysis's plot and is gone once the next
 analysis opens its own, and a source current left out of .save is not kept for an AC analysis either. The deck now
 makes its levels before the first analysis and saves the current of every source that an AC run reads.
+
+## Clamp row bound to one supply
+The first sleep_clamps_on row asked for CLAMP at least 1.78 V, 90 % of the 1.98 V of its corner. The crossings of
+the ranges run the sleep bench at 1.62 V as well, where a clamp enable at its full rail read 1.62 V and missed the
+row at every low-supply crossing, while the sleep current itself was met. The bench now prints the lowest CLAMP as
+a share of the measured VDD (clamp_min_pct), and the row asks for at least 90 %.
