@@ -179,38 +179,37 @@ The tests of the measurement code and of the generators:
 
     make test
 
-`make all` builds the xschem netlists of the leaf cells, the sequencer's gate netlist and the drawn word (Magic, from
-layout/tcam_word.tcl, with the word's schematic for LVS) into build/. The tests need numpy, matplotlib and pytest.
+`make all` builds the xschem netlists of the leaf cells, the sequencer's gate netlist, and the drawn word and the
+stack of three mirrored words (Magic, from layout/tcam_word.tcl, with their schematics for LVS) into build/. The tests need numpy, matplotlib and pytest.
 CI (`.ci/run`) updates apt and installs its packages, installs every Python package that the project imports into
 its own virtual environment (build/venv, first on PATH for the benches' post scripts too), runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints the simulation core-minutes, signoff/pending and its
 wall time.
 
-Outside CI (doc/crossings.md was made on revision c049248 and not rerun since: its wake bench kept CLK at 70 MHz
-through power-down and bounded sleep_steps_time at 85 ns, six of those periods, and started 7 ns later; its sleep
-window was 20 ns later; its search program had two more idle cycles before the first write):
+Outside CI:
 
-    make layout-plot     # redraws doc/plots/word_layout.png from the drawn word
+    make layout-plot     # redraws doc/plots/word_layout.png and word_stack_layout.png from the drawn word and stack
     make undershoot      # the match-line undershoot analysis of the design review
     make crossings       # the block benches at the crossings of the ranges, written to doc/crossings.md
     make timing          # setup, hold and CLK to MATCH at ss_cold and ff_hot, written to doc/timing.json
-    make wake-period     # the wake-up time against the CLK period from the model, doc/wake_period.json
+    make wake-period MODEL_RUN=... SEARCH_RUN=... WAKE_RUN=...   # the wake-up time against the CLK period
     make datasheet RUNS="build/signoff/easematch build/signoff/word" RUN_NAME="run of abc1234"   # the tables
-    make datasheet-ci CI_RUN="CI run of abc1234"   # after CI: plots, wake-up table and tables from its reports
+    make datasheet-ci    # after CI: plots, wake-up table and tables from its reports, named by revision and date
 
 The generated tables and plot notes name each run by its revision and the date of its files, never by a folder, and
 the generators stop on an absolute path. `make timing` stops on a tree with uncommitted changes, so its figures
 always name a commit.
 
-`make crossings` runs `CROSSING_JOBS` simulations at a time (2 unless given), one ngspice thread each. Its runs of
-2026-12-25 (doc/crossings.md) took 179 simulation core-minutes in all, so about an hour and a half on two cores.
-No other simulation should run beside CI.
+`make crossings` runs `CROSSING_JOBS` simulations at a time (2 unless given), one ngspice thread each, and takes
+about three hours of simulation on one core, so about an hour and a half on two cores. No other simulation should
+run beside CI.
 
 There are two sign-off configurations: signoff/easematch.toml for the macro, with the extracted word in every bench,
-and signoff/word.toml for the drawn word alone (DRC, LVS, extraction and one bench). The planted faults that CI
-applies to a copy are the patches in tests/faults/ (two circuits: the search-line driver, and the replica strobe
-path, which moves the model's strobe delay), tests/layout/ (the layout script) and tests/logic/ (the sequencer,
-judged by its Icarus test and by the logic bench).
+and signoff/word.toml for the drawn word and a stack of three mirrored words (DRC, LVS, extraction and one bench on
+the word). The planted faults that CI applies to a copy are the patches in tests/faults/ (two circuits: the
+search-line driver, which also moves the model's search-line segment, and the replica strobe path), tests/layout/
+(two slips in the layout script) and tests/logic/ (the sequencer, judged by its Icarus test and by the logic
+bench).
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice, xschem, Magic,
 Netgen, Yosys, Icarus Verilog and the OpenROAD flow scripts. The last line of `signoff run` gives the verdict, and
@@ -224,7 +223,7 @@ left in signoff/pending.
 |---|---|
 | cells/ | leaf cells: xschem schematics and the scripts that type them out |
 | spice/ | the SPICE levels above the leaves; tcam_array, tcam_core and input_stage are typed out by scripts |
-| layout/ | the Magic script of the drawn word and the script of its plot |
+| layout/ | the Magic script of the drawn cell, word and three-word stack, and the script of their plots |
 | rtl/ | the wake-up sequencer in SystemVerilog, and the real-number model of the macro (rtl/model) |
 | benches/ | ngspice decks, one for each bench of the configuration, and their shared includes (macro.sp with its drivers and loads, the start states, and the stored patterns typed out by tools/gen_patterns.py); benches/analysis holds the configurations and benches that CI does not run (undershoot, timing, the model's wake-up bench) |
 | easematch/ | measurement code read by the benches' post scripts, and the command benches (retention, model, logic, flow) |
