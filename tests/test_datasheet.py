@@ -302,3 +302,21 @@ def test_absolute_path_refused(text):
 @pytest.mark.parametrize("text", ["build/signoff/easematch", "VDD/2", "at most 3 uA/um", "sigma/mean"])
 def test_relative_text_passes(text):
     datasheet.refuse_absolute(f"- {text}", "the plots block")
+
+
+# CELL SIZE
+def test_cell_size_is_read_from_the_layout_script(tmp_path):
+    path = tmp_path / "cell.tcl"
+    path.write_text("drc off\nset row 4.41\nset pitch 2.52\nset c [expr {$pitch / 2.0}]\n")
+    assert datasheet.cell_size(path) == (2.52, 4.41)
+    assert datasheet.cell_size() == pytest.approx((2.52, 4.41))
+
+
+@pytest.mark.parametrize("text", ["set pitch 2.52\n", "set row 4.41\nset pitch wide\n", ""])
+def test_cell_size_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "cell.tcl"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_size(path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_size(tmp_path / "none.tcl")

@@ -20,6 +20,7 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 README = ROOT / "README.md"
 TIMING = ROOT / "doc" / "timing.json"
 WAKE_PERIOD = ROOT / "doc" / "wake_period.json"
+LAYOUT = ROOT / "layout" / "tcam_word.tcl"
 PLOT_SOURCES = ROOT / "doc" / "plots" / "sources.json"
 CONFIGS = [ROOT / "signoff" / "easematch.limits.toml", ROOT / "signoff" / "easematch.toml",
            ROOT / "signoff" / "word.toml"]
@@ -443,13 +444,30 @@ def word_device_count(cells):
     return count
 
 
+CELL_PITCH = re.compile(r"(?m)^set (pitch|row) ([0-9.]+)\s*$")
+
+
+def cell_size(path=LAYOUT):
+    """(column pitch, row pitch) in um of the drawn 8T cell, from the layout script's two settings."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = dict(CELL_PITCH.findall(path.read_text()))
+    if set(found) != {"pitch", "row"}:
+        raise DatasheetError(f"{path} does not set both the cell's pitch and row")
+    return float(found["pitch"]), float(found["row"])
+
+
 def area_lines(runs, pdk_root):
-    word_area, run_name = None, None
+    word_area, run_name, stack_area = None, None, None
     for run in runs:
         if run["report"] and "tcam_word.area_um2" in run["report"]["figures"]:
             word_area, run_name = float(run["report"]["figures"]["tcam_word.area_um2"]), run["name"]
+            stack_area = run["report"]["figures"].get("tcam_word_stack.area_um2")
     if word_area is None:
         return ["No run given holds tcam_word.area_um2, so the area is not filled in."]
+    if stack_area is None:
+        raise DatasheetError(f"{run_name} holds tcam_word.area_um2 but not tcam_word_stack.area_um2")
+    width, height = cell_size()
     spice = ROOT / "spice"
     paths = [spice / name for name in ("easematch.sp", "tcam_core.sp", "tcam_array.sp", "tcam_word.sp",
                                        "tcam_digit.sp", "match_timing.sp", "input_stage.sp")]
@@ -461,12 +479,17 @@ def area_lines(runs, pdk_root):
     total, parts = area_estimate(word_area, cells, lef_sizes(lef_path.read_text()), word_device_count(cells))
     return [
         "| Part | Area (um2) | How it is known |", "|---|---|---|",
+        f"| tcam_cell8t, one drawn cell | {width * height:.2f} | drawn, {width:g} x {height:g} um, the pitches of "
+        "layout/tcam_word.tcl |",
         f"| tcam_word, one drawn word | {word_area:.1f} | drawn, tcam_word.area_um2 of {run_name} |",
+        f"| tcam_word_stack, three mirrored words | {float(stack_area):.1f} | drawn, tcam_word_stack.area_um2 of "
+        f"{run_name} |",
         f"| 17 words (array and replica) | {parts['words']:.0f} | 17 drawn words |",
         f"| kit standard cells (input stage, CLK gate, sequencer) | {parts['kit cells']:.0f} | "
         "estimate: the kit's LEF sizes, no routing |",
         f"| VDDP decoupling MIM | {parts['MIM']:.0f} | estimate: the plate of the schematic's capacitor |",
-        f"| other periphery devices | {parts['devices']:.0f} | estimate: the drawn word's area per device |",
+        f"| other periphery devices | {parts['devices']:.0f} | estimate: the drawn word's area per device, which "
+        "the periphery's wider devices will exceed |",
         f"| whole macro | about {round(total, -2):.0f} | estimate, not drawn; area binds nothing |",
     ]
 
