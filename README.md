@@ -122,7 +122,7 @@ After that CI run, `signoff run --release -j 4 signoff/easematch.toml` and `sign
 signoff/word.toml` on the same clone gave SIGNOFF PASS for both (39 of 39 rows and 4 of 4 faults for easematch; its
 runs added up to 194.0 core-minutes by tools/core_minutes.py).
 
-The crossings of the supply, temperature and MIM ranges are in doc/crossings.md (outside CI, revision c049248).
+The crossings of the supply, temperature and MIM ranges are in doc/crossings.md (outside CI, revision e23fa2d, with the compact word; every row met).
 
 ![Search bench at tt: CLK and four of the sixteen MATCH pins](doc/plots/search.png)
 
