@@ -311,3 +311,10 @@ The first sleep_clamps_on row asked for CLAMP at least 1.78 V, 90 % of the 1.98 
 the ranges run the sleep bench at 1.62 V as well, where a clamp enable at its full rail read 1.62 V and missed the
 row at every low-supply crossing, while the sleep current itself was met. The bench now prints the lowest CLAMP as
 a share of the measured VDD (clamp_min_pct), and the row asks for at least 90 %.
+
+## Replica strobe fault that no longer applied
+The first clean-clone CI run of the compact cell (revision 9df5be2) met all 47 rows of the macro but failed its
+faults check: tests/faults/replica_strobe_without_margin.patch did not apply, because the replica's search-line
+load in spice/match_timing.sp had changed from the estimated 32 fF to 43 fF with its comment, inside the patch's
+context. The patch is now made against the new file. On a patched copy at ss_cold the model bench read 2 wrong
+flags, as before.
