@@ -44,7 +44,7 @@ steps are off. Storage powers up unknown, so a search of a word never written gi
 Every parameter comes from a block on its own next-stage load, in benches/model_word.sp, benches/model_lines.sp or
 benches/model_gates.sp.
 Capacitances are small-signal figures at 1 GHz, averaged over several levels of the node, unless a triangle ramp is
-named. The figures are those of the runs in the next section.
+named. The figures are those of the CI run of daf7750 on 2026-12-26, with the compact word.
 
 | Parameter | Meaning | Block run | tt | ss_cold |
 |---|---|---|---|---|
@@ -52,13 +52,13 @@ named. The figures are those of the runs in the next section.
 | v_stack, alpha_stack | stack current against its search line | DC sweep of SL0 with the ML held at 75% of VDDP, through a quarter and half of the full current | 0.811 V, 0.996 | 0.868 V, 1.027 |
 | i_keeper | keeper, mean from VDDP to the trip | the ML sweep with SL0 low | 6.48 uA | 4.16 uA |
 | i_precharge | precharge device, harmonic mean from 0 V to 90% of VDDP | the ML sweep with PCH_N low | 123.2 uA | 73.2 uA |
-| c_ml | ML over the swing | triangle ramp on the ML | 36.67 fF | 37.17 fF |
+| c_ml | ML over the swing | triangle ramp on the ML | 29.11 fF | 29.56 fF |
 | v_trip | sense trip | ML where MISS crosses half VDDP in the sweep | 0.929 V | 0.786 V |
 | i_sense, alpha_sense | sense pull on MISS held at half VDDP, at half and three quarters of the trip | DC sweep of the ML of a held word | 127.7 uA, 1.10 | 44.8 uA, 2.19 |
-| c_miss | MISS with the strobe delay's input | held word, MISS at three levels | 6.97 fF | 6.61 fF |
-| c_sl_word | one word on a search line, mean of a line over a stack that conducts and one that does not | word deck, SL0 and SLB0 | 2.10 fF | 2.09 fF |
+| c_miss | MISS with the strobe delay's input | held word, MISS at three levels | 6.55 fF | 6.18 fF |
+| c_sl_word | one word on a search line, mean of a line over a stack that conducts and one that does not | word deck, SL0 and SLB0 | 2.07 fF | 2.06 fF |
 | c_sl_driver | driver output and its clamp | idle sl_driver | 5.18 fF | 5.84 fF |
-| c_sl_replica | replica search line | idle match_timing, on its line | 39.20 fF | 39.81 fF |
+| c_sl_replica | replica search line | idle match_timing, on its line | 50.23 fF | 50.82 fF |
 | i_sl, g_sl | driver pull-up at 0 V and near VDDP | DC sweep of an sl_driver output with its NAND on | 698.6 uA, 0.958 mS | 400.2 uA, 0.748 mS |
 | i_weak, g_weak | weak header step | DC sweep of VDDP of the header cell | 640.4 uA, 1.009 mS | 341.0 uA, 0.756 mS |
 | i_strong, g_strong | strong header step | both steps on, less the weak step | 26.09 mA, 41.5 mS | 13.46 mA, 31.0 mS |
@@ -95,45 +95,44 @@ be read stops the bench with a non-zero exit.
 
 ## Segments against the transistors
 
-Runs of `signoff sim signoff/easematch.toml model --corner CORNER --out build/sim-model-CORNER` on revision
-0bb21c9, 2026-12-26. The transistor segments are the worst of the two searches. The replica's segments set the
-strobe, and the array line (EV to one of its search lines at half VDDP) sets only whether a real miss is seen.
+From the model bench of the CI run of daf7750 on 2026-12-26, with the compact word. The transistor segments are the
+worst of the two searches. The replica's segments set the strobe, and the array line (EV to one of its search lines
+at half VDDP) sets only whether a real miss is seen.
 
 | Segment | Model, tt (ns) | Transistors, tt (ns) | Model, ss_cold (ns) | Transistors, ss_cold (ns) |
 |---|---|---|---|---|
-| CLK to EV | 0.207 | 0.207 | 0.317 | 0.315 |
-| EV to the replica line at half VDDP | 0.124 | 0.143 | 0.173 | 0.211 |
-| replica line to its ML at the trip | 0.182 | 0.191 | 0.255 | 0.271 |
-| ML at the trip to MISS at half VDDP | 0.088 | 0.086 | 0.141 | 0.156 |
-| MISS to STROBE | 0.265 | 0.262 | 0.377 | 0.385 |
-| STROBE to MATCH rising, settled | 0.415 | 0.426 | 0.649 | 0.666 |
-| STROBE to MATCH falling, settled | 0.407 | 0.427 | 0.697 | 0.668 |
-| EV to an array line at half VDDP | 0.124 | 0.142 | 0.172 | 0.210 |
-| Search time | 1.280 | 1.315 | 1.961 | 2.052 |
-| Error | 2.7% | | 4.4% | |
+| CLK to EV | 0.207 | 0.208 | 0.317 | 0.315 |
+| EV to the replica line at half VDDP | 0.138 | 0.161 | 0.195 | 0.240 |
+| replica line to its ML at the trip | 0.162 | 0.170 | 0.232 | 0.248 |
+| ML at the trip to MISS at half VDDP | 0.076 | 0.077 | 0.120 | 0.134 |
+| MISS to STROBE | 0.265 | 0.260 | 0.377 | 0.383 |
+| STROBE to MATCH rising, settled | 0.415 | 0.426 | 0.649 | 0.667 |
+| STROBE to MATCH falling, settled | 0.407 | 0.428 | 0.697 | 0.669 |
+| EV to an array line at half VDDP | 0.123 | 0.141 | 0.171 | 0.208 |
+| Search time | 1.262 | 1.302 | 1.939 | 2.034 |
+| Error | 3.1% | | 4.7% | |
 
-The search line is the weakest segment, 13% short at tt and 18% at ss_cold. The driver's pull-up is taken with its
+The search line is the weakest segment, 14% short at tt and 19% at ss_cold. The driver's pull-up is taken with its
 gate at 0 V and ramped in over the NAND's fall to 10%, while the transistor's gate is still settling below that.
-The match line is 5 to 6% short and the flags within 4%. The same bench on the same code gave 2.6% at ff_hot, 4.5%
-at sf_cold and 1.0% at fs_hot. Its decks alone took 28 s of CPU time at tt, and the whole bench 53 to 85 s at a
-corner with other simulations on the machine. The planted fault stops after the word deck and the transistor
-search, in 13 s at ss_cold.
+The match line is 5 to 7% short and the flags within 5%. The same CI run gave 2.8% at ff_hot, 5.3% at sf_cold and
+1.3% at fs_hot. The model bench with its fault took 7.2 simulation core-minutes over the five corners of that run.
 
 ## Sensitivity
 
-The model was rerun in Icarus on the parameters of the same runs with one parameter scaled
-(`python3 -m easematch.model --rerun build/sim-model-CORNER/spec/model/CORNER NAME=FACTOR`), against the same
+The model was rerun in Icarus on the parameters of the CI run of daf7750 with one parameter scaled
+(`python3 -m easematch.model --rerun build/signoff/easematch/spec/model/CORNER NAME=FACTOR`), against the same
 transistor search:
 
 | Parameters | Model, tt (ns) | Error, tt | Model, ss_cold (ns) | Error, ss_cold |
 |---|---|---|---|---|
-| as measured | 1.280 | 2.7% | 1.961 | 4.4% |
-| no match line (c_ml = 1e-18 F) | 1.014 | 22.9% | 1.589 | 22.6% |
-| i_stack halved | 1.474 | 12.1% | 2.254 | 9.8% |
-| c_ml doubled | 1.462 | 11.2% | 2.239 | 9.1% |
+| as measured | 1.262 | 3.1% | 1.939 | 4.7% |
+| no match line (c_ml = 1e-18 F) | 1.021 | 21.6% | 1.598 | 21.5% |
+| i_stack halved | 1.420 | 9.1% | 2.177 | 7.0% |
+| c_ml doubled | 1.410 | 8.3% | 2.163 | 6.3% |
 
-Without a match line the row fails at both corners. Halving the stack current moves the search time by 194 ps at tt
-and 293 ps at ss_cold, and the error from 2.7% to 12.1% and from 4.4% to 9.8%.
+Without a match line the row fails at both corners. Halving the stack current moves the search time by 158 ps at tt
+and 238 ps at ss_cold. With the Release 0.3 word (revision 0bb21c9) the same checks gave 22.9% and 22.6% without a
+match line.
 
 ## Limits
 
