@@ -313,11 +313,15 @@ from its final run.
        sf_cold against 765 mV at ss_cold.
      - Minor
      - Own rows ml_margin_match_all and ml_margin_miss_all hold both cases at every corner, at least 100 mV in
-       each of 30 samples. The added samples at tt, sf_cold and fs_hot take about 4.6 minutes a corner on one
-       core, about 14 simulation core-minutes in CI.
+       each of 10 samples a corner. Their first form, 30 samples with no corners listed, ran at tt alone, since
+       signoff runs a row with samples at the typical corner unless its corners are given (CI run of daf7750:
+       match at least 855.3 mV, miss at least 828.3 mV, tt only); the corners are now listed.
      - mlmargin at fs_hot (signoff sim, 2026-12-26, 30 samples, 277 s): match 582.7 to 724.2 mV, miss 895.6 to
        1023.7 mV. At sf_cold (293 s): match 797.2 to 949.8 mV, miss 614.0 to 720.8 mV. At tt (261 s): match
        699.2 to 844.0 mV, miss 777.6 to 889.4 mV. All rows met.
+       With the compact word, mlmargin at sf_cold and fs_hot (signoff sim on the revision after daf7750,
+       2026-12-26, 10 samples each): match at least 774.3 mV (fs_hot), miss at least 643.0 mV (sf_cold). The
+       rows at every corner have not yet run in a CI run.
    * - PCH_N, EV, STROBE, WPH and LATCH_N carried no wire load in any product netlist, while the README said that
        the schematic periphery had estimated wire loads.
      - Minor

@@ -318,3 +318,10 @@ faults check: tests/faults/replica_strobe_without_margin.patch did not apply, be
 load in spice/match_timing.sp had changed from the estimated 32 fF to 43 fF with its comment, inside the patch's
 context. The patch is now made against the new file. On a patched copy at ss_cold the model bench read 2 wrong
 flags, as before.
+
+## Margin rows at every corner that ran at one
+ml_margin_match_all and ml_margin_miss_all were written with 30 samples and no corner list, to hold the margins at
+every corner. signoff runs a row with samples at the typical corner unless its corners are listed, so the CI run of
+daf7750 judged both at tt alone (30 samples each). The rows now list the five corners with 10 samples each, which
+keeps the bench's sample count where it was, and `signoff sim` at sf_cold and fs_hot gave at least 643.0 mV and
+774.3 mV.
