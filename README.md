@@ -138,7 +138,10 @@ in the model and the transistors alike, both flags of the model bench read right
 was still 712 mV against 779 mV without the slip (mlmargin without mismatch). doc/model.md gives the runs.
 
 `signoff run --release` was not run on this revision; the CI run above already gave SIGNOFF PASS with nothing
-pending on both configurations.
+pending on both configurations. In that run the own rows ml_margin_match_all and ml_margin_miss_all ran at tt
+alone, because a row with samples runs at the typical corner unless its corners are listed. Revision 114a683
+lists the five corners with 10 samples each, and no CI run has covered that yet; `signoff sim` at sf_cold and
+fs_hot gave at least 643.0 mV and 774.3 mV (doc/failures.md).
 
 The crossings of the supply, temperature and MIM ranges are in doc/crossings.md (outside CI, revision e23fa2d, with the compact word; every row met).
 
