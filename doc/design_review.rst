@@ -282,7 +282,8 @@ from its final run.
        simulation core-minutes as before and its wall time at the end.
      - A clean clone of d5fba71 with HOME an empty folder and no package installed by hand, running the steps of
        .ci/run up to the tests (2026-12-26): apt 2 s, environment 4 s, packages 10 s, ``make all`` 3 s and
-       ``make test`` 8 s, 377 tests passed. CI: the whole .ci/run.
+       ``make test`` 8 s, 377 tests passed. The clean-clone CI run of daf7750 (2026-12-26, empty HOME): packages
+       10 s, 438 tests passed, SIGNOFF PASS on both configurations, 52 min 37 s in all.
    * - Committed tables, plot sources and timing figures named report folders of one machine, and the timing
        table named a revision that was never a commit, so no figure could be traced to its run.
      - Serious
