@@ -2,13 +2,14 @@
 
 from pathlib import Path
 
+from datasheet import cell_size
+
 WORDS, DIGITS = 16, 8
 ROOT = Path(__file__).resolve().parent.parent
 
 # WIRE ESTIMATES
-# Pitches of the drawn cell. A redrawn cell changes these two and nothing else.
-COLUMN_PITCH_UM = 2.52
-ROW_PITCH_UM = 4.41
+# Pitches of the drawn cell, as the layout script sets them
+COLUMN_PITCH_UM, ROW_PITCH_UM = cell_size()
 
 # The periphery's control lines are taken as met2 at its minimum width over substrate, with the area and fringe
 # figures of the kit's Magic extraction rules (nominal style), about 0.078 fF/um.
