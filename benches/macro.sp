@@ -1,6 +1,6 @@
 .include ../spice/easematch.sp
 .include ../spice/tcam_core.sp
-.include ../spice/tcam_array.sp
+.include ../spice/tcam_words.sp
 .include ../spice/tcam_word.sp
 .include ../spice/tcam_digit.sp
 .include ../spice/match_timing.sp

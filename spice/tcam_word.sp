@@ -18,7 +18,7 @@ xd6 WL BLA6 BLNA6 BLB6 BLNB6 SL6 SLB6 ML VDD VSSA VSS tcam_digit
 xd7 WL BLA7 BLNA7 BLB7 BLNB7 SL7 SLB7 ML VDD VSSA VSS tcam_digit
 
 * The match line's wire is drawn in layout/tcam_word.tcl and comes with the extracted word. The wire loads that
-* stay estimated are those of WL, BL, SL and SLB between the words, in tcam_array.
+* stay estimated are those of WL, BL, SL and SLB between the words, in tcam_words.
 
 * SENSE
 xsense ML PCH_N MISS VDDP VSS ml_sense

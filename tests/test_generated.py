@@ -27,7 +27,7 @@ def test_committed_schematic_equals_its_script(script, monkeypatch):
 
 
 def test_committed_levels_equal_their_script():
-    assert (ROOT / "spice/tcam_array.sp").read_text() == gen_levels.array()
+    assert (ROOT / "spice/tcam_words.sp").read_text() == gen_levels.words()
     assert (ROOT / "spice/tcam_core.sp").read_text() == gen_levels.core()
     assert (ROOT / "spice/input_stage.sp").read_text() == input_stage.stage()
 
@@ -111,7 +111,7 @@ def test_generated_files_say_so():
 def test_wire_estimates_follow_the_array_geometry():
     assert gen_levels.WIRE_FF_PER_UM == pytest.approx(0.078, abs=0.001)
     width, height = 16 * gen_levels.COLUMN_PITCH_UM, 16 * gen_levels.ROW_PITCH_UM
-    core, array = gen_levels.core(), gen_levels.array()
+    core, array = gen_levels.core(), gen_levels.words()
     for net, text, length in (("PCH_N", array, height), ("EV", core, width), ("WPH", core, height),
                               ("STROBE", core, height), ("LATCH_N", core, width + height)):
         line = [line for line in text.split("\n") if line.startswith(f"cwire_{net.lower()} ")]

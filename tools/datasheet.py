@@ -469,7 +469,7 @@ def area_lines(runs, pdk_root):
         raise DatasheetError(f"{run_name} holds tcam_word.area_um2 but not tcam_word_stack.area_um2")
     width, height = cell_size()
     spice = ROOT / "spice"
-    paths = [spice / name for name in ("easematch.sp", "tcam_core.sp", "tcam_array.sp", "tcam_word.sp",
+    paths = [spice / name for name in ("easematch.sp", "tcam_core.sp", "tcam_words.sp", "tcam_word.sp",
                                        "tcam_digit.sp", "match_timing.sp", "input_stage.sp")]
     paths += sorted((ROOT / "build" / "xschem").glob("*.spice")) + [ROOT / "build" / "sequencer" / "wake_seq.spice"]
     cells = netlist_cells(paths)

@@ -273,7 +273,7 @@ left in signoff/pending.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells: xschem schematics and the scripts that type them out |
-| spice/ | the SPICE levels above the leaves; tcam_array, tcam_core and input_stage are typed out by scripts |
+| spice/ | the SPICE levels above the leaves; tcam_words, tcam_core and input_stage are typed out by scripts |
 | layout/ | the Magic script of the drawn cell, word and three-word stack, and the script of their plots |
 | rtl/ | the wake-up sequencer in SystemVerilog, and the real-number model of the macro (rtl/model) |
 | benches/ | ngspice decks, one for each bench of the configuration, and their shared includes (macro.sp with its drivers and loads, the start states, and the stored patterns typed out by tools/gen_patterns.py); benches/analysis holds the configurations and benches that CI does not run (undershoot, timing, the model's wake-up bench) |
