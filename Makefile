@@ -37,7 +37,8 @@ build/sequencer/wake_seq.spice: build/sequencer/wake_seq.v tools/gates_to_spice.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 WORD_SCHEMATIC := build/xschem/tcam_cell8t.spice build/xschem/ml_sense.spice spice/tcam_digit.sp spice/tcam_word.sp
 
-layout: build/layout/tcam_word.gds build/layout/tcam_word.spice build/layout/tcam_word_stack.spice
+layout: build/layout/tcam_word.gds build/layout/tcam_word.spice build/layout/tcam_word_stack.spice \
+	build/layout/tcam_array.gds build/layout/tcam_dummy.spice build/layout/tcam_tie.spice build/layout/tcam_array.spice
 
 # Magic reloads any .mag left in its folder, so every run starts from an empty one.
 build/layout/tcam_word.gds: layout/tcam_word.tcl
@@ -62,11 +63,39 @@ build/layout/tcam_word_stack.spice: $(WORD_SCHEMATIC) spice/tcam_word_stack.sp
 	{ echo '* tcam_word_stack schematic for LVS, joined from its netlists by make'; \
 	  for file in $^; do grep -vi '^\.include' $$file; echo; done; } >$@
 
+# ARRAY LAYOUT
+# The array script loads the word's cells from their own run, in a folder of its own.
+ARRAY_CELLS := tcam_dummy tcam_tie tcam_array
+
+build/layout/tcam_array.gds: layout/tcam_array.tcl build/layout/tcam_word.gds
+	rm -rf build/layout/array && mkdir -p build/layout/array
+	cp build/layout/magic/tcam_cell8t.mag build/layout/magic/ml_sense.mag build/layout/magic/tcam_word.mag \
+	  build/layout/array/
+	cd build/layout/array && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/tcam_array.tcl \
+	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^DRC' build/layout/array/magic.log | grep -v '^DRC style'
+	@for cell in $(ARRAY_CELLS); do \
+	  test -f build/layout/array/$$cell.gds || { echo "Magic wrote no $$cell.gds"; exit 1; }; \
+	  cp build/layout/array/$$cell.gds build/layout/; done
+
+build/layout/tcam_dummy.gds build/layout/tcam_tie.gds: build/layout/tcam_array.gds
+
+build/layout/tcam_dummy.spice: build/xschem/tcam_dummy.spice
+build/layout/tcam_tie.spice: build/xschem/tcam_tie.spice
+build/layout/tcam_array.spice: $(WORD_SCHEMATIC) build/xschem/tcam_dummy.spice build/xschem/tcam_tie.spice \
+	spice/tcam_array.sp
+build/layout/tcam_dummy.spice build/layout/tcam_tie.spice build/layout/tcam_array.spice:
+	mkdir -p build/layout
+	{ echo '* $(basename $(notdir $@)) schematic for LVS, joined from its netlists by make'; \
+	  for file in $^; do grep -vi '^\.include' $$file; echo; done; } >$@
+
 # The layout plots are committed; this redraws them from the GDS just built.
-layout-plot: build/layout/tcam_word.gds
+layout-plot: build/layout/tcam_word.gds build/layout/tcam_array.gds
 	klayout -zz -r layout/plot_word.py -rd gds=$< -rd png=doc/plots/word_layout.png
 	klayout -zz -r layout/plot_word.py -rd gds=build/layout/tcam_word_stack.gds -rd width=1200 \
 	  -rd png=doc/plots/word_stack_layout.png
+	klayout -zz -r layout/plot_word.py -rd gds=build/layout/tcam_array.gds -rd width=900 \
+	  -rd png=doc/plots/array_layout.png
 
 # RUNS
 sim: all
