@@ -94,7 +94,7 @@ layout-plot: build/layout/tcam_word.gds build/layout/tcam_array.gds
 	klayout -zz -r layout/plot_word.py -rd gds=$< -rd png=doc/plots/word_layout.png
 	klayout -zz -r layout/plot_word.py -rd gds=build/layout/tcam_word_stack.gds -rd width=1200 \
 	  -rd png=doc/plots/word_stack_layout.png
-	klayout -zz -r layout/plot_word.py -rd gds=build/layout/tcam_array.gds -rd width=900 \
+	klayout -zz -r layout/plot_word.py -rd gds=build/layout/tcam_array.gds -rd width=600 \
 	  -rd png=doc/plots/array_layout.png
 
 # RUNS
