@@ -16,16 +16,16 @@ vdrv VDRV 0 {vdd}
 
 * BENCH SOURCES
 * One bit-line driver cannot write 16 cells at once at ff_hot (the cells pull its high line to 0.13 V), so the
-* words are written four at a time, in four 0.6 ns slots from 0.2 ns. Precharge ends at 2.9 ns and the search
-* starts at 3.2 ns.
-vwph src_wph 0 pwl(0 0 0.25n 0 0.3n {vdd} 0.7n {vdd} 0.75n 0 0.85n 0 0.9n {vdd} 1.3n {vdd} 1.35n 0
-+ 1.45n 0 1.5n {vdd} 1.9n {vdd} 1.95n 0 2.05n 0 2.1n {vdd} 2.5n {vdd} 2.55n 0)
-vsel0 src_sel0 0 pwl(0 0 0.15n 0 0.2n {vdd} 0.75n {vdd} 0.8n 0)
-vsel1 src_sel1 0 pwl(0 0 0.75n 0 0.8n {vdd} 1.35n {vdd} 1.4n 0)
-vsel2 src_sel2 0 pwl(0 0 1.35n 0 1.4n {vdd} 1.95n {vdd} 2.0n 0)
-vsel3 src_sel3 0 pwl(0 0 1.95n 0 2.0n {vdd} 2.55n {vdd} 2.6n 0)
-vpch src_pch 0 pwl(0 0 2.9n 0 2.95n {vdd})
-vev src_ev 0 pwl(0 0 3.2n 0 3.25n {vdd})
+* words are written four at a time, in four 0.6 ns slots from 0.05 ns. Precharge ends at 2.7 ns and the search
+* starts at 3 ns.
+vwph src_wph 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.55n {vdd} 0.6n 0 0.7n 0 0.75n {vdd} 1.15n {vdd} 1.2n 0
++ 1.3n 0 1.35n {vdd} 1.75n {vdd} 1.8n 0 1.9n 0 1.95n {vdd} 2.35n {vdd} 2.4n 0)
+vsel0 src_sel0 0 pwl(0 0 0.05n {vdd} 0.6n {vdd} 0.65n 0)
+vsel1 src_sel1 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.2n {vdd} 1.25n 0)
+vsel2 src_sel2 0 pwl(0 0 1.2n 0 1.25n {vdd} 1.8n {vdd} 1.85n 0)
+vsel3 src_sel3 0 pwl(0 0 1.8n 0 1.85n {vdd} 2.4n {vdd} 2.45n 0)
+vpch src_pch 0 pwl(0 0 2.7n 0 2.75n {vdd})
+vev src_ev 0 pwl(0 0 3n 0 3.05n {vdd})
 xbuf_wph src_wph VSS VSS VDRV VDRV WPH sky130_fd_sc_hd__buf_4
 xbuf_sel0 src_sel0 VSS VSS VDRV VDRV SEL0 sky130_fd_sc_hd__buf_2
 xbuf_sel1 src_sel1 VSS VSS VDRV VDRV SEL1 sky130_fd_sc_hd__buf_2
@@ -123,8 +123,8 @@ xarray
 + MISSR VDD VDDP VSSA VSS tcam_array
 
 * MISS LOADS
-* An array MISS drives its flag register's D input; the replica's MISS drives strobe_delay and a gate of the same
-* size that no strobe clocks, as in match_timing.
+* An array MISS drives its flag register's D input. The replica's MISS drives strobe_delay and a flag-sized gate
+* that no strobe clocks.
 xflag0 KEYL MISS0 VDRV VSS VSS VDRV VDRV flag0 sky130_fd_sc_hd__dfstp_1
 xflag1 KEYL MISS1 VDRV VSS VSS VDRV VDRV flag1 sky130_fd_sc_hd__dfstp_1
 xflag2 KEYL MISS2 VDRV VSS VSS VDRV VDRV flag2 sky130_fd_sc_hd__dfstp_1
@@ -146,7 +146,7 @@ xdelay MISSR STROBE VDDP VSS strobe_delay
 
 * Nothing is measured during the write, so the run saves only the lines, the flags and the cells on the
 * rising lines. Storage nets carry their extracted names.
-.tran 10p 4.7n
+.tran 25p 4.1n
 .save v(EV) v(VDDP) v(SLD) i(vq_sld) v(SL0) i(vq_sl0) v(SLB0) i(vq_slb0) v(SL1) i(vq_sl1) v(SLB1) i(vq_slb1) v(SL2) i(vq_sl2) v(SLB2) i(vq_slb2) v(SL3) i(vq_sl3) v(SLB3) i(vq_slb3) v(SL4) i(vq_sl4) v(SLB4) i(vq_slb4) v(SL5) i(vq_sl5) v(SLB5) i(vq_slb5) v(SL6) i(vq_sl6) v(SLB6) i(vq_slb6) v(SL7) i(vq_sl7) v(SLB7) i(vq_slb7)
 .save v(MISS0) v(MISS1) v(MISS2) v(MISS3) v(MISS4) v(MISS5) v(MISS6) v(MISS7) v(MISS8) v(MISS9) v(MISS10) v(MISS11) v(MISS12) v(MISS13) v(MISS14) v(MISS15) v(MISSR)
 .save v(xarray.xw0_xd0_xa_d) v(xarray.xw0_xd1_xb_d) v(xarray.xw0_xd2_xa_d) v(xarray.xw0_xd3_xb_d) v(xarray.xw0_xd4_xa_d) v(xarray.xw0_xd5_xb_d) v(xarray.xw0_xd6_xa_d) v(xarray.xw0_xd7_xb_d)
