@@ -130,6 +130,7 @@ set top $tie_height
 rect metal1 $dummy_x 0 [expr {$end + 4.70}] 0.44                    ;# VSS, below
 rect metal1 -2.00 [expr {$top - 0.44}] [expr {$end + 4.70}] $top    ;# VSS, above
 rect metal1 0 0.60 [expr {$vddp_x + 0.28}] 0.92                     ;# VDDP
+rect metal1 [expr {$vddp_x + 0.48}] 0 [expr {$end + 4.70}] $top      ;# VSS, joining the two
 dummy_device $dummy_x 0
 
 # dummy line into SL0
