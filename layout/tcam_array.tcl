@@ -110,6 +110,7 @@ foreach y {1.485 1.855 4.13} {
 rect metal2 [expr {$c - 1.065}] 0 [expr {$c - 0.925}] $row    ;# BL track
 rect metal2 [expr {$c - 0.07}] 0 [expr {$c + 0.07}] $row      ;# dummy line
 rect metal2 [expr {$c + 0.925}] 0 [expr {$c + 1.065}] $row    ;# BLB track
+
 # The track vias sit on the VSS edge, so their metal2 pads reach it and merge with the mirrored neighbour's.
 foreach x [list [expr {$c - 0.995}] [expr {$c + 0.995}]] {
     via $x 0.22
