@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
 .PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot crossings timing \
-	wake-period datasheet datasheet-ci clean
+	wake-period datasheet datasheet-ci flag-setup clean
 
 all: netlists sequencer layout
 
@@ -83,6 +83,11 @@ signoff: all
 undershoot: netlists
 	signoff sim benches/analysis/undershoot.toml ml_undershoot --corner ff_hot,tt,ss_cold --at stagger=0,1n \
 	  --out build/analysis/undershoot
+
+# Outside CI: the flag register's setup time at ss_cold, which with 50 ps bounds the strobe's lead over the latest
+# one-digit-miss MISS. A sweep of about 240 short runs, a minute on one core.
+flag-setup: netlists
+	signoff sim benches/analysis/flag_setup.toml flag_setup --corner ss_cold --out build/analysis/flag_setup
 
 # Outside CI: the block benches at the crossings of the ranges, about two and a half hours on two cores.
 # CROSSING_JOBS runs go at a time, one ngspice thread each (make crossings CROSSING_JOBS=6 on a larger machine).

@@ -43,7 +43,8 @@ xdrv_keyn7 high VSS VSS VDRV VDRV KEYN7 sky130_fd_sc_hd__buf_2
 
 * PHASES AND STROBE
 xphase CLK SEL WEL RDYL STROBE EV WPH PCH_N LATCH_N VDDP VSS clock_phase
-xtiming EV PCH_N STROBE VDD VDDP VSSA VSS match_timing
+xtiming EV PCH_N STROBE CLAMP SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7
++ VDD VDDP VSSA VSS match_timing
 
 * SEARCH LINES
 xsl0 KEY0 EV SL0 VDDP VSS sl_driver
@@ -64,7 +65,9 @@ xsl7 KEY7 EV SL7 VDDP VSS sl_driver
 xslb7 KEYN7 EV SLB7 VDDP VSS sl_driver
 
 * SEARCH LINE LOADS
-* The other 14 words of the array are one wide stack device per line, gate on the line.
+* The other 14 words of the array are one wide stack device per line, gate on the line. The lines of digits 1 to 7
+* also carry the replica word and the tie row of match_timing, 17 words in all, as in the array; the lines of digit 0
+* stop at the tie row and carry 16. The miss word misses on SLB7, so its line is the heaviest of the array.
 xgates_sl0 VSS SL0 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
 xgates_slb0 VSS SLB0 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
 xgates_sl1 VSS SL1 VSS VSS sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1
@@ -198,7 +201,7 @@ meas tran slb_rise trig v(ev) val=$&half rise=1 targ v(slb1) val=$&high rise=1
 let t_sl_ns = 1e9*max(sl_rise, slb_rise)
 print t_sl_ns
 
-wrdata margin_search.txt v(VDDP) v(STROBE) v(ml_match) v(ml_miss)
+wrdata margin_search.txt v(VDDP) v(STROBE) v(ml_match) v(ml_miss) v(miss_miss)
 alter rforce_match = 1
 alter rforce_miss = 1
 tran 0.5n 33n

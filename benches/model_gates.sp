@@ -64,10 +64,13 @@ vpull_sl pull_sl 0 0 ac 1
 xpull high pull_ev pull_sl VDDP VSS sl_driver
 xclamp_pull pull_sl low VSS power_clamp
 
-* REPLICA SEARCH LINE
-* An idle replica with its ML precharged; a source on its search line gives that line's capacitance.
-xtiming low low replica_strobe VDD VDDP VSSA VSS match_timing
+* REPLICA SEARCH LINE AND A LINE THAT RUNS ON
+* An idle replica with its ML precharged. A source on its dummy line gives that line's capacitance, and one on SL1
+* what the replica word and the tie row add to an array line of digits 1 to 7.
+xtiming low low replica_strobe low sl_runon VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VDD VDDP VSSA VSS match_timing
 vreplica_sl xtiming.sl0 0 0 ac 1
+vrunon_sl sl_runon 0 0 ac 1
 
 * STROBE DELAY
 * The input rises and falls in miss_edge, about as fast as MISS of the replica; the strobe pulses at 4 and 8 ns.
@@ -96,7 +99,7 @@ xclocks_n clocks_n STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.71 
 
 .param miss_edge=150p
 .tran 10p 12n
-.save v(CLK) v(EV) v(xsl0.sl_n) v(src_miss) v(STROBE) v(MATCH) i(vpull_sl) i(vreplica_sl)
+.save v(CLK) v(EV) v(xsl0.sl_n) v(src_miss) v(STROBE) v(MATCH) i(vpull_sl) i(vreplica_sl) i(vrunon_sl)
 
 .control
 set wr_singlescale
@@ -116,6 +119,7 @@ wrdata model_sl_pull.txt i(vpull_sl)
 * The small-signal capacitance at 1 GHz, at five levels of the line; conductances fall in the real part.
 alter vpull_ev dc = 0
 alter @vreplica_sl[acmag] = 0
+alter @vrunon_sl[acmag] = 0
 foreach share 0.1 0.3 0.5 0.7 0.9
   let bias = $share * supply
   alter vpull_sl dc = $&bias
@@ -132,6 +136,16 @@ foreach share 0.1 0.3 0.5 0.7 0.9
   ac lin 1 $&frequency_ac $&frequency_ac
   let c_sl_replica = real(-imag(i(vreplica_sl))/(2*pi*frequency))
   print c_sl_replica
+end
+alter vreplica_sl dc = 0
+alter @vreplica_sl[acmag] = 0
+alter @vrunon_sl[acmag] = 1
+foreach share 0.1 0.3 0.5 0.7 0.9
+  let bias = $share * supply
+  alter vrunon_sl dc = $&bias
+  ac lin 1 $&frequency_ac $&frequency_ac
+  let c_sl_runon = real(-imag(i(vrunon_sl))/(2*pi*frequency))
+  print c_sl_runon
 end
 .endc
 .end

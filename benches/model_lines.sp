@@ -26,10 +26,11 @@ xforced VDD
 + sl_forced VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + pch_forced ml_forced miss_forced VDD VDDP VSSA VSS tcam_word
 xforced_load miss_forced strobe_forced VDDP VSS strobe_delay
+xforced_flag miss_forced VSS VSS flag_forced VDDP VSS match_flag
 
 * HELD WORD
 * The same data, with ML and MISS on sources: the sense current into a held MISS, and the small-signal capacitance
-* of MISS. MISS carries the replica's load, the strobe delay.
+* of MISS. MISS carries the replica's load, the strobe delay and a flag register that is never clocked.
 vmlheld ml_held 0 {vdd}
 vmissheld miss_held 0 0 ac 1
 xheld VDD
@@ -38,6 +39,7 @@ xheld VDD
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + pch_forced ml_held miss_held VDD VDDP VSSA VSS tcam_word
 xheld_load miss_held strobe_held VDDP VSS strobe_delay
+xheld_flag miss_held VSS VSS flag_held VDDP VSS match_flag
 
 * HEADER
 * VDDP of the header is a bench source of its own, swept for the currents of each step and ramped for the

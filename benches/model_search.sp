@@ -54,7 +54,8 @@ xdrv_keyn7 src_keyn7 VSS VSS VDRV VDRV KEYN7 sky130_fd_sc_hd__buf_2
 
 * PHASES AND STROBE
 xphase CLK SEL WEL RDYL STROBE EV WPH PCH_N LATCH_N VDDP VSS clock_phase
-xtiming EV PCH_N STROBE VDD VDDP VSSA VSS match_timing
+xtiming EV PCH_N STROBE CLAMP SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7
++ VDD VDDP VSSA VSS match_timing
 
 * SEARCH LINES
 xsl0 KEY0 EV SL0 VDDP VSS sl_driver
@@ -77,6 +78,7 @@ xslb7 KEYN7 EV SLB7 VDDP VSS sl_driver
 * SEARCH LINE LOADS
 * The other 14 words of the array load each line with c_sl_others, 14 times the search-line capacitance of the
 * extracted word from the model bench's line deck. Fourteen more extracted words cost ten times this deck's run.
+* The lines of digits 1 to 7 also carry the replica word and the tie row of match_timing, 17 words in all.
 cothers_sl0 SL0 VSS {c_sl_others}
 cothers_slb0 SLB0 VSS {c_sl_others}
 cothers_sl1 SL1 VSS {c_sl_others}

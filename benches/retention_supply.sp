@@ -107,7 +107,8 @@ xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BLA
 + BLB6 BLNB6 BLA7 BLNA7 BLB7 BLNB7 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 VDDP
 + MISS0 MISS1 MISS2 MISS3 MISS4 MISS5 MISS6 MISS7 MISS8 MISS9 MISS10 MISS11 MISS12 MISS13 MISS14 MISS15 VDD VDDP
 + VSSA VSS tcam_words
-xtiming VDDP VDDP STROBE VDD VDDP VSSA VSS match_timing
+xtiming VDDP VDDP STROBE CLAMP SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7
++ VDD VDDP VSSA VSS match_timing
 
 * STORED PATTERN
 * Digit (w + k) mod 3 in word w, digit k: 0, 1 and X in turn, set by .ic lines that python3 -m

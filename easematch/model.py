@@ -97,7 +97,7 @@ PARAMETERS = {
     "i_weak": ("ua", 1e6), "g_weak": ("ms", 1e3), "i_strong": ("ua", 1e6), "g_strong": ("ms", 1e3),
     "i_hold": ("ua", 1e6), "g_hold": ("ms", 1e3), "c_vddp": ("ff", 1e15),
     "i_sl": ("ua", 1e6), "g_sl": ("ms", 1e3), "c_sl_word": ("ff", 1e15), "c_sl_driver": ("ff", 1e15),
-    "c_sl_replica": ("ff", 1e15),
+    "c_sl_replica": ("ff", 1e15), "c_sl_runon": ("ff", 1e15),
     "i_stack": ("ua", 1e6), "v_stack": ("v", 1), "alpha_stack": ("", 1), "i_keeper": ("ua", 1e6),
     "i_precharge": ("ua", 1e6), "c_ml": ("ff", 1e15), "v_trip": ("v", 1),
     "i_sense": ("ua", 1e6), "alpha_sense": ("", 1), "c_miss": ("ff", 1e15),
@@ -329,8 +329,10 @@ def measure_gates(folder, header, netlist, netlist_text, vdd, parameters):
     parameters_sl = device(pull.time, pull["i(vpull_sl)"], supply, +1)
     driver = printed_values(log, "c_sl_driver", 5)
     replica = printed_values(log, "c_sl_replica", 5)
+    runon = printed_values(log, "c_sl_runon", 5)
     found = gate_delays(waves.read(folder / "model_gates.txt"), supply)
-    found.update({"i_sl": parameters_sl[0], "g_sl": parameters_sl[1], "c_sl_driver": driver, "c_sl_replica": replica})
+    found.update({"i_sl": parameters_sl[0], "g_sl": parameters_sl[1], "c_sl_driver": driver, "c_sl_replica": replica,
+                  "c_sl_runon": runon})
     return found
 
 

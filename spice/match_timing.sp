@@ -1,23 +1,68 @@
 * match_timing: replica word with one digit always mismatched, timing the flag strobe
 .include tcam_word.sp
 
-.subckt match_timing EV PCH_N STROBE VDD VDDP VSSA VSS
+.subckt match_timing EV PCH_N STROBE CLAMP
++ SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7
++ VDD VDDP VSSA VSS
 
 * REPLICA WORD
-* The wordline and bit lines are tied, so the cells hold their data for as long as VDDP is up.
-* Digit 0 stores 0 (cell A d = 1) and mismatches when SL0 rises; digits 1 to 7 store X.
+* The wordline and bit lines are tied, so the cells hold their data for as long as VDDP is up. Digit 0 stores 0
+* (cell A d = 1) and mismatches when the dummy line sl0 rises; its cell B sits on VSS. Digits 1 to 7 store X on the
+* array's own search lines, so seven of the replica's lines rise in every search as a matching word's do.
 xw VDDP
 + VDDP VSS VSS VDDP VSS VDDP VSS VDDP VSS VDDP VSS VDDP VSS VDDP VSS VDDP
 + VSS VDDP VSS VDDP VSS VDDP VSS VDDP VSS VDDP VSS VDDP VSS VDDP VSS VDDP
-+ sl0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ sl0 VSS SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7
 + PCH_N ml miss VDD VDDP VSSA VSS tcam_word
 
-* SEARCH LINE
+* DUMMY SEARCH LINE
+* Driven from the foot by the array's driver with its key high, and clamped as the array's lines are.
 xsl VDDP EV sl0 VDDP VSS sl_driver
-* Estimated load, not extracted, for the 15 words that an array search line crosses besides the replica's own:
-* a read-stack gate of about 1.5 fF and 1.35 fF of extracted column wire for each, rounded up. The replica's line
-* is then at least as loaded as an array line, so its match line can only fall late.
-csl0 sl0 VSS 43f
+xclamp_sl0 sl0 CLAMP VSS power_clamp
+
+* DUMMY COLUMN AND TIE ROW
+xdummy0 sl0 VSS tcam_dummy
+xdummy1 sl0 VSS tcam_dummy
+xdummy2 sl0 VSS tcam_dummy
+xdummy3 sl0 VSS tcam_dummy
+xdummy4 sl0 VSS tcam_dummy
+xdummy5 sl0 VSS tcam_dummy
+xdummy6 sl0 VSS tcam_dummy
+xdummy7 sl0 VSS tcam_dummy
+xdummy8 sl0 VSS tcam_dummy
+xdummy9 sl0 VSS tcam_dummy
+xdummy10 sl0 VSS tcam_dummy
+xdummy11 sl0 VSS tcam_dummy
+xdummy12 sl0 VSS tcam_dummy
+xdummy13 sl0 VSS tcam_dummy
+xdummy14 sl0 VSS tcam_dummy
+xdummy15 sl0 VSS tcam_dummy
+xtie SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 sl0 VDDP VSS tcam_tie
+
+* WIRE ESTIMATES
+* These stand for the wire of the dummy column and the tie row until their layouts join the benches, and go then.
+* Each dummy cell gets the extracted word's 1.35 fF of search-line wire, and every line through the tie row about
+* 2 fF, so the dummy line carries the same wire as an array line that runs on into the replica row.
+cwire_dummy sl0 VSS 21.6f
+cwire_tie_sl0 sl0 VSS 2f
+cwire_tie_sl1 SL1 VSS 2f
+cwire_tie_slb1 SLB1 VSS 2f
+cwire_tie_sl2 SL2 VSS 2f
+cwire_tie_slb2 SLB2 VSS 2f
+cwire_tie_sl3 SL3 VSS 2f
+cwire_tie_slb3 SLB3 VSS 2f
+cwire_tie_sl4 SL4 VSS 2f
+cwire_tie_slb4 SLB4 VSS 2f
+cwire_tie_sl5 SL5 VSS 2f
+cwire_tie_slb5 SLB5 VSS 2f
+cwire_tie_sl6 SL6 VSS 2f
+cwire_tie_slb6 SLB6 VSS 2f
+cwire_tie_sl7 SL7 VSS 2f
+cwire_tie_slb7 SLB7 VSS 2f
+
+* MISS LOAD
+* A flag register as in the array, never clocked, so MISS sees an array MISS's flag input beside strobe_delay.
+xload miss VSS CLAMP load_match VDDP VSS match_flag
 
 * STROBE
 xdelay miss STROBE VDDP VSS strobe_delay

@@ -374,6 +374,7 @@ def test_error_is_absolute_and_relative_to_the_transistors():
 PARAMETERS = {
     "i_weak": 600e-6, "g_weak": 1e-3, "i_strong": 25e-3, "g_strong": 40e-3, "i_hold": 170e-6, "g_hold": 0.3e-3,
     "c_vddp": 1.9e-12, "i_sl": 1.0, "g_sl": 17e-3, "c_sl_word": 1e-15, "c_sl_driver": 1e-15, "c_sl_replica": 17e-15,
+    "c_sl_runon": 2e-15,
     "i_stack": 200e-6, "v_stack": 0.5, "alpha_stack": 1.3, "i_keeper": 5e-6, "i_precharge": 120e-6, "c_ml": 39e-15,
     "v_trip": 0.8, "i_sense": 100e-6, "alpha_sense": 1.0, "c_miss": 6e-15, "t_clk_ev": 0.3e-9, "t_sl_gate": 0.05e-9,
     "t_sl_edge": 0.1e-12, "t_strobe_chain": 0.4e-9, "t_flag_rise": 0.5e-9, "t_flag_fall": 0.45e-9,
@@ -494,7 +495,7 @@ def write_columns(path, scale, columns, name="v-sweep"):
 
 WORD_LOG = "c_sl_on = 2.2e-15\n" * 5 + "c_sl_off = 1.8e-15\n" * 5
 LINES_LOG = "c_miss = 6e-15\n" * 3
-GATES_LOG = "c_sl_driver = 5e-15\n" * 5 + "c_sl_replica = 40e-15\n" * 5
+GATES_LOG = "c_sl_driver = 5e-15\n" * 5 + "c_sl_replica = 40e-15\n" * 5 + "c_sl_runon = 4e-15\n" * 5
 
 
 def block_files(folder):
@@ -541,7 +542,7 @@ def test_block_files_give_the_parameters(tmp_path, monkeypatch):
     expected = {
         "i_stack": 200e-6, "i_keeper": 6e-6, "i_precharge": 150e-6, "c_ml": 36e-15, "v_trip": TRIP,
         "v_stack": 0.6, "alpha_stack": 1.2, "i_sense": 80e-6, "alpha_sense": 1.5, "c_miss": 6e-15,
-        "c_sl_word": 2e-15, "c_sl_driver": 5e-15, "c_sl_replica": 40e-15, "i_sl": 700e-6, "g_sl": 1e-3,
+        "c_sl_word": 2e-15, "c_sl_driver": 5e-15, "c_sl_replica": 40e-15, "c_sl_runon": 4e-15, "i_sl": 700e-6, "g_sl": 1e-3,
         "i_weak": 600e-6, "g_weak": 1e-3, "i_strong": 25e-3, "g_strong": 40e-3, "i_hold": 170e-6, "g_hold": 0.3e-3,
         "c_vddp": 1.9e-12, "t_clk_ev": 0.2 * NS, "t_sl_gate": 0.05 * NS, "t_sl_edge": 0.04 * NS,
         "t_strobe_chain": 0.3 * NS, "t_flag_rise": 0.4 * NS, "t_flag_fall": 0.45 * NS,
@@ -564,6 +565,13 @@ def test_block_log_without_the_replica_line_fails(tmp_path, monkeypatch):
     block_files(tmp_path)
     with pytest.raises(model.ModelError, match="c_sl_replica"):
         measured(tmp_path, monkeypatch, {"word": WORD_LOG, "lines": LINES_LOG, "gates": "c_sl_driver = 5e-15\n" * 5})
+
+
+def test_block_log_without_the_run_on_line_fails(tmp_path, monkeypatch):
+    block_files(tmp_path)
+    gates = "c_sl_driver = 5e-15\n" * 5 + "c_sl_replica = 40e-15\n" * 5 + "c_sl_runon = 4e-15\n" * 4
+    with pytest.raises(model.ModelError, match="c_sl_runon"):
+        measured(tmp_path, monkeypatch, {"word": WORD_LOG, "lines": LINES_LOG, "gates": gates})
 
 
 # RERUN ON A FINISHED RUN

@@ -149,7 +149,8 @@ def test_missing_values_fail(project):
 FIGURES = {
     "i_weak_ua": 341.009, "g_weak_ms": 0.755585, "i_strong_ua": 13461.8, "g_strong_ms": 31.0133,
     "i_hold_ua": 116.921, "g_hold_ms": 0.287176, "c_vddp_ff": 2113.02, "i_sl_ua": 400.215, "g_sl_ms": 0.7476,
-    "c_sl_word_ff": 2.09215, "c_sl_driver_ff": 5.83732, "c_sl_replica_ff": 39.8097, "i_stack_ua": 166.461,
+    "c_sl_word_ff": 2.09215, "c_sl_driver_ff": 5.83732, "c_sl_replica_ff": 39.8097, "c_sl_runon_ff": 4.1,
+    "i_stack_ua": 166.461,
     "v_stack_v": 0.867857, "alpha_stack": 1.02658, "i_keeper_ua": 4.15918, "i_precharge_ua": 73.2446,
     "c_ml_ff": 37.0057, "v_trip_v": 0.786168, "i_sense_ua": 44.757, "alpha_sense": 2.1868, "c_miss_ff": 6.60736,
     "t_clk_ev_ns": 0.317333, "t_sl_gate_ns": 0.0707, "t_sl_edge_ns": 0.0425, "t_strobe_chain_ns": 0.377133,

@@ -110,7 +110,8 @@ def core():
     ports = bus("WL", WORDS) + bitlines() + searchlines() + ["PCH_N"] + bus("MISS", WORDS) + ["VDD", "VDDP", "VSSA", "VSS"]
     out += ["", "* ARRAY AND STROBE",
             f"xarray {wrap(ports)} tcam_words",
-            "xtiming EV PCH_N STROBE VDD VDDP VSSA VSS match_timing", "",
+            f"xtiming {wrap(['EV', 'PCH_N', 'STROBE', 'CLAMP'] + searchlines()[2:] + ['VDD', 'VDDP', 'VSSA', 'VSS'])}"
+            " match_timing", "",
             "* FLAGS"]
     for word in range(WORDS):
         out.append(f"xflag{word} MISS{word} STROBE CLAMP MATCH{word} VDDP VSS match_flag")

@@ -29,7 +29,8 @@ xinput SE WE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 ADDR0 ADDR1 ADDR2 ADDR3 WDA
 + KEYN4 KEYN5 KEYN6 KEYN7 ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13
 + ROW14 ROW15 DA0 DA1 DA2 DA3 DA4 DA5 DA6 DA7 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 VDDP VSS input_stage
 xphase CLK_CORE SEL WEL RDYL STROBE EV WPH PCH_N LATCH_N VDDP VSS clock_phase
-xtiming EV PCH_N STROBE VDD VDDP VSSA VSS match_timing
+xtiming EV PCH_N STROBE CLAMP SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7
++ VDD VDDP VSSA VSS match_timing
 
 * SEARCH LINES
 xsl0 KEYL0 EV SL0 VDDP VSS sl_driver

@@ -35,6 +35,7 @@ module easematch_model (
   real c_sl_word_run;        // one word on a search line (F)
   real c_sl_driver_run;      // driver output and clamp (F)
   real c_sl_replica_run;     // replica search line (F)
+  real c_sl_runon_run;       // replica word and tie row on a line of digits 1 to 7 (F)
 
   // MATCH LINE AND SENSE
   real i_stack_run;          // one read stack, SL at VDDP, over the swing (A)
@@ -46,7 +47,7 @@ module easematch_model (
   real v_trip_run;           // sense trip (V)
   real i_sense_run;          // sense pull on MISS with ML at half the trip (A)
   real alpha_sense_run;      // exponent of the sense pull on ML below the trip
-  real c_miss_run;           // MISS with the strobe delay's input (F)
+  real c_miss_run;           // MISS with the strobe delay's and a flag's input (F)
 
   // GATE DELAYS AT THEIR LOADS
   real t_clk_ev_run;         // clock_phase, CLK to EV into 17 driver inputs (s)
@@ -78,6 +79,7 @@ module easematch_model (
     c_sl_word_run = take("c_sl_word");
     c_sl_driver_run = take("c_sl_driver");
     c_sl_replica_run = take("c_sl_replica");
+    c_sl_runon_run = take("c_sl_runon");
     i_stack_run = take("i_stack");
     v_stack_run = take("v_stack");
     alpha_stack_run = take("alpha_stack");
@@ -94,7 +96,7 @@ module easematch_model (
     t_strobe_chain_run = take("t_strobe_chain");
     t_flag_rise_run = take("t_flag_rise");
     t_flag_fall_run = take("t_flag_fall");
-    c_sl_array = WORDS * c_sl_word_run + c_sl_driver_run;
+    c_sl_array = WORDS * c_sl_word_run + c_sl_runon_run + c_sl_driver_run;
   end
 
   // SEQUENCER
