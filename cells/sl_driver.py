@@ -12,7 +12,7 @@ cell.nfet("MNE", "sl_n", "EV", "stack", 1.0, 0.15, "stacked pair, twice the inve
 cell.nfet("MNK", "stack", "KEY", "VSS", 1.0, 0.15, "stacked pair, twice the inverter input")
 
 # SEARCH LINE INVERTER
-cell.pfet("MPS", "SL", "sl_n", "VDDP", 4.0, 0.15, "16 stack gates and 22 fF of extracted wire in 0.35 ns at ss", b="VDDP")
+cell.pfet("MPS", "SL", "sl_n", "VDDP", 4.0, 0.15, "17 stack gates and 25 fF of wire (17 words, tie row) in 0.36 ns at ss", b="VDDP")
 cell.nfet("MNS", "SL", "sl_n", "VSS", 1.5, 0.15, "releases the stacks before precharge")
 
 cell.write()
