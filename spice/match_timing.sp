@@ -21,6 +21,8 @@ xsl VDDP EV sl0 VDDP VSS sl_driver
 xclamp_sl0 sl0 CLAMP VSS power_clamp
 
 * DUMMY COLUMN AND TIE ROW
+* Every dummy gate sees a channel on VSS, as a stack with its data device on, and the tie row adds one more gate,
+* so the dummy line is never lighter than an array line of digits 1 to 7.
 xdummy0 sl0 VSS tcam_dummy
 xdummy1 sl0 VSS tcam_dummy
 xdummy2 sl0 VSS tcam_dummy

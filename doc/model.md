@@ -17,8 +17,12 @@ Each search line charges through its driver's pull-up, a saturation current that
 VDDP. The pull-up turns on linearly over t_sl_edge, the fall of the NAND's output from half VDDP to 10%:
 
     C_sl dV_sl/dt = s(t) min(I_sl, G_sl (VDDP - V_sl))
-    C_sl = 16 C_sl,word + C_sl,driver      for an array line
-    C_sl = C_sl,replica                    for the replica's line
+    C_sl = 16 C_sl,word + C_sl,runon + C_sl,driver      for an array line of digits 1 to 7
+    C_sl = C_sl,replica                                 for the replica's dummy line
+
+The lines of digits 1 to 7 run on through the tie row into the replica row, so they carry the replica word and the
+tie row (C_sl,runon) as well as the 16 words of the array. These are the heaviest lines, and the model times every
+array word's stacks on one of them.
 
 A read stack follows its search line by the alpha-power law, and each match line falls through its mismatched stacks
 against the keeper, which MISS turns off:
@@ -31,7 +35,8 @@ MISS rises by the sense's pull once the match line is below the trip:
 
     C_miss dV_miss/dt = I_sense ((V_trip - V_ml) / (V_trip/2))^alpha_sense
 
-The replica word has exactly one stack on. STROBE follows its MISS at half VDDP by t_strobe_chain, and at the strobe
+The replica word has exactly one stack on, on the dummy line, while its other seven digits store X on the array's
+lines. STROBE follows its MISS at half VDDP by t_strobe_chain, and at the strobe
 every word whose MISS is above half VDDP is flagged as a miss. MATCH settles t_flag_rise or t_flag_fall later. The
 match lines precharge from the later of the strobe and CLK falling, with I_precharge into C_ml.
 
@@ -44,7 +49,8 @@ steps are off. Storage powers up unknown, so a search of a word never written gi
 Every parameter comes from a block on its own next-stage load, in benches/model_word.sp, benches/model_lines.sp or
 benches/model_gates.sp.
 Capacitances are small-signal figures at 1 GHz, averaged over several levels of the node, unless a triangle ramp is
-named. The figures are those of the CI run of daf7750 on 2026-12-26, with the compact word.
+named. The figures are those of `signoff sim` of the model bench on revision 2960a38 at tt and ss_cold, with the
+compact word and the replica on the array's lines.
 
 | Parameter | Meaning | Block run | tt | ss_cold |
 |---|---|---|---|---|
@@ -52,13 +58,14 @@ named. The figures are those of the CI run of daf7750 on 2026-12-26, with the co
 | v_stack, alpha_stack | stack current against its search line | DC sweep of SL0 with the ML held at 75% of VDDP, through a quarter and half of the full current | 0.811 V, 0.996 | 0.868 V, 1.027 |
 | i_keeper | keeper, mean from VDDP to the trip | the ML sweep with SL0 low | 6.48 uA | 4.16 uA |
 | i_precharge | precharge device, harmonic mean from 0 V to 90% of VDDP | the ML sweep with PCH_N low | 123.2 uA | 73.2 uA |
-| c_ml | ML over the swing | triangle ramp on the ML | 29.11 fF | 29.56 fF |
+| c_ml | ML over the swing | triangle ramp on the ML | 29.34 fF | 29.69 fF |
 | v_trip | sense trip | ML where MISS crosses half VDDP in the sweep | 0.929 V | 0.786 V |
 | i_sense, alpha_sense | sense pull on MISS held at half VDDP, at half and three quarters of the trip | DC sweep of the ML of a held word | 127.7 uA, 1.10 | 44.8 uA, 2.19 |
-| c_miss | MISS with the strobe delay's input | held word, MISS at three levels | 6.55 fF | 6.18 fF |
+| c_miss | MISS with the strobe delay's input and an unclocked flag register's | held word, MISS at three levels | 8.31 fF | 7.65 fF |
 | c_sl_word | one word on a search line, mean of a line over a stack that conducts and one that does not | word deck, SL0 and SLB0 | 2.07 fF | 2.06 fF |
 | c_sl_driver | driver output and its clamp | idle sl_driver | 5.18 fF | 5.84 fF |
-| c_sl_replica | replica search line | idle match_timing, on its line | 50.23 fF | 50.82 fF |
+| c_sl_replica | replica's dummy line: its driver and clamp, 16 dummy cells, the tie row and the replica word | idle match_timing, on its line | 49.10 fF | 48.78 fF |
+| c_sl_runon | replica word and tie row on a line of digits 1 to 7 | idle match_timing, on its SL1 | 3.96 fF | 3.96 fF |
 | i_sl, g_sl | driver pull-up at 0 V and near VDDP | DC sweep of an sl_driver output with its NAND on | 698.6 uA, 0.958 mS | 400.2 uA, 0.748 mS |
 | i_weak, g_weak | weak header step | DC sweep of VDDP of the header cell | 640.4 uA, 1.009 mS | 341.0 uA, 0.756 mS |
 | i_strong, g_strong | strong header step | both steps on, less the weak step | 26.09 mA, 41.5 mS | 13.46 mA, 31.0 mS |
@@ -66,11 +73,15 @@ named. The figures are those of the CI run of daf7750 on 2026-12-26, with the co
 | c_vddp | header decoupling and drains | triangle ramp on VDDP of the header cell | 1.888 pF | 2.113 pF |
 | t_clk_ev | clock_phase, CLK to EV into 16 driver inputs, the replica's and the EV clamp | gate deck | 0.207 ns | 0.317 ns |
 | t_sl_gate, t_sl_edge | driver NAND, EV to its output at half VDDP, and on to 10%, its line loaded with 16 c_sl_word | gate deck | 0.054 ns, 0.039 ns | 0.071 ns, 0.042 ns |
-| t_strobe_chain | strobe_delay into 16 flag clocks and the EV reset of clock_phase, input ramp of 150 ps | gate deck | 0.265 ns | 0.377 ns |
-| t_flag_rise, t_flag_fall | match_flag, STROBE to MATCH within 10% of its rail into four sky130_fd_sc_hd__inv_1 | gate deck | 0.415 ns, 0.407 ns | 0.649 ns, 0.696 ns |
+| t_strobe_chain | strobe_delay into 16 flag clocks and the EV reset of clock_phase, input ramp of 150 ps | gate deck | 0.203 ns | 0.276 ns |
+| t_flag_rise, t_flag_fall | match_flag, STROBE to MATCH within 10% of its rail into four sky130_fd_sc_hd__inv_1 | gate deck | 0.415 ns, 0.407 ns | 0.649 ns, 0.697 ns |
 
 No parameter is a delay of the composed path. The array line's 16 words in the NAND's load are 16 times the
 c_sl_word just measured, so a redrawn word reaches the model through its extraction alone.
+
+The replica's dummy line is the heavier one. At tt it is 49.10 fF against 42.25 fF for a line of digits 1 to 7
+(16 c_sl_word, c_sl_runon and c_sl_driver), 16% more, because every dummy gate sees a channel on VSS while a word's
+search device does so only where its data device is on.
 
 ## Model bench
 
@@ -80,7 +91,8 @@ with the extracted word in each:
 - benches/model_word.sp gives the search-line capacitance of one word.
 - benches/model_search.sp is the transistor search. A matching and a one-digit-miss word are searched twice, so
   that MATCH both rises and falls, through clock_phase, the drivers, match_timing and the flags. VDDP comes from
-  power_header with both steps on. The other 14 words load each search line with 14 times the word's capacitance.
+  power_header with both steps on. The other 14 words load each search line with 14 times the word's capacitance,
+  and the lines of digits 1 to 7 also carry the replica word and the tie row of match_timing.
 - benches/model_lines.sp sweeps and ramps the word, the header cell and a word with its ML and MISS on sources.
 - benches/model_gates.sp runs the logic blocks at their loads and the driver and replica lines.
 
@@ -95,27 +107,28 @@ be read stops the bench with a non-zero exit.
 
 ## Segments against the transistors
 
-From the model bench of the CI run of daf7750 on 2026-12-26, with the compact word. The transistor segments are the
-worst of the two searches. The replica's segments set the strobe, and the array line (EV to one of its search lines
-at half VDDP) sets only whether a real miss is seen.
+From the model bench of the same run. The transistor segments are the worst of the two searches. The replica's
+segments set the strobe, and the array line (EV to one of its search lines at half VDDP) sets only whether a real
+miss is seen.
 
 | Segment | Model, tt (ns) | Transistors, tt (ns) | Model, ss_cold (ns) | Transistors, ss_cold (ns) |
 |---|---|---|---|---|
 | CLK to EV | 0.207 | 0.208 | 0.317 | 0.315 |
-| EV to the replica line at half VDDP | 0.138 | 0.161 | 0.195 | 0.240 |
-| replica line to its ML at the trip | 0.162 | 0.170 | 0.232 | 0.248 |
-| ML at the trip to MISS at half VDDP | 0.076 | 0.077 | 0.120 | 0.134 |
-| MISS to STROBE | 0.265 | 0.260 | 0.377 | 0.383 |
-| STROBE to MATCH rising, settled | 0.415 | 0.426 | 0.649 | 0.667 |
-| STROBE to MATCH falling, settled | 0.407 | 0.428 | 0.697 | 0.669 |
-| EV to an array line at half VDDP | 0.123 | 0.141 | 0.171 | 0.208 |
-| Search time | 1.262 | 1.302 | 1.939 | 2.034 |
-| Error | 3.1% | | 4.7% | |
+| EV to the replica line at half VDDP | 0.137 | 0.154 | 0.191 | 0.225 |
+| replica line to its ML at the trip | 0.161 | 0.184 | 0.229 | 0.264 |
+| ML at the trip to MISS at half VDDP | 0.086 | 0.101 | 0.129 | 0.176 |
+| MISS to STROBE | 0.203 | 0.201 | 0.276 | 0.285 |
+| STROBE to MATCH rising, settled | 0.415 | 0.427 | 0.649 | 0.668 |
+| STROBE to MATCH falling, settled | 0.407 | 0.427 | 0.697 | 0.670 |
+| EV to an array line at half VDDP | 0.128 | 0.148 | 0.179 | 0.219 |
+| Search time | 1.208 | 1.274 | 1.839 | 1.968 |
+| Error | 5.2% | | 6.5% | |
 
-The search line is the weakest segment, 14% short at tt and 19% at ss_cold. The driver's pull-up is taken with its
-gate at 0 V and ramped in over the NAND's fall to 10%, while the transistor's gate is still settling below that.
-The match line is 5 to 7% short and the flags within 5%. The same CI run gave 2.8% at ff_hot, 5.3% at sf_cold and
-1.3% at fs_hot. The model bench with its fault took 7.2 simulation core-minutes over the five corners of that run.
+The search line is 11% short at tt and 15% at ss_cold. The driver's pull-up is taken with its gate at 0 V and ramped
+in over the NAND's fall to 10%, while the transistor's gate is still settling below that. The replica's match line
+is 13% short at both corners and its sense 15% and 27%. Seven of the replica's search lines now rise in every
+search, and their coupling lifts its match line while the stack pulls it down, which the model leaves out. The
+flags are within 5%. The same run gave 5.0% at ff_hot, 7.6% at sf_cold and 2.7% at fs_hot.
 
 ## Sensitivity
 
@@ -141,8 +154,8 @@ match line.
 - The transistor search holds two extracted words, and the other 14 are a linear capacitor on each search line.
   Their stacks draw no current from the line and their match lines are not there. Fourteen more extracted words
   took 156 s of CPU time and 2.6 GB at tt, against 13 s for the deck as it is.
-- The strobe delay is timed from a 150 ps input ramp. The MISS of an array word carries the replica's c_miss, with
-  the strobe delay's input in place of the flag register's.
+- The strobe delay is timed from a 150 ps input ramp. The MISS of an array word carries the replica's c_miss, which
+  holds the strobe delay's input beside the flag register's.
 - c_vddp holds the header cell alone, not the gates and wells of the periphery, so the model's VDDP ramp is faster
   than the macro's. No row judges it.
 - Writes take effect at the edge, with no wordline timing, and a search edge before the last search has precharged
