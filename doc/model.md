@@ -164,18 +164,18 @@ match line.
 ## Planted faults
 
 The fault replica_strobe_without_margin (tests/faults/) searches the replica word straight from EV and takes its
-sense output as the strobe. On a patched copy of revision daf7750 (compact word) at ss_cold the transistor search
-read the one-digit miss as a match (flags_wrong 2, row model_path_flags missed), and model_search_time had no
-figure, since the bench stops before the model.
+sense output as the strobe, with the dummy line's driver and the strobe delay left out. On a patched copy of
+revision 9dba692 at ss_cold the transistor search read the one-digit miss as a match (flags_wrong 2, row
+model_path_flags missed), and model_search_time had no figure, since the bench stops before the model.
 
 The fault sl_driver_widths_swapped, which sl_rise catches, moves the model's own figures. On a patched copy of
 revision 2a82e28 (compact word) at ss_cold the block run gave i_sl 147 uA against 400 uA, and the model's search
 time rose from 1.939 to 2.326 ns (the transistors from 2.034 to 2.404 ns), so the model follows the slower
 driver and model_search_time still holds at 3.2 %.
 
-A single slip, the margin pair left out of strobe_delay, fails no row. On a patched copy of revision daf7750 at
-ss_cold the block run gave t_strobe_chain 0.156 ns (0.377 ns without the slip), the model 1.721 ns (1.939 ns) and
-the transistors 1.813 ns (2.034 ns), an error of 5.1 %, and both flags read right. mlmargin without mismatch on the
-same copy gave a miss margin of 712 mV against 779 mV. The strobe comes earlier in the model and in the transistors
-alike, and a one-digit miss is already well below the trip at the earlier strobe (see "Strobe-chain faults that
-failed no row" in doc/failures.md). The planted fault therefore stays the replica cut short.
+A single slip, the margin pair left out of strobe_delay, failed no row before the strobe-lead row. On a patched copy
+of revision daf7750 at ss_cold the block run gave t_strobe_chain 0.156 ns (0.377 ns without the slip), the model
+1.721 ns (1.939 ns) and the transistors 1.813 ns (2.034 ns), an error of 5.1 %, and both flags read right, because
+the strobe comes earlier in the model and in the transistors alike. With the replica on the array's lines the same
+slip fails strobe_lead at ff_hot: mlmargin with 10 samples on a patched copy of revision 9dba692 gave a lead of
+97.3 ps against the row's 110.5 ps (3 of 10 samples below it), while the miss margin stayed at 770 mV or more.
