@@ -106,7 +106,12 @@ def setup_points(text):
         if 0.1 * supply_level < pin < 0.9 * supply_level:
             raise MarginError(f"MATCH at {pin:.3g} V of {supply_level:.3g} V is no rail at lead {lead * 1e12:.1f} ps")
         high = pin > supply_level / 2
-        points[found.group(1)].append((lead, high if found.group(1) == "fall" else not high))
+        direction = points[found.group(1)]
+        # A measure that fails in ngspice keeps its last value, so a lead that does not fall is a stale point.
+        if direction and lead >= direction[-1][0]:
+            raise MarginError(f"the {found.group(1)} lead does not fall from point to point ({lead * 1e12:.1f} ps "
+                              f"after {direction[-1][0] * 1e12:.1f} ps), so a measure failed")
+        direction.append((lead, high if found.group(1) == "fall" else not high))
     return points
 
 

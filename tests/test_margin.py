@@ -220,6 +220,14 @@ def test_setup_with_a_missing_direction_or_garbled_point_fails():
         margin.flag_setup(text + "flag_point rise 1e-10 0.9 1.8\n")
 
 
+def test_setup_with_a_stale_point_fails():
+    lines = sweep_log().splitlines()
+    points = [index for index, line in enumerate(lines) if line.startswith("flag_point rise")]
+    lines[points[5]] = lines[points[4]]
+    with pytest.raises(margin.MarginError, match="stale|does not fall"):
+        margin.flag_setup("\n".join(lines) + "\n")
+
+
 def test_setup_without_its_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(margin.MarginError, match="missing"):
