@@ -41,27 +41,6 @@ xdummy14 sl0 VSS tcam_dummy
 xdummy15 sl0 VSS tcam_dummy
 xtie SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 sl0 VDDP VSS tcam_tie
 
-* WIRE ESTIMATES
-* These stand for the wire of the dummy column and the tie row until their layouts join the benches, and go then.
-* Each dummy cell gets the extracted word's 1.35 fF of search-line wire, and every line through the tie row about
-* 2 fF, so the dummy line carries the same wire as an array line that runs on into the replica row.
-cwire_dummy sl0 VSS 21.6f
-cwire_tie_sl0 sl0 VSS 2f
-cwire_tie_sl1 SL1 VSS 2f
-cwire_tie_slb1 SLB1 VSS 2f
-cwire_tie_sl2 SL2 VSS 2f
-cwire_tie_slb2 SLB2 VSS 2f
-cwire_tie_sl3 SL3 VSS 2f
-cwire_tie_slb3 SLB3 VSS 2f
-cwire_tie_sl4 SL4 VSS 2f
-cwire_tie_slb4 SLB4 VSS 2f
-cwire_tie_sl5 SL5 VSS 2f
-cwire_tie_slb5 SLB5 VSS 2f
-cwire_tie_sl6 SL6 VSS 2f
-cwire_tie_slb6 SLB6 VSS 2f
-cwire_tie_sl7 SL7 VSS 2f
-cwire_tie_slb7 SLB7 VSS 2f
-
 * MISS LOAD
 * A flag register as in the array, never clocked, so MISS sees an array MISS's flag input beside strobe_delay.
 xload miss VSS CLAMP load_match VDDP VSS match_flag
