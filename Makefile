@@ -2,8 +2,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+VENV := build/venv
+VENV_PACKAGES := numpy matplotlib pytest
 
-.PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot crossings timing \
+.PHONY: all netlists schematics sequencer layout layout-plot venv sim test signoff undershoot crossings timing \
 	wake-period datasheet datasheet-ci clean
 
 all: netlists sequencer layout
@@ -68,15 +70,27 @@ layout-plot: build/layout/tcam_word.gds
 	klayout -zz -r layout/plot_word.py -rd gds=build/layout/tcam_word_stack.gds -rd width=1200 \
 	  -rd png=doc/plots/word_stack_layout.png
 
+# PYTHON ENVIRONMENT
+# The tests and the benches' post scripts run in their own environment, made once, so that a machine whose
+# python3 lacks pytest or matplotlib needs nothing installed by hand. Its bin goes first on PATH for signoff,
+# whose post scripts call python3.
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check $(VENV_PACKAGES)
+	touch $@
+
 # RUNS
-sim: all
-	signoff sim signoff/easematch.toml search --corner tt
+sim: all venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/easematch.toml search --corner tt
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
 
-signoff: all
-	signoff run -j $$(( $$(nproc) < 4 ? $$(nproc) : 4 )) signoff/easematch.toml
+signoff: all venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $$(( $$(nproc) < 4 ? $$(nproc) : 4 )) signoff/easematch.toml
 
 # ANALYSIS OUTSIDE CI
 # The match line after a one-digit miss with the eight high search lines released together, then one by one.
