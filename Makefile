@@ -86,7 +86,7 @@ $(VENV)/installed:
 sim: all venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/easematch.toml search --corner tt
 
-test: venv
+test: venv sequencer
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: all venv
