@@ -93,3 +93,56 @@ def test_a_run_outside_a_spec_folder_fails(tmp_path):
     (folder / "run.log.cmd").write_text("x\n")
     with pytest.raises(core_minutes.CostError):
         core_minutes.minutes_by_bench([tmp_path / "report"])
+
+
+# TWO-CORE PROJECTION
+def test_overlapping_runs_cover_their_union():
+    assert core_minutes.covered_seconds([(0, 100), (50, 150), (300, 400), (310, 320)]) == pytest.approx(250.0)
+    assert core_minutes.covered_seconds([(300, 400), (0, 100)]) == pytest.approx(200.0)
+
+
+def test_projection_halves_the_simulations_and_adds_the_serial_steps(tmp_path, capsys):
+    report = tmp_path / "easematch"
+    run(report, "search", "tt", 1000, 1900)
+    run(report, "search", "ss_cold", 1000, 1900)
+    run(report, "wake", "tt", 1900, 2200)
+    idle = core_minutes.idle_seconds(report, 1500)
+    assert idle == pytest.approx(300.0)
+    minutes = core_minutes.projection(35.0, 120, {"easematch": idle})
+    assert minutes == pytest.approx(35.0 / 2 + 2 + 5)
+    core_minutes.main([str(report), "--serial", "120", "--wall", f"{report}=1500"])
+    last = capsys.readouterr().out.strip().split("\n")[-1]
+    assert last.startswith("two cores: 35.0 / 2 + 2.0 outside the sign-offs + 5.0 in them")
+    assert last.endswith("= 24.5 minutes")
+
+
+def test_without_times_only_the_core_minutes_are_printed(tmp_path, capsys):
+    report = tmp_path / "easematch"
+    run(report, "search", "tt", 0, 600)
+    core_minutes.main([str(report)])
+    assert "two cores" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("extra", [["--serial", "60"], ["--wall", "{report}=900"],
+                                   ["--serial", "60", "--wall", "{report}=900", "--wall", "{other}=900"],
+                                   ["--serial", "-5", "--wall", "{report}=900"],
+                                   ["--serial", "60", "--wall", "{report}=300"]])
+def test_an_incomplete_or_impossible_projection_fails(tmp_path, extra):
+    report = tmp_path / "easematch"
+    run(report, "search", "tt", 0, 600)
+    arguments = [word.format(report=report, other=tmp_path / "word") for word in extra]
+    with pytest.raises(core_minutes.CostError):
+        core_minutes.main([str(report)] + arguments)
+
+
+@pytest.mark.parametrize("text", ["build/signoff/easematch", "build/signoff/easematch=ten", "=60"])
+def test_a_garbled_wall_time_fails(tmp_path, text):
+    report = tmp_path / "easematch"
+    run(report, "search", "tt", 0, 600)
+    with pytest.raises(SystemExit):
+        core_minutes.main([str(report), "--serial", "60", "--wall", text])
+
+
+def test_a_projection_of_a_missing_folder_fails(tmp_path):
+    with pytest.raises(core_minutes.CostError):
+        core_minutes.main([str(tmp_path / "absent"), "--serial", "60", "--wall", f"{tmp_path / 'absent'}=60"])
