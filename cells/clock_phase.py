@@ -63,7 +63,7 @@ cell.pfet("MPP1", "p1", "EV", "VDDP", 2.0, 0.15, "series pair, precharge start",
 cell.pfet("MPP2", "pch", "CLK", "p1", 2.0, 0.15, "series pair, precharge start", b="VDDP")
 cell.nfet("MNP1", "pch", "EV", "VSS", 1.0, 0.15, "parallel pull-down")
 cell.nfet("MNP2", "pch", "CLK", "VSS", 1.0, 0.15, "precharge off ahead of EV")
-cell.pfet("MPP3", "PCH_N", "pch", "VDDP", 4.0, 0.15, "17 precharge gates, about 40 fF", b="VDDP")
+cell.pfet("MPP3", "PCH_N", "pch", "VDDP", 4.0, 0.15, "17 precharge gates and wire, 23 to 34 fF", b="VDDP")
 cell.nfet("MNP3", "PCH_N", "pch", "VSS", 2.0, 0.15, "half the pull-up")
 
 # INPUT LATCH GATE

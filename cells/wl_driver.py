@@ -12,7 +12,7 @@ cell.nfet("MNW", "wl_n", "WPH", "mid", 0.84, 0.15, "series pair, twice minimum")
 cell.nfet("MNS", "mid", "SEL", "VSS", 0.84, 0.15, "series pair, twice minimum")
 
 # WORDLINE INVERTER
-cell.pfet("MPL", "WL", "wl_n", "VDDP", 3.0, 0.15, "32 access gates and wire, about 35 fF", b="VDDP")
+cell.pfet("MPL", "WL", "wl_n", "VDDP", 3.0, 0.15, "32 access gates and wire, 26 to 28 fF extracted", b="VDDP")
 cell.nfet("MNL", "WL", "wl_n", "VSS", 1.5, 0.15, "half the pull-up, fall is not timed")
 
 cell.write()
