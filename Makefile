@@ -122,8 +122,9 @@ wake-period:
 	  --anchor "$(WAKE_RUN)"
 
 # The datasheet's and the README's tables from signoff folders inside the project:
-# make datasheet RUNS="build/signoff/easematch build/signoff/word" RUN_NAME="run of abc1234". The tables name each
-# run by RUN_NAME and its folder's last part, never by its path.
+# make datasheet RUNS="build/signoff/easematch build/signoff/word build/signoff/array" RUN_NAME="run of abc1234".
+# The area needs the runs of the word and the array. The tables name each run by RUN_NAME and its folder's last
+# part, never by its path.
 REVISION := $(shell git rev-parse --short HEAD 2>/dev/null)
 RUN_NAME ?= run of $(REVISION)
 datasheet:
@@ -136,6 +137,7 @@ CI_DATE ?= $(shell date -u +%Y-%m-%d)
 CI_RUN ?= CI run of $(REVISION) on $(CI_DATE)
 CI_FOLDER ?= build/signoff/easematch
 WORD_FOLDER ?= build/signoff/word
+ARRAY_FOLDER ?= build/signoff/array
 datasheet-ci:
 	$(PYTHON) tools/plots.py "search=$(CI_FOLDER)/spec/search/tt:tt, $(CI_RUN)" \
 	  "retention=$(CI_FOLDER)/spec/retention/ss_cold_vdd_1.62_sample_1:ss_cold, 1.62 V, sample 1, $(CI_RUN)" \
@@ -143,7 +145,8 @@ datasheet-ci:
 	  "wake=$(CI_FOLDER)/spec/wake/tt:tt, $(CI_RUN)"
 	$(PYTHON) tools/wake_period.py --params "$(CI_RUN)=$(CI_FOLDER)" --corner ss_cold \
 	  --search "$(CI_RUN)=$(CI_FOLDER)" --anchor "$(CI_RUN)=$(CI_FOLDER)"
-	$(PYTHON) tools/datasheet.py "$(CI_RUN)=$(CI_FOLDER)" "$(CI_RUN), word=$(WORD_FOLDER)"
+	$(PYTHON) tools/datasheet.py "$(CI_RUN)=$(CI_FOLDER)" "$(CI_RUN), word=$(WORD_FOLDER)" \
+	  "$(CI_RUN), array=$(ARRAY_FOLDER)"
 
 clean:
 	rm -rf build

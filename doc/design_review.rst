@@ -292,11 +292,11 @@ from its final run.
        revision, and records the date of the files. tools/timing_report.py records the commit that is checked
        out and refuses a tree with uncommitted changes, a corner run on another tree and any absolute path. Each
        generator stops on an absolute path in what it would write. The committed tables now give run names only.
-       doc/timing.json was made on a tree that was never committed and says so, and the datasheet generator
-       refuses it until ``make timing`` is rerun on a commit.
+       The datasheet generator refuses a doc/timing.json that names no commit, and ``make timing`` was rerun on
+       revision e23fa2d, which doc/timing.json and the datasheet name.
      - ``make test``: tests/test_datasheet.py, tests/test_plots.py and tests/test_timing_report.py (absolute
-       paths, a run name without a revision, a dirty tree, a corner of another tree). ``make timing`` on the
-       release commit, not yet run.
+       paths, a run name without a revision, a dirty tree, a corner of another tree). ``make timing`` on
+       revision e23fa2d (doc/timing.json).
    * - benches/energy.sp printed flags_high and strobe_span_ns, and benches/sleep.sp printed clamp_min_v,
        strong_on_max_v, weak_on_max_v and clk_core_max_v, but no row read them. A word that matched or a search
        that never ran would have lowered e_search_pj and still passed search_energy.
@@ -306,8 +306,8 @@ from its final run.
        the eighth strobe, seven CLK periods of 10 ns). At ff_hot: sleep_clamps_on (CLAMP at least 90 % of VDD;
        a first bound of 1.78 V, 90 % of 1.98 V, failed the crossings at 1.62 V), and sleep_strong_off,
        sleep_weak_off and sleep_clock_stopped (within 0.2 V of ground, about a tenth of the supply).
-     - energy at tt (signoff sim, 2026-12-26): flags_high 0, strobe_span_ns 70.011, e_search_pj 6.796. sleep at
-       ff_hot (signoff sim, 2026-12-26): clamp_min_v 1.980 V, strong_on_max_v 0.39 mV, weak_on_max_v 2.5 mV,
+     - energy at tt (signoff sim on revision c8031c4): flags_high 0, strobe_span_ns 70.011, e_search_pj 6.796.
+       sleep at ff_hot (signoff sim on revision c8031c4): clamp_min_v 1.980 V, strong_on_max_v 0.39 mV, weak_on_max_v 2.5 mV,
        clk_core_max_v 9.4 uV, i_sleep_ua 0.371. All rows met.
    * - The match-line margin rows ran only at the corners that the specification names, while without mismatch
        the lowest margins came at other corners: match 662 mV at fs_hot against 817 mV at ff_hot, miss 671 mV at
@@ -317,11 +317,11 @@ from its final run.
        each of 10 samples a corner. Their first form, 30 samples with no corners listed, ran at tt alone, since
        signoff runs a row with samples at the typical corner unless its corners are given (CI run of daf7750:
        match at least 855.3 mV, miss at least 828.3 mV, tt only); the corners are now listed.
-     - mlmargin at fs_hot (signoff sim, 2026-12-26, 30 samples, 277 s): match 582.7 to 724.2 mV, miss 895.6 to
+     - mlmargin at fs_hot (signoff sim on revision c8031c4, 30 samples, 277 s): match 582.7 to 724.2 mV, miss 895.6 to
        1023.7 mV. At sf_cold (293 s): match 797.2 to 949.8 mV, miss 614.0 to 720.8 mV. At tt (261 s): match
        699.2 to 844.0 mV, miss 777.6 to 889.4 mV. All rows met.
-       With the compact word, mlmargin at sf_cold and fs_hot (signoff sim on the revision after daf7750,
-       2026-12-26, 10 samples each): match at least 774.3 mV (fs_hot), miss at least 643.0 mV (sf_cold). The
+       With the compact word, mlmargin at sf_cold and fs_hot (signoff sim on revision 918b8e0, whose circuits
+       and benches are those of daf7750, 10 samples each): match at least 774.3 mV (fs_hot), miss at least 643.0 mV (sf_cold). The
        rows at every corner have not yet run in a CI run.
    * - PCH_N, EV, STROBE, WPH and LATCH_N carried no wire load in any product netlist, while the README said that
        the schematic periphery had estimated wire loads.
@@ -333,7 +333,7 @@ from its final run.
        tcam_array). EV runs the search-line drivers (3.14 fF), WPH and STROBE the wordline drivers and the flags
        (5.50 fF each), and LATCH_N the key, data and address latches along both edges (8.65 fF), all in
        tcam_core. With the Release 0.3 cell (4.6 and 6.55 um) they were 8.17, 5.74, 8.17, 8.17 and 13.91 fF.
-     - search at tt (signoff sim, 2026-12-26, Release 0.3 cell): 256 flags correct, no cell changed, search
+     - search at tt (signoff sim on revision c8031c4, Release 0.3 cell): 256 flags correct, no cell changed, search
        time 1.588 ns against 1.564 ns without the estimates in the review's run. energy at tt (above): 6.796 pJ against
        6.692 pJ in the CI run of e3cbbb1.
    * - The README's results table gave "no run" for both stretch rows, while the datasheet gave them met from the
@@ -420,3 +420,206 @@ from its final run.
        substrate tie beside its match-line drain. The word is 205 um2 (signoff's area figure). No device size
        changed.
      - word.toml (CI): tcam_word.area_um2. The README and the datasheet give cell, word and stack area.
+
+Review of Release 0.4
+---------------------
+
+The review of Release 0.4 read the tree at 3dabbac, ran a clean clone of it as CI has it, and ran one-word decks of
+the extracted word on copies. Its seven serious and eight lesser findings are below. The replica, the strobe-lead
+row and the drawn array are built to the plan in the architecture's section on the compact cell and the drawn
+array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the release's final CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The replica did not track a real one-digit miss. Its other 15 search lines were tied to VSS, so it missed
+       what seven rising lines do to a real miss word (coupling and charge sharing lift that match line by
+       121 mV at ss_cold and 143 mV at fs_hot, the replica's by 28 mV). Search line to MISS at ss_cold was
+       0.3397 ns with a real key against 0.3004 ns with SL0 alone. With the replica's line as heavy as an array
+       line (37 fF) its MISS rose 33 ps before the miss word's, and 9 ps before at 43 fF, since an array MISS
+       also drives a flag input. The 43 fF rested on a read-stack gate of about 1.5 fF, against 0.5 to 1.1 fF
+       extracted.
+     - Serious
+     - The replica is a real one-digit miss at the far end of the real search lines. Its digits 1 to 7 store X
+       on the array's own search lines, which run on through the tie row into the replica row. Its digit-0
+       cell A mismatches on a dummy search line that its own driver, identical to the array's and clamped like
+       them, drives up the dummy column, at least as heavy as the heaviest array line that runs on. Its MISS
+       carries a flag-sized gate that STROBE does not clock, beside strobe_delay. The 43 fF estimate is gone,
+       and strobe_delay's margin is derived again.
+     - array.toml: the replica-lag row at ss_cold, sf_cold and ff_hot and its planted dummy column without gates
+       (RELEASE_CI_RUN); the strobe-lead row below.
+   * - A dummy column of lone read-stack gates would be lighter than an array line. Of the 1.35 fF of wire that
+       each word adds to a search line, 0.42 fF is coupling to the neighbouring bit lines and 0.21 fF to ML,
+       which lone gates lack (about 36 against 39 fF). The plan also left the array's data unstated: with the
+       other words storing X on the driven digit, the line is about 30 fF and any dummy column passes.
+     - Serious
+     - The dummy cell keeps the column's surroundings: a read-stack search device with drain and source on VSS
+       a row pitch, bit-line tracks tied to VSS at the array's spacing, and rail stubs that touch no word's ML
+       or WL. A line's load is the charge through a 0 V source at its foot from EV at 50 % to the line at 90 %,
+       and the lag row prints it for the dummy line and every rising array line. In that row every array word
+       mismatches on the driven digit, a line that runs on (for example SLB7), with its data device on.
+     - array.toml, replica-lag row and its printed loads (RELEASE_CI_RUN).
+   * - The committed tables were not the release's. README and datasheet came from the CI run of daf7750, where
+       ml_margin_match_all and ml_margin_miss_all ran at tt alone, while the release's configuration judges them
+       at five corners (774.3 mV at fs_hot and 643.0 mV at sf_cold in the CI run of 3dabbac). The datasheet named
+       a third run, e3cbbb1, for every figure, and said that a row with fewer corners was configured so.
+     - Serious
+     - The tables of the README and the datasheet are generated from the release's CI run, of a revision whose
+       circuits, benches and configuration are the release's, and the prose names that run alone. The generator
+       now stops when a row was judged at other corners than its configuration names, so a table can no longer
+       hold a row at fewer corners than it is configured for.
+     - ``make datasheet-ci`` on RELEASE_CI_RUN. ``make test``: test_rows_at_fewer_corners_than_configured_fail.
+   * - The miss-margin rows were saturated and could not see the strobe move. At the strobe the missed match
+       line was at 9 mV (ss_cold) and 145 mV (fs_hot), so the margins were the trip voltage itself, and the
+       strobe came 0.36 ns (ss_cold) and 0.23 ns (fs_hot) after the miss word's MISS.
+     - Serious
+     - An own row on the strobe's lead in time over the latest one-digit-miss MISS (mlmargin.t_strobe_lead_ps)
+       at every corner under mismatch, on the one-word bench with its miss line loaded as the heaviest array
+       line. Its bound is the flag register's setup time measured alone at ss_cold, plus 50 ps.
+     - mlmargin at every corner with samples (RELEASE_CI_RUN).
+   * - The drawn array as planned relied on nets that only LVS's joined list connects: VSSA is a rail inside each
+       row with its pin at the left end, VDD and VDDP meet only at a pair's shared edge, and PCH_N is a stub
+       inside each ml_sense. An array judged with the word's joined list would pass LVS with one word's VSSA
+       strap missing.
+     - Serious
+     - The array script draws the straps: VSS and VSSA at the row ends, joined to the foot's VSS and the footer's
+       VSSA, VDD at the row ends, VDDP and PCH_N over the sense column. signoff/array.toml joins no net, and the
+       array's layout fault is one strap via left out, which LVS must catch.
+     - array.toml: DRC, LVS and the strap fault (RELEASE_CI_RUN).
+   * - CI had no room for the array: 196.2 simulation core-minutes in the CI run of daf7750 and 205.1 in that of
+       3dabbac against 200, and the .ci/run comment still quoted 196.2. A two-core machine would not finish in
+       CI's 120 minutes.
+     - Serious
+     - Cheaper benches, never a cut row, corner, sample or fault (doc/failures.md, Cost of the whole-macro
+       benches, with each bench before and after at ss_cold). .ci/run prints a projection for two cores: the
+       core-minutes over two, plus its serial steps and the time within each sign-off in which no simulation
+       ran (tools/core_minutes.py). Its comment on cost names the run that its figures come from.
+     - The core-minute table and the two-core projection of RELEASE_CI_RUN. ``make test``:
+       tests/test_core_minutes.py.
+   * - The README's test command failed on a fresh machine: with an empty HOME, ``make test`` ran the machine's
+       python3, which has numpy but no pytest or matplotlib ("No module named pytest", exit 2).
+     - Serious
+     - ``make test`` and ``make sim`` depend on the target venv, which makes build/venv with numpy, matplotlib and
+       pytest once (a stamp file inside it), and run in it. ``make test`` also builds the sequencer's gates that
+       its Icarus tests read. .ci/run calls the same target and keeps build/venv/bin first on PATH.
+     - A fresh clone of revision 5df1639 with HOME an empty folder and a PATH of the system folders alone:
+       ``make test`` made the environment and passed 440 tests in 28 s.
+   * - The model's agreement row sees only part of the model: with c_miss near 0 it passed at 8.90 % (tt) and
+       10.54 % (ss_cold), with i_stack doubled at 9.59 % and 10.93 %.
+     - Minor
+     - doc/model.md states that the clock, strobe and flag segments are block delays at the reference path's
+       loads, 0.887 of 1.262 ns at tt and 1.391 of 1.939 ns at ss_cold, so the row sees the computed search line,
+       match line and MISS through about 30 % of the search time.
+     - doc/model.md, from the model bench of the CI run of daf7750.
+   * - Size notes that overstate their loads: WL "about 35 fF" against 26.3 to 28.2 fF extracted, PCH_N "about
+       40 fF" against 23 to 34 fF.
+     - Minor
+     - The notes give 26 to 28 fF extracted and 23 to 34 fF. No size changed.
+     - ``make test``: each schematic equals its script.
+   * - The word's area was its bounding box (205.1 um2), with the n-well and implant overhangs, while its tiled
+       pitch area is 45.02 x 4.41 = 198.5 um2, and the datasheet counted the array as 17 bounding boxes.
+     - Minor
+     - The datasheet gives the word's pitch area from the layout script's settings beside its bounding box, and
+       the array's drawn area (tcam_array.area_um2 of the array's run, which the generator requires) in place of
+       17 words.
+     - ``make test``: the area tests of tests/test_datasheet.py. ``make datasheet-ci`` on RELEASE_CI_RUN.
+   * - d carries 35 to 55 % more capacitance than db, since its local-interconnect wire runs 2 um down to the
+       data gate under ML, VSSA and WL.
+     - Minor
+     - No change, since no failing case was found: the write phase lasts the CLK high time, at least 4 ns by the
+       pin table. The search bench writes with 5 and 6 ns high times at every corner. No run writes with exactly
+       4 ns.
+     - search at every corner (function, search_cells_kept), RELEASE_CI_RUN.
+   * - The replica fault's comment in the configuration claimed that the fault also fails ml_margin_miss in 4 of
+       30 samples, a figure of the Release 0.3 cell, and gave 4.9 % where doc/model.md gives 5.1 %.
+     - Minor
+     - The comment gives what the compact word shows: the patched copy of 3dabbac at -64.5 mV one-digit miss
+       margin without mismatch, and 5.1 %.
+     - The configuration's comment. Documents only.
+   * - The design review table still said that doc/timing.json came from a tree that was never committed and
+       that ``make timing`` was not yet run, while it names e23fa2d, a commit.
+     - Minor
+     - The row of the Release 0.2 and 0.3 review names the run of e23fa2d.
+     - Documents only.
+   * - Runs named by date only: the README's 6.796 pJ on the Release 0.3 cell, and the energy, sleep, margin and
+       search runs of the Release 0.2 and 0.3 review's rows.
+     - Minor
+     - Each is named by its revision: c8031c4 for the Release 0.3 cell's runs, and 918b8e0, whose circuits and
+       benches are those of daf7750, for the margin runs of the compact word.
+     - Documents only.
+   * - The timing tables are at ss_cold and ff_hot only, with no pin capacitance and no CLK to READY, and the
+       last review's point had no answer in this table.
+     - Minor
+     - Deferred. ``make timing`` (outside CI, about 25 minutes a corner on one core) was not rerun for this
+       release, so the tables keep the two extreme corners of the run of e23fa2d. A tt column, the input pins'
+       capacitance and CLK to READY need that bench extended and rerun.
+     - Not covered.
+
+Second review of the drawn-array plan
+-------------------------------------
+
+Two reviewers read the plan of the drawn array against the compact cell as built and worked eight faults through
+it. The plan was fixed for each, and every fix is in the architecture's section on the compact cell and the drawn
+array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The replica-lag row compared two identical match lines. With one array line driven, the array word and the
+       replica both saw one rising line, while a real one-digit miss sees seven more (0.3397 against 0.3004 ns
+       from search line to MISS at ss_cold), so an early replica passed.
+     - Serious
+     - The row is one real search of all 16 lines and the dummy line from one key through identical drivers, and
+       the replica's digits 1 to 7 sit on the array's own lines.
+     - array.toml, replica-lag row (RELEASE_CI_RUN).
+   * - Lone dummy gates are lighter than an array line, since they lack the 0.42 fF of bit-line and 0.21 fF of ML
+       coupling of each word's search-line wire (about 36 against 39 fF).
+     - Serious
+     - The dummy cell keeps the column's surroundings, the bound is on extracted totals printed by the row, and
+       the array's data on the driven digit is stated (data devices on).
+     - array.toml, replica-lag row and its printed loads (RELEASE_CI_RUN).
+   * - CI had no room: 196.2 and 205.1 core-minutes printed against 200.
+     - Serious
+     - Cheaper benches make room, never a cut row, corner, sample or fault, and .ci/run projects a two-core
+       machine.
+     - The core-minute table and projection of RELEASE_CI_RUN.
+   * - The array's layout fault repeated the stack's, and a missing strap went unseen, since VSSA, VDD, VDDP and
+       PCH_N are islands joined only by LVS's list.
+     - Serious
+     - The array draws its straps, joins nothing, and its layout fault is one strap via left out.
+     - array.toml: LVS and the strap fault (RELEASE_CI_RUN).
+   * - The lag row read the two lightest lines. The array's digit-0 lines stop at the tie row, while the 14 others
+       carry a 17th word and the tie row's run (about 2 fF, 8 ps at 4.0 ps/fF), so a row that missed on digit 0
+       let a light dummy column through.
+     - Serious
+     - The row's miss is on a line that runs on (for example SLB7), the dummy line is bounded against the
+       heaviest such line, and the model, mlmargin and the size notes count 17 words there.
+     - array.toml, replica-lag row (RELEASE_CI_RUN); mlmargin's loads.
+   * - The dummy bound could not be measured, and the guessed dummy conducted. "Extracted totals" mixed static
+       capacitance with device state, and a dummy stack with its drain on a high rail is 5 % light a cell and
+       draws about 20 pJ a search through 16 stacks.
+     - Serious
+     - Drain and source of the dummy device on VSS. A line's load is the charge through a 0 V source at its
+       foot from EV at 50 % to the line at 90 %, printed by the row for the dummy line and every rising line.
+     - array.toml, replica-lag row (RELEASE_CI_RUN); search_energy at tt.
+   * - CI was over both bounds before the array: 205.1 core-minutes and 102.6 minutes projected for two cores,
+       and a lag bench that writes 16 words at 10 ns a cycle would add about 20 more.
+     - Serious
+     - One write with all wordlines high and one search in the lag row, and a budget table rebased on the
+       measured run, bench by bench, at 183.5.
+     - The core-minute table and projection of RELEASE_CI_RUN.
+   * - The strap list left out VSS. The word's VSS is a bottom-edge rail with its pin at the row end, and the
+       stack's extraction has two VSS nodes that word.toml joins by name.
+     - Serious
+     - VSS straps at the row ends, joined to the foot's VSS.
+     - array.toml: LVS (RELEASE_CI_RUN).

@@ -152,18 +152,62 @@ def test_block_markers_missing_or_twisted_fail(text):
 
 # AREA
 def test_area_estimate_parts():
-    cells = {"easematch": [("tcam_word", {}), ("tcam_word", {}), ("periphery", {}), ("sky130_fd_sc_hd__inv_1", {})],
+    cells = {"easematch": [("tcam_words", {}), ("tcam_word", {}), ("tcam_dummy", {}), ("periphery", {}),
+                           ("sky130_fd_sc_hd__inv_1", {})],
+             "tcam_words": [("tcam_word", {})] * 16,
              "periphery": [("sky130_fd_pr__nfet_01v8", {}), ("sky130_fd_pr__pfet_01v8", {}),
                            ("sky130_fd_pr__cap_mim_m3_1", {"w": "30", "l": "20"})],
              "tcam_word": [("sky130_fd_pr__nfet_01v8", {})] * 4}
-    total, parts = datasheet.area_estimate(100.0, cells, {"sky130_fd_sc_hd__inv_1": 3.75}, 4)
-    assert parts == {"words": 200.0, "kit cells": 3.75, "MIM": 600.0, "devices": 50.0}
-    assert total == pytest.approx(853.75)
+    total, parts = datasheet.area_estimate(3400.0, 100.0, cells, {"sky130_fd_sc_hd__inv_1": 3.75}, 4)
+    assert parts == {"array": 3400.0, "kit cells": 3.75, "MIM": 600.0, "devices": 50.0}
+    assert total == pytest.approx(4053.75)
+
+
+def test_area_estimate_needs_the_array_words():
+    cells = {"easematch": [("tcam_words", {}), ("tcam_word", {})], "tcam_words": [("tcam_word", {})] * 8,
+             "tcam_word": [("sky130_fd_pr__nfet_01v8", {})]}
+    with pytest.raises(datasheet.DatasheetError, match="9 words"):
+        datasheet.area_estimate(3400.0, 100.0, cells, {}, 1)
 
 
 def test_area_unknown_cell_fails():
     with pytest.raises(datasheet.DatasheetError, match="no netlist"):
-        datasheet.area_estimate(100.0, {"easematch": [("nokit_cell", {})]}, {}, 4)
+        datasheet.area_estimate(3400.0, 100.0, {"easematch": [("nokit_cell", {})]}, {}, 4)
+
+
+def drawn_run(tmp_path, config, figures, name=None):
+    folder = tmp_path / (name or config)
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    (folder / "report.json").write_text(json.dumps({"name": config, "figures": figures,
+                                                    "checks": {"spec": {"status": "pass", "items": []}}}))
+    return datasheet.read_run(f"CI run of abc1234, {config}={folder}", ROWS, CORNERS)
+
+
+WORD_FIGURES = {"tcam_word.area_um2": 205.1, "tcam_word_stack.area_um2": 603.9}
+
+
+def test_area_takes_the_word_and_the_array_from_their_runs(tmp_path):
+    word = drawn_run(tmp_path, "word", WORD_FIGURES)
+    array = drawn_run(tmp_path, "array", {"tcam_array.area_um2": 3612.5})
+    assert datasheet.run_of([word, array], "array") is array
+    assert datasheet.drawn_figure(array, "tcam_array.area_um2") == 3612.5
+    assert datasheet.drawn_figure(word, "tcam_word.area_um2") == 205.1
+
+
+def test_an_array_run_without_its_area_fails(tmp_path):
+    word = drawn_run(tmp_path, "word", WORD_FIGURES)
+    array = drawn_run(tmp_path, "array", {"tcam_word.area_um2": 205.1})
+    with pytest.raises(datasheet.DatasheetError, match="holds no tcam_array.area_um2"):
+        datasheet.area_lines([word, array], "")
+
+
+@pytest.mark.parametrize("configs", [["word"], ["word", "array", "array"], ["array"]])
+def test_area_without_exactly_one_run_of_each_drawing_fails(tmp_path, configs):
+    given = [drawn_run(tmp_path, config, {**WORD_FIGURES, "tcam_array.area_um2": 3612.5}, name=f"{config}{index}")
+             for index, config in enumerate(configs)]
+    with pytest.raises(datasheet.DatasheetError, match="exactly one"):
+        datasheet.area_lines(given, "")
 
 
 def test_lef_sizes():
@@ -312,6 +356,19 @@ def test_cell_size_is_read_from_the_layout_script(tmp_path):
     assert datasheet.cell_size() == pytest.approx((2.52, 4.41))
 
 
+def test_word_pitch_is_sixteen_cells_and_the_sense(tmp_path):
+    path = tmp_path / "cell.tcl"
+    path.write_text("set row 4.41\nset pitch 2.52\nset sense 4.70\n")
+    assert datasheet.word_pitch(path) == pytest.approx((45.02, 4.41))
+    path.write_text("set row 2.0\nset pitch 1.0\nset sense 3.0\n")
+    assert datasheet.word_pitch(path) == pytest.approx((19.0, 2.0))
+    path.write_text("set row 4.41\nset pitch 2.52\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.word_pitch(path)
+    width, height = datasheet.word_pitch()
+    assert width * height == pytest.approx(198.5, abs=0.05)
+
+
 @pytest.mark.parametrize("text", ["set pitch 2.52\n", "set row 4.41\nset pitch wide\n", ""])
 def test_cell_size_missing_or_garbled_fails(tmp_path, text):
     path = tmp_path / "cell.tcl"
@@ -320,3 +377,108 @@ def test_cell_size_missing_or_garbled_fails(tmp_path, text):
         datasheet.cell_size(path)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.cell_size(tmp_path / "none.tcl")
+
+
+# PREVIOUS RELEASE
+PREVIOUS = """release = "Release 0.4"
+
+[[figure]]
+label = "search time, worst corner"
+figure = "search.t_search_ns"
+worst = "max"
+unit = "ns"
+value = 2.46
+where = "ss_cold"
+run = "CI run of daf7750"
+
+[[figure]]
+label = "strobe lead, least"
+figure = "mlmargin.margin_miss_mv"
+worst = "min"
+unit = "mV"
+value = 700
+where = "ss_cold"
+run = "signoff sim of daf7750"
+"""
+
+
+def test_previous_release_is_read(tmp_path):
+    path = tmp_path / "previous.toml"
+    path.write_text(PREVIOUS)
+    release, figures = datasheet.load_previous(path)
+    assert release == "Release 0.4"
+    assert [entry["value"] for entry in figures] == [2.46, 700]
+
+
+@pytest.mark.parametrize("old, new", [('value = 2.46\n', ''), ('worst = "max"', 'worst = "median"'),
+                                      ('value = 2.46', 'value = "2.46"'), ('run = "CI run of daf7750"', 'run = "CI run"'),
+                                      ('release = "Release 0.4"', ''), ('value = 2.46', 'value = 2.46 2')])
+def test_previous_release_missing_or_garbled_fails(tmp_path, old, new):
+    path = tmp_path / "previous.toml"
+    path.write_text(PREVIOUS.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_previous(path)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.load_previous(tmp_path / "none.toml")
+
+
+def values_of(row, pairs):
+    return {row: {"values": [{"corner": corner, "sample": None, "conditions": "", "value": value, "run": run}
+                             for corner, value, run in pairs], "run": "", "status": None}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_previous_lines_take_the_worst_of_this_release(tmp_path, order):
+    path = tmp_path / "previous.toml"
+    path.write_text(PREVIOUS)
+    search = [("ss_cold", 2.31, "CI run of abc1234"), ("tt", 1.25, "CI run of abc1234")][::order]
+    margin = [("ss_cold", 650.0, "CI run of abc1234"), ("sf_cold", 612.5, "CI run of def5678")][::order]
+    by_row = {**values_of("search_time", search), **values_of("ml_margin_miss", margin)}
+    lines = datasheet.previous_lines(ROWS, by_row, datasheet.load_previous(path))
+    assert lines[0] == "| Figure | Release 0.4 | Run | This release | Run |"
+    assert table_row(lines, "search time, worst corner")[1:] == ["2.46 ns (ss_cold)", "CI run of daf7750",
+                                                                  "2.31 ns (ss_cold)", "CI run of abc1234"]
+    assert table_row(lines, "strobe lead, least")[3:] == ["612.5 mV (sf_cold)", "CI run of def5678"]
+
+
+def test_previous_figure_without_a_row_or_a_value_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no row"):
+        datasheet.worst_value(ROWS, {}, "nokit.figure", "max")
+    with pytest.raises(datasheet.DatasheetError, match="no value"):
+        datasheet.worst_value(ROWS, {}, "search.t_search_ns", "max")
+
+
+def test_previous_release_file_of_the_project_is_complete():
+    release, figures = datasheet.load_previous()
+    assert {entry["figure"] for entry in figures} >= {"search.t_search_ns", "energy.e_search_pj"}
+
+
+# CONFIGURATIONS
+def test_every_configuration_is_read_after_its_include():
+    order = datasheet.included(datasheet.CONFIGS)
+    names = [path.name for path in order]
+    assert names[:2] == ["easematch.limits.toml", "easematch.toml"]
+    assert "word.toml" in names and names.count("easematch.limits.toml") == 1
+    assert {row["config"] for row in ROWS} >= {"easematch", "word"}
+
+
+# CORNERS OF THE RUNS
+def test_rows_are_judged_at_their_configured_corners():
+    rows = {row["name"]: row for row in ROWS}
+    assert rows["function"]["judged_at"] == CORNERS
+    assert rows["function_tt"]["judged_at"] == ["tt"]
+    assert rows["ml_margin_miss_all"]["judged_at"] == ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+    assert rows["logic_bench"]["judged_at"] == ["tt"]
+    assert rows["ml_miss_fall"]["judged_at"] == ["tt", "ss_cold", "ff_hot"]
+    assert datasheet.configured_corners({"figure": "x.y", "samples": 30}, CORNERS, set()) == ["tt"]
+
+
+def test_rows_at_fewer_corners_than_configured_fail():
+    rows = {row["name"]: row for row in ROWS}
+    full = values_of("ml_margin_miss_all", [(corner, 700.0 + index, "CI run of abc1234")
+                                            for index, corner in enumerate(CORNERS)])
+    datasheet.check_corners([rows["ml_margin_miss_all"]], full)
+    typical = values_of("ml_margin_miss_all", [("tt", 828.3, "CI run of daf7750")])
+    with pytest.raises(datasheet.DatasheetError, match="judged at tt in"):
+        datasheet.check_corners([rows["ml_margin_miss_all"]], typical)
+    datasheet.check_corners([rows["function_tt"]], values_of("function_tt", [("tt", 256, "CI run of abc1234")]))

@@ -154,6 +154,19 @@ every MATCH pin at 0 ns is the start of the search bench without an operating po
 while every other node starts at 0 V; the first edge comes at 10 ns, and the bench checks that no flag moves from
 there to the first search. The layout plot, doc/plots/word_layout.png, is drawn by `make layout-plot`.
 
+## Against Release 0.4
+
+The figures of Release 0.4 come from the CI run named beside each, and this release's from its own CI run, by
+`make datasheet-ci`. The area of the drawn cell, word and array is given below them.
+
+<!-- previous begin -->
+Filled in by tools/datasheet.py from the release's CI run.
+<!-- previous end -->
+
+<!-- area begin -->
+Filled in by tools/datasheet.py from the release's CI run.
+<!-- area end -->
+
 ## Compact cell
 
 Release 0.4 redraws the 8T cell compact under ordinary logic rules. Its devices are painted by the layout script:
@@ -179,7 +192,7 @@ replica's search line rose from 32 to 43 fF, since it was lighter than an extrac
 
 The search time rose by 17 ps at ss_cold, since the heavier replica search line moves the strobe later. The search
 energy fell by 0.32 pJ, with lighter match lines and wordlines outweighing the control-line wire estimates that
-this release adds (6.796 pJ with those estimates on the Release 0.3 cell, `signoff sim` of 2026-12-26). The
+this release adds (6.796 pJ with those estimates on the Release 0.3 cell, `signoff sim` on revision c8031c4). The
 power-down current is set by the same devices and did not move.
 
 ![The compact word and three mirrored words](doc/plots/word_stack_layout.png)
