@@ -112,6 +112,13 @@ at half VDDP) sets only whether a real miss is seen.
 | Search time | 1.262 | 1.302 | 1.939 | 2.034 |
 | Error | 3.1% | | 4.7% | |
 
+Three of the segments are block delays measured at the reference path's own loads: CLK to EV, MISS to STROBE and
+STROBE to MATCH. Together they make up 0.887 of the 1.262 ns at tt and 1.391 of the 1.939 ns at ss_cold (70% and
+72%, with MATCH falling setting the search time there), and the agreement row sees them as measured. What the
+model computes from its equations, the search line, the match line and MISS, is 0.376 ns at tt and 0.547 ns at
+ss_cold, about 30% of the search time. A 15% error in the search time is therefore an error of about 50% in
+those segments, and the row cannot catch a smaller one.
+
 The search line is the weakest segment, 14% short at tt and 19% at ss_cold. The driver's pull-up is taken with its
 gate at 0 V and ramped in over the NAND's fall to 10%, while the transistor's gate is still settling below that.
 The match line is 5 to 7% short and the flags within 5%. The same CI run gave 2.8% at ff_hot, 5.3% at sf_cold and
