@@ -243,12 +243,20 @@ The tests of the measurement code and of the generators:
 
     make test
 
+Both commands set up what they use. The first one makes a virtual environment, build/venv, and installs numpy,
+matplotlib and pytest into it with pip (this needs python3-venv and access to the package index), so nothing
+beyond the tools below has to be installed by hand. `make sim` puts its bin first on PATH, since the benches' post
+scripts call python3, and `make test` runs pytest in it after building the sequencer's gate netlist, which its
+Icarus tests read. In a fresh clone with an empty HOME, `make test` took 28 s and passed 440 tests on revision
+5df1639.
+
 `make all` builds the xschem netlists of the leaf cells, the sequencer's gate netlist, and the drawn word and the
-stack of three mirrored words (Magic, from layout/tcam_word.tcl, with their schematics for LVS) into build/. The tests need numpy, matplotlib and pytest.
-CI (`.ci/run`) updates apt and installs its packages, installs every Python package that the project imports into
-its own virtual environment (build/venv, first on PATH for the benches' post scripts too), runs `make test`, then
-`signoff run` on every configuration in signoff/, and prints the simulation core-minutes, signoff/pending and its
-wall time.
+stack of three mirrored words (Magic, from layout/tcam_word.tcl, with their schematics for LVS) into build/.
+CI (`.ci/run`) updates apt and installs its packages, makes the same environment with `make venv` (first on PATH
+for the benches' post scripts too), runs `make test`, then `signoff run` on every configuration in signoff/. At
+the end it prints the simulation core-minutes of every bench, a projection of the whole run on a two-core machine
+(the core-minutes over two, plus the steps that run on one core: install, build, tests, and the time within each
+sign-off in which no simulation ran), signoff/pending and its wall time.
 
 Outside CI:
 
@@ -257,7 +265,7 @@ Outside CI:
     make crossings       # the block benches at the crossings of the ranges, written to doc/crossings.md
     make timing          # setup, hold and CLK to MATCH at ss_cold and ff_hot, written to doc/timing.json
     make wake-period MODEL_RUN=... SEARCH_RUN=... WAKE_RUN=...   # the wake-up time against the CLK period
-    make datasheet RUNS="build/signoff/easematch build/signoff/word" RUN_NAME="run of abc1234"   # the tables
+    make datasheet RUNS="build/signoff/easematch build/signoff/word build/signoff/array" RUN_NAME="run of abc1234"
     make datasheet-ci    # after CI: plots, wake-up table and tables from its reports, named by revision and date
 
 The generated tables and plot notes name each run by its revision and the date of its files, never by a folder, and
