@@ -16,15 +16,15 @@ vdrv VDRV 0 {vdd}
 .include wake_inputs.sp
 
 * CLOCK AND CONTROL
-* CLK has 40 ns high phases and 10 ns low phases (rising edges at 10, 60, ... 210 ns) through the wake-up,
-* so the input latches would hold their power-up state through a high phase that outlasts the VDDP ramp.
-* RST_N is low at the operating point and rises at 2 ns. WAKE rises just after the edge at 10 ns, which the
-* sequencer takes as an early edge. From the first search at 210 ns CLK runs at 100 MHz, and the run ends
-* after the edge at 220 ns that follows it. WAKE stays high and the post is run with --wake-only; power-down
-* is judged by the wake bench.
+* CLK is high for 40 ns from the edge at 10 ns, so the input latches would hold their power-up state through a
+* high phase that outlasts the VDDP ramp. RST_N is low at the operating point and rises at 2 ns. WAKE rises just
+* after the edge at 10 ns, which the sequencer takes as an early edge. The latches open when CLK first falls,
+* at 50 ns, and hold real inputs from then on, so from the next edge at 60 ns CLK runs at 100 MHz: the strong
+* step at 70 ns, READY at 80 ns and the first search at 90 ns. The run ends after the edge at 100 ns that
+* follows it. WAKE stays high and the post is run with --wake-only; power-down is judged by the wake bench.
 vsrc_clk src_clk 0 pwl(0 0 9.95n 0 10.05n {vdd} 49.95n {vdd} 50.05n 0 59.95n 0 60.05n {vdd}
-+ 99.95n {vdd} 100.05n 0 109.95n 0 110.05n {vdd} 149.95n {vdd} 150.05n 0 159.95n 0 160.05n {vdd}
-+ 199.95n {vdd} 200.05n 0 209.95n 0 210.05n {vdd} 214.95n {vdd} 215.05n 0 219.95n 0 220.05n {vdd})
++ 64.95n {vdd} 65.05n 0 69.95n 0 70.05n {vdd} 74.95n {vdd} 75.05n 0 79.95n 0 80.05n {vdd}
++ 84.95n {vdd} 85.05n 0 89.95n 0 90.05n {vdd} 94.95n {vdd} 95.05n 0 99.95n 0 100.05n {vdd})
 vsrc_rst_n src_rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 vsrc_wake src_wake 0 pwl(0 0 10.45n 0 10.55n {vdd})
 
@@ -39,7 +39,7 @@ vsrc_wake src_wake 0 pwl(0 0 10.45n 0 10.55n {vdd})
 * TRANSIENT
 * The step is limited to tmax; doc/failures.md records the run with a tenth of it.
 .param tmax=200p
-.tran 0.5n 224n 0 {tmax}
+.tran 0.5n 104n 0 {tmax}
 
 * PROBES
 .include wake_probes.sp

@@ -615,3 +615,45 @@ def test_missing_column_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit) as stop:
         post(tmp_path, monkeypatch, capsys, pins=pins)
     assert stop.value.code != 0
+
+
+# LATCHED WAKE STIMULUS
+def source_pwl(deck, name):
+    """(time in s, level as a share of vdd) of a PWL source of a deck, continuation lines joined."""
+    text = " ".join(line[1:] if line.startswith("+") else "\n" + line
+                    for line in (ROOT / deck).read_text().split("\n"))
+    found = [line for line in text.split("\n") if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    words = found[0][found[0].index("pwl(") + 4:found[0].rindex(")")].split()
+    times = [float(word.rstrip("n")) * (NS if word.endswith("n") else 1) for word in words[0::2]]
+    levels = [1.0 if word == "{vdd}" else float(word) for word in words[1::2]]
+    return np.array(times), np.array(levels)
+
+
+def edges_of(times, levels, rising):
+    return [float(np.interp(0.5, levels[index:index + 2] if rising else levels[index:index + 2][::-1],
+                            times[index:index + 2] if rising else times[index:index + 2][::-1]))
+            for index in range(len(levels) - 1) if (levels[index] < 0.5 <= levels[index + 1]) == rising
+            and (levels[index] < 0.5) != (levels[index + 1] < 0.5)]
+
+
+def test_latched_wake_holds_clk_high_through_the_ramp_and_ends_after_the_first_search():
+    times, levels = source_pwl("benches/wake_latched.sp", "vsrc_clk")
+    rises, falls = edges_of(times, levels, True), edges_of(times, levels, False)
+    wake_times, wake_levels = source_pwl("benches/wake_latched.sp", "vsrc_wake")
+    wake_on = edges_of(wake_times, wake_levels, True)[0]
+    # WAKE just after the first edge, and CLK high for at least 40 ns from it
+    assert rises[0] < wake_on < rises[0] + 1 * NS
+    assert falls[0] - rises[0] >= 40 * NS
+    # early edge, second synchronizer stage, strong step, READY, first search, and one edge after it
+    assert len(rises) >= 6
+    stop = [line.split() for line in (ROOT / "benches/wake_latched.sp").read_text().split("\n")
+            if line.startswith(".tran")][0][2]
+    assert float(stop.rstrip("n")) * NS > rises[5]
+
+
+def test_edges_of_a_pwl_in_either_direction():
+    times = np.array([0, 1, 1.1, 5, 5.1, 9]) * NS
+    levels = np.array([0, 0, 1, 1, 0, 0])
+    assert edges_of(times, levels, True) == pytest.approx([1.05 * NS])
+    assert edges_of(times, levels, False) == pytest.approx([5.05 * NS])
