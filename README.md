@@ -276,9 +276,10 @@ always name a commit.
 about three hours of simulation on one core, so about an hour and a half on two cores. No other simulation should
 run beside CI.
 
-There are two sign-off configurations: signoff/easematch.toml for the macro, with the extracted word in every bench,
-and signoff/word.toml for the drawn word and a stack of three mirrored words (DRC, LVS, extraction and one bench on
-the word). The planted faults that CI applies to a copy are the patches in tests/faults/ (two circuits: the
+There are three sign-off configurations: signoff/easematch.toml for the macro, with the extracted word in every
+bench, signoff/word.toml for the drawn word and a stack of three mirrored words (DRC, LVS, extraction and one bench
+on the word), and signoff/array.toml for the drawn array (DRC, LVS, area and the replica lag of one write and one
+search). The planted faults that CI applies to a copy are the patches in tests/faults/ (two circuits: the
 search-line driver, which also moves the model's search-line segment, and the replica strobe path), tests/layout/
 (two slips in the layout script) and tests/logic/ (the sequencer, judged by its Icarus test and by the logic
 bench).
@@ -286,7 +287,7 @@ bench).
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice, xschem, Magic,
 Netgen, Yosys, Icarus Verilog and the OpenROAD flow scripts. The last line of `signoff run` gives the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which
-CI prints. A release is tested with `signoff run --release` on both configurations, which also fails on anything
+CI prints. A release is tested with `signoff run --release` on every configuration, which also fails on anything
 left in signoff/pending.
 
 ## Layout of the repository
