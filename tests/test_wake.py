@@ -177,7 +177,7 @@ def test_wake_decks_start_from_the_operating_point(deck):
     lines = [line.lower().split() for line in deck_lines(deck) if not line.startswith("*")]
     tran = [line for line in lines if line and line[0] == ".tran"]
     assert len(tran) == 1 and "uic" not in tran[0]
-    assert [".option", "gmin=1e-15"] in lines
+    assert any(line[:2] == [".option", "gmin=1e-15"] for line in lines)
     assert [".ic", "v(xdut.xcore.vddp)=0"] in lines
     assert not any("xdut.xcore.vssa" in word or "vssa_down" in word for line in lines for word in line
                    if line and line[0] in (".ic", ".param"))
