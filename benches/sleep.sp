@@ -34,8 +34,9 @@ vsrc_key7 src_key7 0 0
 
 * OPERATING POINT AND TRANSIENT
 * The operating point settles VDDP and VSSA on their leakage, at a gmin of 1e-15 S so that the solver's own
-* conductance does not set them. A start near both lets Newton converge without gmin stepping.
-.option gmin=1e-15
+* conductance does not set them. A start near both lets Newton converge without gmin stepping, but dynamic gmin
+* stepping from the start (noopiter), in steps of up to a factor of 100, reaches the same state sooner.
+.option gmin=1e-15 noopiter gminfactor=100
 .nodeset v(xdut.xcore.vddp)=0 v(xdut.xcore.vssa)=0.3
 * The step is limited to tmax; doc/failures.md records the run with a tenth of it.
 .param tmax=0.5n
