@@ -325,3 +325,35 @@ every corner. signoff runs a row with samples at the typical corner unless its c
 daf7750 judged both at tt alone (30 samples each). The rows now list the five corners with 10 samples each, which
 keeps the bench's sample count where it was, and `signoff sim` at sf_cold and fs_hot gave at least 643.0 mV and
 774.3 mV.
+
+## Cost of the whole-macro benches
+The clean-clone CI run of 3dabbac printed 205.1 simulation core-minutes against 200: search 83.3, wake 31.7,
+wake_early 29.0, retention 20.1, mlmargin 17.2, wake_latched 10.7, and about 13 for the model with its fault,
+energy, sleep, logic and flow. Each whole-macro bench was then run at ss_cold (sleep at ff_hot, its one corner)
+with `signoff sim signoff/easematch.toml BENCH --corner ss_cold --out build/cost/NAME`, before and after each
+change, at most three at a time beside other simulations on the 8-core machine. The core time of each run is
+that of tools/core_minutes.py on its folder. Runs side by side slow each other down, so a pair that differs only
+in the change was run at the same time where the difference was small.
+
+The operating point of the powered-down macro took about two minutes of every wake run. The comment beside it said
+that the start near the settled VSSA let Newton converge without gmin stepping, but every log showed dynamic gmin
+stepping: ngspice first spent its 100 Newton iterations, then stepped gmin down by factors of up to 10, 275
+iterations and 109 s of analysis in all for a copy of the wake_early deck ended at 2 ps. The same copy with
+noopiter and gminfactor=100 took 141 iterations and 40 s, and gave the same state (VSSA and the
+nodes that sit at it 29 uV higher, every other printed node equal). noopiter alone gave the identical state in 137 iterations, gminfactor 1000 took 258,
+and 1000 Newton iterations in place of gmin stepping took 360. The sleep bench's operating point converges by
+Newton alone, but the same two options reached its state sooner too.
+
+| Bench | Change | Before (core-minutes) | After | Figures before and after |
+|---|---|---|---|---|
+| wake_early | operating point by dynamic gmin stepping at once, factor 100 | 3.8 | 2.7 | every figure within 0.01 % (VSSA at WAKE 0.331419 and 0.331448 V), 256 and 256 bits |
+| wake | the same | 6.7 | 6.5 | t_wake and t_sleep equal to four digits, clamp step 41.26 and 41.19 uA, 256 and 256 bits |
+| wake_latched | CLK at 100 MHz once the input latches have opened, 104 ns in place of 224 (1197 time points in place of 1804) | 5.5 | 4.8 | bits, write phase (0.4507 %), WE latch peak, early strobes and flags equal; the weak step and wake-up time follow the clock (60.3 and 81.9 ns) |
+| search | trtol 4 in place of 2 (5475 time points in place of 7210) | 17.8 | 14.9 | t_search 2.4600 and 2.4773 ns (0.7 %), 256 and 256 flags, 0 and 0 cells wrong, no glitch |
+| sleep, ff_hot | operating point as for wake_early | 2.2 | 1.7 | i_sleep 0.37075 and 0.37075 uA, VSSA 0.31682 and 0.31675 V |
+
+The two search runs ran side by side; alone at the same corner the first took 16.5 minutes. The wake and
+wake_early pairs ran at different times, and the wake pair beside two search runs, so its small gain is partly
+load. The latched wake bench keeps its 40 ns CLK high phase through the VDDP ramp, where the race between the input
+latches and the ramp happens; once CLK first falls the latches hold real inputs, and the edges after it only
+count the sequencer's steps.
