@@ -482,3 +482,8 @@ def test_rows_at_fewer_corners_than_configured_fail():
     with pytest.raises(datasheet.DatasheetError, match="judged at tt in"):
         datasheet.check_corners([rows["ml_margin_miss_all"]], typical)
     datasheet.check_corners([rows["function_tt"]], values_of("function_tt", [("tt", 256, "CI run of abc1234")]))
+
+
+def test_a_figure_of_a_drawn_cell_has_no_corners_to_check():
+    row = {"name": "array_area", "figure": "tcam_array.area_um2", "config": "array"}
+    datasheet.check_corners([row], values_of("array_area", [("tt", 3600.0, "CI run of abc1234")]))

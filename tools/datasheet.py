@@ -66,7 +66,7 @@ def refuse_absolute(text, where):
 def load_rows(configs=CONFIGS):
     """Rows and goals of the configurations in order, with their corners."""
     rows, goals, corners = [], [], []
-    own_corners, single = {}, set()
+    own_corners, single, benches = {}, set(), set()
     for path in included(configs):
         data = read_toml(path)
         config = path.stem.split(".")[0]
@@ -79,8 +79,11 @@ def load_rows(configs=CONFIGS):
         own_corners.setdefault(config, []).extend(name for name in names if name not in own_corners[config])
         corners += [name for name in names if name not in corners]
         single |= {bench["name"] for bench in data.get("bench", []) if bench.get("no_corners")}
+        benches |= {bench["name"] for bench in data.get("bench", [])}
     for row in rows:
-        row["judged_at"] = configured_corners(row, own_corners.get(row["config"], []), single)
+        # A figure of a drawn cell (CELL.area_um2) comes from its layout, at no corner.
+        if row["figure"].split(".")[0] in benches:
+            row["judged_at"] = configured_corners(row, own_corners.get(row["config"], []), single)
     return rows, goals, corners
 
 
@@ -98,7 +101,7 @@ def check_corners(rows, by_row):
     """A row judged in the runs at other corners than its configuration names was run by another configuration."""
     for row in rows:
         entry = by_row.get(row["name"])
-        if not entry or not entry["values"]:
+        if "judged_at" not in row or not entry or not entry["values"]:
             continue
         found = sorted({value["corner"] for value in entry["values"]})
         if found != sorted(row["judged_at"]):
