@@ -138,7 +138,17 @@ transistor search:
 | c_ml doubled | 1.410 | 8.3% | 2.163 | 6.3% |
 
 Without a match line the row fails at both corners. Halving the stack current moves the search time by 158 ps at tt
-and 238 ps at ss_cold. With the Release 0.3 word (revision 0bb21c9) the same checks gave 22.9% and 22.6% without a
+and 238 ps at ss_cold. Faults that act only on the computed segments pass the row, as the share above leads one to
+expect. A model bench at tt on revision 54a3383 (`signoff sim signoff/easematch.toml model --corner tt`, the same
+parameters and transistor search as the CI run of daf7750 to four digits), rerun the same way, gave:
+
+| Parameters, tt | Model (ns) | Error |
+|---|---|---|
+| as measured | 1.262 | 3.1% |
+| no MISS node (c_miss times 1e-3) | 1.188 | 8.8% |
+| i_stack doubled | 1.177 | 9.6% |
+| c_ml times 1e-3 | 1.040 | 20.1% |
+ With the Release 0.3 word (revision 0bb21c9) the same checks gave 22.9% and 22.6% without a
 match line.
 
 ## Limits
