@@ -507,8 +507,8 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
      - ``make test`` and ``make sim`` depend on the target venv, which makes build/venv with numpy, matplotlib and
        pytest once (a stamp file inside it), and run in it. ``make test`` also builds the sequencer's gates that
        its Icarus tests read. .ci/run calls the same target and keeps build/venv/bin first on PATH.
-     - A fresh clone of revision 5df1639 with HOME an empty folder and a PATH of the system folders alone:
-       ``make test`` made the environment and passed 440 tests in 28 s.
+     - A fresh clone of revision 0766485 with HOME an empty folder and a PATH of the system folders alone:
+       ``make test`` made the environment and passed 476 tests in 32 s.
    * - The model's agreement row sees only part of the model: with c_miss near 0 it passed at 8.90 % (tt) and
        10.54 % (ss_cold), with i_stack doubled at 9.59 % and 10.93 %.
      - Minor

@@ -247,8 +247,8 @@ Both commands set up what they use. The first one makes a virtual environment, b
 matplotlib and pytest into it with pip (this needs python3-venv and access to the package index), so nothing
 beyond the tools below has to be installed by hand. `make sim` puts its bin first on PATH, since the benches' post
 scripts call python3, and `make test` runs pytest in it after building the sequencer's gate netlist, which its
-Icarus tests read. In a fresh clone with an empty HOME, `make test` took 28 s and passed 440 tests on revision
-5df1639.
+Icarus tests read. In a fresh clone with an empty HOME, `make test` took 32 s and passed 476 tests on revision
+0766485.
 
 `make all` builds the xschem netlists of the leaf cells, the sequencer's gate netlist, and the drawn word and the
 stack of three mirrored words (Magic, from layout/tcam_word.tcl, with their schematics for LVS) into build/.
