@@ -347,13 +347,15 @@ Newton alone, but the same two options reached its state sooner too.
 | Bench | Change | Before (core-minutes) | After | Figures before and after |
 |---|---|---|---|---|
 | wake_early | operating point by dynamic gmin stepping at once, factor 100 | 3.8 | 2.7 | every figure within 0.01 % (VSSA at WAKE 0.331419 and 0.331448 V), 256 and 256 bits |
-| wake | the same | 6.7 | 6.5 | t_wake and t_sleep equal to four digits, clamp step 41.26 and 41.19 uA, 256 and 256 bits |
+| wake | the same | 6.9 | 5.8 | t_wake 69.354 ns and t_sleep 51.122 ns in both, clamp step 41.26 and 41.19 uA, 256 and 256 bits |
 | wake_latched | CLK at 100 MHz once the input latches have opened, 104 ns in place of 224 (1197 time points in place of 1804) | 5.5 | 4.8 | bits, write phase (0.4507 %), WE latch peak, early strobes and flags equal; the weak step and wake-up time follow the clock (60.3 and 81.9 ns) |
+| wake_latched | and its operating point as for wake_early | 4.8 | 3.8 | every figure within 0.01 % |
 | search | trtol 4 in place of 2 (5475 time points in place of 7210) | 17.8 | 14.9 | t_search 2.4600 and 2.4773 ns (0.7 %), 256 and 256 flags, 0 and 0 cells wrong, no glitch |
 | sleep, ff_hot | operating point as for wake_early | 2.2 | 1.7 | i_sleep 0.37075 and 0.37075 uA, VSSA 0.31682 and 0.31675 V |
 
-The two search runs ran side by side; alone at the same corner the first took 16.5 minutes. The wake and
-wake_early pairs ran at different times, and the wake pair beside two search runs, so its small gain is partly
-load. The latched wake bench keeps its 40 ns CLK high phase through the VDDP ramp, where the race between the input
+The two search runs ran side by side, and so did the two wake runs; alone at the same corner the search took 16.5
+minutes and the wake 6.7. The wake_early and sleep pairs ran at different times beside two or three other runs.
+Scaled by these ratios, the CI run of 3dabbac would have printed about 70 for search, 27 for wake, 21 for
+wake_early and 7 for wake_latched, 175 in all before the array's configuration. The latched wake bench keeps its 40 ns CLK high phase through the VDDP ramp, where the race between the input
 latches and the ramp happens; once CLK first falls the latches hold real inputs, and the edges after it only
 count the sequencer's steps.
