@@ -495,10 +495,13 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
        3dabbac against 200, and the .ci/run comment still quoted 196.2. A two-core machine would not finish in
        CI's 120 minutes.
      - Serious
-     - Cheaper benches, never a cut row, corner, sample or fault (doc/failures.md, Cost of the whole-macro
-       benches, with each bench before and after at ss_cold). .ci/run prints a projection for two cores: the
-       core-minutes over two, plus its serial steps and the time within each sign-off in which no simulation
-       ran (tools/core_minutes.py). Its comment on cost names the run that its figures come from.
+     - Cheaper benches, never a cut row, corner, sample or fault. The powered-down operating point goes straight
+       to dynamic gmin stepping in steps of up to 100, the latched wake bench runs at 100 MHz once its input
+       latches have opened, and the search bench takes trtol 4. At ss_cold that took search from 17.8 to 14.9
+       core-minutes, wake from 6.9 to 5.8, wake_early from 3.8 to 2.7 and wake_latched from 5.5 to 3.8 (the
+       notes on design failures, Cost of the whole-macro benches). .ci/run prints a projection for two cores:
+       the core-minutes over two, plus its serial steps and the time within each sign-off in which no
+       simulation ran (tools/core_minutes.py). Its comment on cost names the run that its figures come from.
      - The core-minute table and the two-core projection of RELEASE_CI_RUN. ``make test``:
        tests/test_core_minutes.py.
    * - The README's test command failed on a fresh machine: with an empty HOME, ``make test`` ran the machine's
