@@ -78,13 +78,15 @@ tenth of it, on 2026-12-25; its step stands where the tenth moved no figure by 1
 | word (ml_miss_fall), extracted word | ss_cold | 5 ps, 1 ps (the signoff sim deck rerun by hand with `.tran 5p 4n 0 1p`) | t_miss 0.37541, 0.37544 ns | 5 ps kept |
 | search, extracted word, trtol 7 | ss_cold | 0.5 ns, 50 ps | t_search 2.5110, 2.4825 ns (1.1%); 256 and 256 flags; 0 and 0 cells wrong | not kept: see Search time that followed the truncation tolerance |
 | search, extracted word, trtol 2 | ss_cold | 0.5 ns, 50 ps | t_search 2.4438, 2.4453 ns (0.06%); 256 and 256 flags; 0 and 0 cells wrong | 0.5 ns and trtol 2 kept |
+| search, extracted word, trtol 4 | ss_cold | 0.5 ns, 50 ps | t_search 2.4773, 2.4810 ns (0.15%); 256 and 256 flags; 0 and 0 cells wrong | 0.5 ns and trtol 4 kept, against 2.4600 ns with trtol 2 (0.7%) |
 | wake, extracted word | ss_cold | 200 ps, 20 ps | t_wake 69.338, 69.329 ns; t_sleep 72.546, 72.538 ns; clamp step 27.01, 27.07 uA (0.2%); peaks (1 ns mean) 0.1106, 0.1103 mA and 221.2, 219.3 uA (0.9%); lowest VDD 1.6182, 1.6175 V; 256 and 256 bits | 200 ps kept |
 | wake_early, extracted word | ss_cold | 200 ps, 20 ps | weak step 17.296, 17.288 ns; t_wake 38.936, 38.901 ns; strong-step peak (1 ns mean) 0.9665, 0.9726 mA (0.6%); lowest VDD 1.6179, 1.6171 V; write phase 0.448, 0.448 % of VDD; WE latch peak 0.502, 0.508 V (1.1%, a voltage that no row reads: 0.3% of VDD); 256 and 256 bits | 200 ps kept |
 | wake_latched, extracted word | ss_cold | 200 ps, 20 ps | t_wake 201.91, 201.90 ns; write phase 0.4466, 0.4479 % of VDD (0.3%); WE latch peak 1.1688, 1.1718 V (0.3%); strong-step peak 0.0633, 0.0629 mA (0.6%); lowest VDD 1.6179, 1.6176 V; 256 and 256 bits | 200 ps kept |
 | sleep, extracted word | ff_hot | 0.5 ns, 50 ps | i_sleep 0.37067, 0.37073 uA; from VDD 0.064792, 0.064845 uA (0.08%); through CLK 3.0588, 3.0588 fC a rising edge | 0.5 ns kept |
 | energy, extracted word | ss_cold | 0.5 ns, 50 ps | e_search 5.1338, 5.1707 pJ (0.7%); strobe span 69.983, 70.003 ns; no flag high | 0.5 ns kept |
 
-The wake pair ran power-down at 70 MHz; the wake deck now runs CLK at 100 MHz from the first search on, and the
+The trtol 4 pair and its trtol 2 reference ran later, on the circuits of ba147c3 with the deck's trtol set for
+each run (the cost notes below). The wake pair ran power-down at 70 MHz; the wake deck now runs CLK at 100 MHz from the first search on, and the
 early-wake pair, which then ran on to power-down at 100 MHz (WAKE falling at 60.5 ns), gave t_sleep 51.119 and
 51.104 ns at the two steps. The early and latched wake pairs ran on to power-down (WAKE falling at 60.5 and
 220.5 ns). Both decks now end one period after the first search; rerun so at 200 ps the same day, they gave the
