@@ -117,8 +117,8 @@ timing: all
 # revision and date: MODEL_RUN gives the model its MODEL_CORNER parameters, SEARCH_RUN the search time and WAKE_RUN
 # the transistor wake-up that anchors it (all three build/signoff/easematch after CI).
 MODEL_CORNER ?= ss_cold
-wake-period:
-	$(PYTHON) tools/wake_period.py --params "$(MODEL_RUN)" --corner $(MODEL_CORNER) --search "$(SEARCH_RUN)" \
+wake-period: venv
+	$(VENV)/bin/python tools/wake_period.py --params "$(MODEL_RUN)" --corner $(MODEL_CORNER) --search "$(SEARCH_RUN)" \
 	  --anchor "$(WAKE_RUN)"
 
 # The datasheet's and the README's tables from signoff folders inside the project:
@@ -127,8 +127,8 @@ wake-period:
 # part, never by its path.
 REVISION := $(shell git rev-parse --short HEAD 2>/dev/null)
 RUN_NAME ?= run of $(REVISION)
-datasheet:
-	$(PYTHON) tools/datasheet.py $(foreach run,$(RUNS),"$(RUN_NAME), $(notdir $(run))=$(run)")
+datasheet: venv
+	$(VENV)/bin/python tools/datasheet.py $(foreach run,$(RUNS),"$(RUN_NAME), $(notdir $(run))=$(run)")
 
 # After CI, in a minute: the plots, the wake-up table and the tables of the datasheet and README from the CI run's
 # report folders. CI_RUN names the run in the tables by its revision and date, those of the checkout and today
@@ -138,14 +138,14 @@ CI_RUN ?= CI run of $(REVISION) on $(CI_DATE)
 CI_FOLDER ?= build/signoff/easematch
 WORD_FOLDER ?= build/signoff/word
 ARRAY_FOLDER ?= build/signoff/array
-datasheet-ci:
-	$(PYTHON) tools/plots.py "search=$(CI_FOLDER)/spec/search/tt:tt, $(CI_RUN)" \
+datasheet-ci: venv
+	$(VENV)/bin/python tools/plots.py "search=$(CI_FOLDER)/spec/search/tt:tt, $(CI_RUN)" \
 	  "retention=$(CI_FOLDER)/spec/retention/ss_cold_vdd_1.62_sample_1:ss_cold, 1.62 V, sample 1, $(CI_RUN)" \
 	  "margin=$(CI_FOLDER)/spec/mlmargin/ss_cold_sample_1:ss_cold, sample 1, $(CI_RUN)" \
 	  "wake=$(CI_FOLDER)/spec/wake/tt:tt, $(CI_RUN)"
-	$(PYTHON) tools/wake_period.py --params "$(CI_RUN)=$(CI_FOLDER)" --corner ss_cold \
+	$(VENV)/bin/python tools/wake_period.py --params "$(CI_RUN)=$(CI_FOLDER)" --corner ss_cold \
 	  --search "$(CI_RUN)=$(CI_FOLDER)" --anchor "$(CI_RUN)=$(CI_FOLDER)"
-	$(PYTHON) tools/datasheet.py "$(CI_RUN)=$(CI_FOLDER)" "$(CI_RUN), word=$(WORD_FOLDER)" \
+	$(VENV)/bin/python tools/datasheet.py "$(CI_RUN)=$(CI_FOLDER)" "$(CI_RUN), word=$(WORD_FOLDER)" \
 	  "$(CI_RUN), array=$(ARRAY_FOLDER)"
 
 clean:
