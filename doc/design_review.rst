@@ -517,8 +517,10 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
      - Minor
      - doc/model.md states that the clock, strobe and flag segments are block delays at the reference path's
        loads, 0.887 of 1.262 ns at tt and 1.391 of 1.939 ns at ss_cold, so the row sees the computed search line,
-       match line and MISS through about 30 % of the search time.
-     - doc/model.md, from the model bench of the CI run of daf7750.
+       match line and MISS through about 30 % of the search time. It also gives the row at tt with the MISS node
+       removed (8.8 %) and the stack current doubled (9.6 %), both passing.
+     - The model's notes: the segments of the CI run of daf7750, and a model bench at tt on revision 54a3383
+       rerun with those parameters scaled.
    * - Size notes that overstate their loads: WL "about 35 fF" against 26.3 to 28.2 fF extracted, PCH_N "about
        40 fF" against 23 to 34 fF.
      - Minor
