@@ -358,6 +358,10 @@ Newton alone, but the same two options reached its state sooner too.
 The two search runs ran side by side, and so did the two wake runs; alone at the same corner the search took 16.5
 minutes and the wake 6.7. The wake_early and sleep pairs ran at different times beside two or three other runs.
 Scaled by these ratios, the CI run of 3dabbac would have printed about 70 for search, 27 for wake, 21 for
-wake_early and 7 for wake_latched, 175 in all before the array's configuration. The latched wake bench keeps its 40 ns CLK high phase through the VDDP ramp, where the race between the input
+wake_early and 7 for wake_latched, 175 in all before the array's configuration.
+With both changes, wake_early ran at tt, ff_hot, sf_cold and fs_hot (11.9 core-minutes, two at a time) and
+wake_latched at ff_hot (3.4), and every row of both benches met at each corner: the strong-step peak 0.134 to
+0.836 mA and the lowest VDD 99.58 to 99.88 % of the supply, as in the CI run of daf7750. The search bench at trtol
+4 ran at ss_cold alone. The latched wake bench keeps its 40 ns CLK high phase through the VDDP ramp, where the race between the input
 latches and the ramp happens; once CLK first falls the latches hold real inputs, and the edges after it only
 count the sequencer's steps.
