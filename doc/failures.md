@@ -362,6 +362,8 @@ wake_early and 7 for wake_latched, 175 in all before the array's configuration.
 With both changes, wake_early ran at tt, ff_hot, sf_cold and fs_hot (11.9 core-minutes, two at a time) and
 wake_latched at ff_hot (3.4), and every row of both benches met at each corner: the strong-step peak 0.134 to
 0.836 mA and the lowest VDD 99.58 to 99.88 % of the supply, as in the CI run of daf7750. The search bench at trtol
-4 ran at ss_cold alone. The latched wake bench keeps its 40 ns CLK high phase through the VDDP ramp, where the race between the input
+4 also ran at ff_hot and tt: 256 flags, no cell changed, and search times of 1.2415 and 1.5783 ns against 1.229
+and 1.565 ns at trtol 2 in the CI run of daf7750, 1.0 % and 0.85 % later. The looser tolerance therefore moves the
+search time up by 0.7 to 1.0 %, toward the limit, while a tenth of the step moves it by 0.15 %. The latched wake bench keeps its 40 ns CLK high phase through the VDDP ramp, where the race between the input
 latches and the ramp happens; once CLK first falls the latches hold real inputs, and the edges after it only
 count the sequencer's steps.
