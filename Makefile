@@ -2,8 +2,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+VENV := build/venv
+VENV_PACKAGES := numpy matplotlib pytest
 
-.PHONY: all netlists schematics sequencer layout layout-plot sim test signoff undershoot crossings timing \
+.PHONY: all netlists schematics sequencer layout layout-plot venv sim test signoff undershoot crossings timing \
 	wake-period datasheet datasheet-ci flag-setup clean
 
 all: netlists sequencer layout
@@ -97,15 +99,27 @@ layout-plot: build/layout/tcam_word.gds build/layout/tcam_array.gds
 	klayout -zz -r layout/plot_word.py -rd gds=build/layout/tcam_array.gds -rd width=600 \
 	  -rd png=doc/plots/array_layout.png
 
+# PYTHON ENVIRONMENT
+# The tests and the benches' post scripts run in their own environment, made once, so that a machine whose
+# python3 lacks pytest or matplotlib needs nothing installed by hand. Its bin goes first on PATH for signoff,
+# whose post scripts call python3.
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check $(VENV_PACKAGES)
+	touch $@
+
 # RUNS
-sim: all
-	signoff sim signoff/easematch.toml search --corner tt
+sim: all venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/easematch.toml search --corner tt
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv sequencer
+	$(VENV)/bin/python -m pytest -q tests
 
-signoff: all
-	signoff run -j $$(( $$(nproc) < 4 ? $$(nproc) : 4 )) signoff/easematch.toml
+signoff: all venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $$(( $$(nproc) < 4 ? $$(nproc) : 4 )) signoff/easematch.toml
 
 # ANALYSIS OUTSIDE CI
 # The match line after a one-digit miss with the eight high search lines released together, then one by one.
@@ -137,17 +151,18 @@ timing: all
 # revision and date: MODEL_RUN gives the model its MODEL_CORNER parameters, SEARCH_RUN the search time and WAKE_RUN
 # the transistor wake-up that anchors it (all three build/signoff/easematch after CI).
 MODEL_CORNER ?= ss_cold
-wake-period:
-	$(PYTHON) tools/wake_period.py --params "$(MODEL_RUN)" --corner $(MODEL_CORNER) --search "$(SEARCH_RUN)" \
+wake-period: venv
+	$(VENV)/bin/python tools/wake_period.py --params "$(MODEL_RUN)" --corner $(MODEL_CORNER) --search "$(SEARCH_RUN)" \
 	  --anchor "$(WAKE_RUN)"
 
 # The datasheet's and the README's tables from signoff folders inside the project:
-# make datasheet RUNS="build/signoff/easematch build/signoff/word" RUN_NAME="run of abc1234". The tables name each
-# run by RUN_NAME and its folder's last part, never by its path.
+# make datasheet RUNS="build/signoff/easematch build/signoff/word build/signoff/array" RUN_NAME="run of abc1234".
+# The area needs the runs of the word and the array. The tables name each run by RUN_NAME and its folder's last
+# part, never by its path.
 REVISION := $(shell git rev-parse --short HEAD 2>/dev/null)
 RUN_NAME ?= run of $(REVISION)
-datasheet:
-	$(PYTHON) tools/datasheet.py $(foreach run,$(RUNS),"$(RUN_NAME), $(notdir $(run))=$(run)")
+datasheet: venv
+	$(VENV)/bin/python tools/datasheet.py $(foreach run,$(RUNS),"$(RUN_NAME), $(notdir $(run))=$(run)")
 
 # After CI, in a minute: the plots, the wake-up table and the tables of the datasheet and README from the CI run's
 # report folders. CI_RUN names the run in the tables by its revision and date, those of the checkout and today
@@ -156,14 +171,16 @@ CI_DATE ?= $(shell date -u +%Y-%m-%d)
 CI_RUN ?= CI run of $(REVISION) on $(CI_DATE)
 CI_FOLDER ?= build/signoff/easematch
 WORD_FOLDER ?= build/signoff/word
-datasheet-ci:
-	$(PYTHON) tools/plots.py "search=$(CI_FOLDER)/spec/search/tt:tt, $(CI_RUN)" \
+ARRAY_FOLDER ?= build/signoff/array
+datasheet-ci: venv
+	$(VENV)/bin/python tools/plots.py "search=$(CI_FOLDER)/spec/search/tt:tt, $(CI_RUN)" \
 	  "retention=$(CI_FOLDER)/spec/retention/ss_cold_vdd_1.62_sample_1:ss_cold, 1.62 V, sample 1, $(CI_RUN)" \
 	  "margin=$(CI_FOLDER)/spec/mlmargin/ss_cold_sample_1:ss_cold, sample 1, $(CI_RUN)" \
 	  "wake=$(CI_FOLDER)/spec/wake/tt:tt, $(CI_RUN)"
-	$(PYTHON) tools/wake_period.py --params "$(CI_RUN)=$(CI_FOLDER)" --corner ss_cold \
+	$(VENV)/bin/python tools/wake_period.py --params "$(CI_RUN)=$(CI_FOLDER)" --corner ss_cold \
 	  --search "$(CI_RUN)=$(CI_FOLDER)" --anchor "$(CI_RUN)=$(CI_FOLDER)"
-	$(PYTHON) tools/datasheet.py "$(CI_RUN)=$(CI_FOLDER)" "$(CI_RUN), word=$(WORD_FOLDER)"
+	$(VENV)/bin/python tools/datasheet.py "$(CI_RUN)=$(CI_FOLDER)" "$(CI_RUN), word=$(WORD_FOLDER)" \
+	  "$(CI_RUN), array=$(ARRAY_FOLDER)"
 
 clean:
 	rm -rf build

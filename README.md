@@ -154,6 +154,19 @@ every MATCH pin at 0 ns is the start of the search bench without an operating po
 while every other node starts at 0 V; the first edge comes at 10 ns, and the bench checks that no flag moves from
 there to the first search. The layout plot, doc/plots/word_layout.png, is drawn by `make layout-plot`.
 
+## Against Release 0.4
+
+The figures of Release 0.4 come from the CI run named beside each, and this release's from its own CI run, by
+`make datasheet-ci`. The area of the drawn cell, word and array is given below them.
+
+<!-- previous begin -->
+Filled in by tools/datasheet.py from the release's CI run.
+<!-- previous end -->
+
+<!-- area begin -->
+Filled in by tools/datasheet.py from the release's CI run.
+<!-- area end -->
+
 ## Compact cell
 
 Release 0.4 redraws the 8T cell compact under ordinary logic rules. Its devices are painted by the layout script:
@@ -179,7 +192,7 @@ replica's search line rose from 32 to 43 fF, since it was lighter than an extrac
 
 The search time rose by 17 ps at ss_cold, since the heavier replica search line moves the strobe later. The search
 energy fell by 0.32 pJ, with lighter match lines and wordlines outweighing the control-line wire estimates that
-this release adds (6.796 pJ with those estimates on the Release 0.3 cell, `signoff sim` of 2026-12-26). The
+this release adds (6.796 pJ with those estimates on the Release 0.3 cell, `signoff sim` on revision c8031c4). The
 power-down current is set by the same devices and did not move.
 
 ![The compact word and three mirrored words](doc/plots/word_stack_layout.png)
@@ -230,12 +243,20 @@ The tests of the measurement code and of the generators:
 
     make test
 
+Both commands set up what they use. The first one makes a virtual environment, build/venv, and installs numpy,
+matplotlib and pytest into it with pip (this needs python3-venv and access to the package index), so nothing
+beyond the tools below has to be installed by hand. `make sim` puts its bin first on PATH, since the benches' post
+scripts call python3, and `make test` runs pytest in it after building the sequencer's gate netlist, which its
+Icarus tests read. In a fresh clone with an empty HOME, `make test` took 32 s and passed 476 tests on revision
+0766485.
+
 `make all` builds the xschem netlists of the leaf cells, the sequencer's gate netlist, and the drawn word and the
-stack of three mirrored words (Magic, from layout/tcam_word.tcl, with their schematics for LVS) into build/. The tests need numpy, matplotlib and pytest.
-CI (`.ci/run`) updates apt and installs its packages, installs every Python package that the project imports into
-its own virtual environment (build/venv, first on PATH for the benches' post scripts too), runs `make test`, then
-`signoff run` on every configuration in signoff/, and prints the simulation core-minutes, signoff/pending and its
-wall time.
+stack of three mirrored words (Magic, from layout/tcam_word.tcl, with their schematics for LVS) into build/.
+CI (`.ci/run`) updates apt and installs its packages, makes the same environment with `make venv` (first on PATH
+for the benches' post scripts too), runs `make test`, then `signoff run` on every configuration in signoff/. At
+the end it prints the simulation core-minutes of every bench, a projection of the whole run on a two-core machine
+(the core-minutes over two, plus the steps that run on one core: install, build, tests, and the time within each
+sign-off in which no simulation ran), signoff/pending and its wall time.
 
 Outside CI:
 
@@ -244,7 +265,7 @@ Outside CI:
     make crossings       # the block benches at the crossings of the ranges, written to doc/crossings.md
     make timing          # setup, hold and CLK to MATCH at ss_cold and ff_hot, written to doc/timing.json
     make wake-period MODEL_RUN=... SEARCH_RUN=... WAKE_RUN=...   # the wake-up time against the CLK period
-    make datasheet RUNS="build/signoff/easematch build/signoff/word" RUN_NAME="run of abc1234"   # the tables
+    make datasheet RUNS="build/signoff/easematch build/signoff/word build/signoff/array" RUN_NAME="run of abc1234"
     make datasheet-ci    # after CI: plots, wake-up table and tables from its reports, named by revision and date
 
 The generated tables and plot notes name each run by its revision and the date of its files, never by a folder, and
@@ -255,9 +276,10 @@ always name a commit.
 about three hours of simulation on one core, so about an hour and a half on two cores. No other simulation should
 run beside CI.
 
-There are two sign-off configurations: signoff/easematch.toml for the macro, with the extracted word in every bench,
-and signoff/word.toml for the drawn word and a stack of three mirrored words (DRC, LVS, extraction and one bench on
-the word). The planted faults that CI applies to a copy are the patches in tests/faults/ (two circuits: the
+There are three sign-off configurations: signoff/easematch.toml for the macro, with the extracted word in every
+bench, signoff/word.toml for the drawn word and a stack of three mirrored words (DRC, LVS, extraction and one bench
+on the word), and signoff/array.toml for the drawn array (DRC, LVS, area and the replica lag of one write and one
+search). The planted faults that CI applies to a copy are the patches in tests/faults/ (two circuits: the
 search-line driver, which also moves the model's search-line segment, and the replica strobe path), tests/layout/
 (two slips in the layout script) and tests/logic/ (the sequencer, judged by its Icarus test and by the logic
 bench).
@@ -265,7 +287,7 @@ bench).
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice, xschem, Magic,
 Netgen, Yosys, Icarus Verilog and the OpenROAD flow scripts. The last line of `signoff run` gives the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which
-CI prints. A release is tested with `signoff run --release` on both configurations, which also fails on anything
+CI prints. A release is tested with `signoff run --release` on every configuration, which also fails on anything
 left in signoff/pending.
 
 ## Layout of the repository

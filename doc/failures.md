@@ -78,13 +78,15 @@ tenth of it, on 2026-12-25; its step stands where the tenth moved no figure by 1
 | word (ml_miss_fall), extracted word | ss_cold | 5 ps, 1 ps (the signoff sim deck rerun by hand with `.tran 5p 4n 0 1p`) | t_miss 0.37541, 0.37544 ns | 5 ps kept |
 | search, extracted word, trtol 7 | ss_cold | 0.5 ns, 50 ps | t_search 2.5110, 2.4825 ns (1.1%); 256 and 256 flags; 0 and 0 cells wrong | not kept: see Search time that followed the truncation tolerance |
 | search, extracted word, trtol 2 | ss_cold | 0.5 ns, 50 ps | t_search 2.4438, 2.4453 ns (0.06%); 256 and 256 flags; 0 and 0 cells wrong | 0.5 ns and trtol 2 kept |
+| search, extracted word, trtol 4 | ss_cold | 0.5 ns, 50 ps | t_search 2.4773, 2.4810 ns (0.15%); 256 and 256 flags; 0 and 0 cells wrong | 0.5 ns and trtol 4 kept, against 2.4600 ns with trtol 2 (0.7%) |
 | wake, extracted word | ss_cold | 200 ps, 20 ps | t_wake 69.338, 69.329 ns; t_sleep 72.546, 72.538 ns; clamp step 27.01, 27.07 uA (0.2%); peaks (1 ns mean) 0.1106, 0.1103 mA and 221.2, 219.3 uA (0.9%); lowest VDD 1.6182, 1.6175 V; 256 and 256 bits | 200 ps kept |
 | wake_early, extracted word | ss_cold | 200 ps, 20 ps | weak step 17.296, 17.288 ns; t_wake 38.936, 38.901 ns; strong-step peak (1 ns mean) 0.9665, 0.9726 mA (0.6%); lowest VDD 1.6179, 1.6171 V; write phase 0.448, 0.448 % of VDD; WE latch peak 0.502, 0.508 V (1.1%, a voltage that no row reads: 0.3% of VDD); 256 and 256 bits | 200 ps kept |
 | wake_latched, extracted word | ss_cold | 200 ps, 20 ps | t_wake 201.91, 201.90 ns; write phase 0.4466, 0.4479 % of VDD (0.3%); WE latch peak 1.1688, 1.1718 V (0.3%); strong-step peak 0.0633, 0.0629 mA (0.6%); lowest VDD 1.6179, 1.6176 V; 256 and 256 bits | 200 ps kept |
 | sleep, extracted word | ff_hot | 0.5 ns, 50 ps | i_sleep 0.37067, 0.37073 uA; from VDD 0.064792, 0.064845 uA (0.08%); through CLK 3.0588, 3.0588 fC a rising edge | 0.5 ns kept |
 | energy, extracted word | ss_cold | 0.5 ns, 50 ps | e_search 5.1338, 5.1707 pJ (0.7%); strobe span 69.983, 70.003 ns; no flag high | 0.5 ns kept |
 
-The wake pair ran power-down at 70 MHz; the wake deck now runs CLK at 100 MHz from the first search on, and the
+The trtol 4 pair and its trtol 2 reference ran later, on the circuits of ba147c3 with the deck's trtol set for
+each run (the cost notes below). The wake pair ran power-down at 70 MHz; the wake deck now runs CLK at 100 MHz from the first search on, and the
 early-wake pair, which then ran on to power-down at 100 MHz (WAKE falling at 60.5 ns), gave t_sleep 51.119 and
 51.104 ns at the two steps. The early and latched wake pairs ran on to power-down (WAKE falling at 60.5 and
 220.5 ns). Both decks now end one period after the first search; rerun so at 200 ps the same day, they gave the
@@ -325,3 +327,43 @@ every corner. signoff runs a row with samples at the typical corner unless its c
 daf7750 judged both at tt alone (30 samples each). The rows now list the five corners with 10 samples each, which
 keeps the bench's sample count where it was, and `signoff sim` at sf_cold and fs_hot gave at least 643.0 mV and
 774.3 mV.
+
+## Cost of the whole-macro benches
+The clean-clone CI run of 3dabbac printed 205.1 simulation core-minutes against 200: search 83.3, wake 31.7,
+wake_early 29.0, retention 20.1, mlmargin 17.2, wake_latched 10.7, and about 13 for the model with its fault,
+energy, sleep, logic and flow. Each whole-macro bench was then run at ss_cold (sleep at ff_hot, its one corner)
+with `signoff sim signoff/easematch.toml BENCH --corner ss_cold --out build/cost/NAME`, before and after each
+change, at most three at a time beside other simulations on the 8-core machine. The core time of each run is
+that of tools/core_minutes.py on its folder. Runs side by side slow each other down, so a pair that differs only
+in the change was run at the same time where the difference was small.
+
+The operating point of the powered-down macro took about two minutes of every wake run. The comment beside it said
+that the start near the settled VSSA let Newton converge without gmin stepping, but every log showed dynamic gmin
+stepping: ngspice first spent its 100 Newton iterations, then stepped gmin down by factors of up to 10, 275
+iterations and 109 s of analysis in all for a copy of the wake_early deck ended at 2 ps. The same copy with
+noopiter and gminfactor=100 took 141 iterations and 40 s, and gave the same state (VSSA and the
+nodes that sit at it 29 uV higher, every other printed node equal). noopiter alone gave the identical state in 137 iterations, gminfactor 1000 took 258,
+and 1000 Newton iterations in place of gmin stepping took 360. The sleep bench's operating point converges by
+Newton alone, but the same two options reached its state sooner too.
+
+| Bench | Change | Before (core-minutes) | After | Figures before and after |
+|---|---|---|---|---|
+| wake_early | operating point by dynamic gmin stepping at once, factor 100 | 3.8 | 2.7 | every figure within 0.01 % (VSSA at WAKE 0.331419 and 0.331448 V), 256 and 256 bits |
+| wake | the same | 6.9 | 5.8 | t_wake 69.354 ns and t_sleep 51.122 ns in both, clamp step 41.26 and 41.19 uA, 256 and 256 bits |
+| wake_latched | CLK at 100 MHz once the input latches have opened, 104 ns in place of 224 (1197 time points in place of 1804) | 5.5 | 4.8 | bits, write phase (0.4507 %), WE latch peak, early strobes and flags equal; the weak step and wake-up time follow the clock (60.3 and 81.9 ns) |
+| wake_latched | and its operating point as for wake_early | 4.8 | 3.8 | every figure within 0.01 % |
+| search | trtol 4 in place of 2 (5475 time points in place of 7210) | 17.8 | 14.9 | t_search 2.4600 and 2.4773 ns (0.7 %), 256 and 256 flags, 0 and 0 cells wrong, no glitch |
+| sleep, ff_hot | operating point as for wake_early | 2.2 | 1.7 | i_sleep 0.37075 and 0.37075 uA, VSSA 0.31682 and 0.31675 V |
+
+The two search runs ran side by side, and so did the two wake runs; alone at the same corner the search took 16.5
+minutes and the wake 6.7. The wake_early and sleep pairs ran at different times beside two or three other runs.
+Scaled by these ratios, the CI run of 3dabbac would have printed about 70 for search, 27 for wake, 21 for
+wake_early and 7 for wake_latched, 175 in all before the array's configuration.
+With both changes, wake_early ran at tt, ff_hot, sf_cold and fs_hot (11.9 core-minutes, two at a time) and
+wake_latched at ff_hot (3.4), and every row of both benches met at each corner: the strong-step peak 0.134 to
+0.836 mA and the lowest VDD 99.58 to 99.88 % of the supply, as in the CI run of daf7750. The search bench at trtol
+4 also ran at ff_hot and tt: 256 flags, no cell changed, and search times of 1.2415 and 1.5783 ns against 1.229
+and 1.565 ns at trtol 2 in the CI run of daf7750, 1.0 % and 0.85 % later. The looser tolerance therefore moves the
+search time up by 0.7 to 1.0 %, toward the limit, while a tenth of the step moves it by 0.15 %. The latched wake bench keeps its 40 ns CLK high phase through the VDDP ramp, where the race between the input
+latches and the ramp happens; once CLK first falls the latches hold real inputs, and the edges after it only
+count the sequencer's steps.

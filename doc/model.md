@@ -124,6 +124,13 @@ miss is seen.
 | Search time | 1.208 | 1.274 | 1.839 | 1.968 |
 | Error | 5.2% | | 6.5% | |
 
+Three of the segments are block delays measured at the reference path's own loads: CLK to EV, MISS to STROBE and
+STROBE to MATCH. Together they make up 0.825 of the 1.208 ns at tt and 1.290 of the 1.839 ns at ss_cold (68% and
+70%, with MATCH falling setting the search time there), and the agreement row sees them as measured. What the
+model computes from its equations, the search line, the match line and MISS, is 0.383 ns at tt and 0.549 ns at
+ss_cold, about 30% of the search time. A 15% error in the search time is therefore an error of about 50% in
+those segments, and the row cannot catch a smaller one.
+
 The search line is 11% short at tt and 15% at ss_cold. The driver's pull-up is taken with its gate at 0 V and ramped
 in over the NAND's fall to 10%, while the transistor's gate is still settling below that. The replica's match line
 is 13% short at both corners and its sense 15% and 27%. Seven of the replica's search lines now rise in every
@@ -144,7 +151,17 @@ transistor search:
 | c_ml doubled | 1.410 | 8.3% | 2.163 | 6.3% |
 
 Without a match line the row fails at both corners. Halving the stack current moves the search time by 158 ps at tt
-and 238 ps at ss_cold. With the Release 0.3 word (revision 0bb21c9) the same checks gave 22.9% and 22.6% without a
+and 238 ps at ss_cold. Faults that act only on the computed segments pass the row, as the share above leads one to
+expect. A model bench at tt on revision 54a3383 (`signoff sim signoff/easematch.toml model --corner tt`, the same
+parameters and transistor search as the CI run of daf7750 to four digits), rerun the same way, gave:
+
+| Parameters, tt | Model (ns) | Error |
+|---|---|---|
+| as measured | 1.262 | 3.1% |
+| no MISS node (c_miss times 1e-3) | 1.188 | 8.8% |
+| i_stack doubled | 1.177 | 9.6% |
+| c_ml times 1e-3 | 1.040 | 20.1% |
+ With the Release 0.3 word (revision 0bb21c9) the same checks gave 22.9% and 22.6% without a
 match line.
 
 ## Limits
