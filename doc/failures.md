@@ -367,3 +367,46 @@ and 1.565 ns at trtol 2 in the CI run of daf7750, 1.0 % and 0.85 % later. The lo
 search time up by 0.7 to 1.0 %, toward the limit, while a tenth of the step moves it by 0.15 %. The latched wake bench keeps its 40 ns CLK high phase through the VDDP ramp, where the race between the input
 latches and the ramp happens; once CLK first falls the latches hold real inputs, and the edges after it only
 count the sequencer's steps.
+
+## Dummy cell track vias too close in mirrored rows
+The first dummy column gave 56 met2.2 errors: the metal2 pads of the vias that tie its bit-line tracks to VSS sat
+0.12 um apart where mirrored neighbours met. The pads now reach the cell's VSS edge, so neighbours merge them.
+
+## Tie row's dummy device without its local interconnect
+The tie row's own dummy device was first drawn without the local interconnect that the dummy cell's device has,
+which gave li.5 and li.6 errors. Both now come from one drawing routine in layout/tcam_array.tcl.
+
+## One bit-line driver against 16 cells
+The first replica-lag bench wrote all 16 words at once. At ff_hot the cells pulled the high bit line down to
+0.13 V, and no word stored digit 7. The post script's check of the cells on the rising lines caught it, and the
+bench now writes four words at a time in four 0.6 ns slots.
+
+## Tie row's upper VSS rail floating alone
+The tie row's upper VSS rail was joined to the lower one only through the array's straps, so the cell on its own
+had two VSS nets. It is now joined to the lower rail inside the cell, at the sense end.
+
+## Replica-lag bench over its budget
+The first replica-lag bench took 53 s a run, 6.2 core-minutes for its three corners and its fault. Starting the
+write earlier, searching at 3 ns, stopping at 4.1 ns and a 25 ps maximum step brought it to 3.4 core-minutes,
+with figures moved by under 1 ps and 0.4 %.
+
+## Replica that fired ahead of a real miss
+The replica of Release 0.4 sat on grounded search lines, with an estimated 43 fF on its one rising line and
+strobe_delay alone on its MISS. Measured on the one-word bench (mlmargin, 10 samples at each corner) on the
+circuits of ba147c3, its strobe led the one-digit-miss MISS by 172.2 to 315.7 ps. The replica that tracks a real
+miss, on the array's lines of digits 1 to 7 with the dummy column and a flag's input on its MISS, gave 201.8 to
+366.3 ps before strobe_delay was changed, so the old replica fired 25 to 50 ps earlier than one that tracks. Its
+seven rising lines lift its match line as they lift a real miss word's, and the flag input slows its MISS.
+
+## Strobe margin longer than the lead needs
+With the tracking replica, the strobe at ss_cold led the latest one-digit-miss MISS by 366 ps against a bound of
+110.5 ps (the flag register's setup at ss_cold plus 50 ps), so a quarter of a nanosecond of the search time was
+spent on margin that the tracking replica no longer needs. Shortening MN1 of strobe_delay saved only 12 ps, and
+shortening both of its long devices left ff_hot at 155 ps without mismatch. MP2 is now minimum length, and the
+search time at ss_cold fell from 2.460 to 2.392 ns.
+
+## Fault patches that stopped applying again
+Both circuit fault patches failed to apply once match_timing had been rewritten around the tracking replica and
+the search-line driver's size note had changed inside the context of its patch. Both were made again against the
+new files and checked with `git apply --check` before the faults were rerun on patched copies. The replica fault
+was made a third time once the wire estimates of the dummy column and the tie row had left match_timing.
