@@ -478,9 +478,11 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
        line was at 9 mV (ss_cold) and 145 mV (fs_hot), so the margins were the trip voltage itself, and the
        strobe came 0.36 ns (ss_cold) and 0.23 ns (fs_hot) after the miss word's MISS.
      - Serious
-     - An own row on the strobe's lead in time over the latest one-digit-miss MISS (mlmargin.t_strobe_lead_ps)
+     - An own row on the strobe's lead in time over the latest one-digit-miss MISS (strobe_lead, mlmargin.strobe_lead_ps)
        at every corner under mismatch, on the one-word bench with its miss line loaded as the heaviest array
-       line. Its bound is the flag register's setup time measured alone at ss_cold, plus 50 ps.
+       line. Its bound is the flag register's setup time measured alone at ss_cold, plus 50 ps: 60.5 ps for a
+       falling MISS (make flag-setup on revision b10146a), so 110.5 ps. strobe_delay's second stage was then
+       shortened, since the tracking replica left 366 ps of lead at ss_cold.
      - mlmargin at every corner with samples (RELEASE_CI_RUN).
    * - The drawn array as planned relied on nets that only LVS's joined list connects: VSSA is a rail inside each
        row with its pin at the left end, VDD and VDDP meet only at a pair's shared edge, and PCH_N is a stub
@@ -489,7 +491,9 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
      - Serious
      - The array script draws the straps: VSS and VSSA at the row ends, joined to the foot's VSS and the footer's
        VSSA, VDD at the row ends, VDDP and PCH_N over the sense column. signoff/array.toml joins no net, and the
-       array's layout fault is one strap via left out, which LVS must catch.
+       array's layout fault is one strap via left out, which LVS must catch. The VSS, VSSA and VDD straps run on
+       metal2 in a 2 um column between the dummy column and digit 0, because the words' VSSA and VDD rails could
+       not cross the dummy cell's own stubs to reach a column beyond it.
      - array.toml: DRC, LVS and the strap fault (RELEASE_CI_RUN).
    * - CI had no room for the array: 196.2 simulation core-minutes in the CI run of daf7750 and 205.1 in that of
        3dabbac against 200, and the .ci/run comment still quoted 196.2. A two-core machine would not finish in
@@ -516,11 +520,11 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
        10.54 % (ss_cold), with i_stack doubled at 9.59 % and 10.93 %.
      - Minor
      - doc/model.md states that the clock, strobe and flag segments are block delays at the reference path's
-       loads, 0.887 of 1.262 ns at tt and 1.391 of 1.939 ns at ss_cold, so the row sees the computed search line,
+       loads, 0.825 of 1.208 ns at tt and 1.290 of 1.839 ns at ss_cold, so the row sees the computed search line,
        match line and MISS through about 30 % of the search time. It also gives the row at tt with the MISS node
        removed (8.8 %) and the stack current doubled (9.6 %), both passing.
-     - The model's notes: the segments of the CI run of daf7750, and a model bench at tt on revision 54a3383
-       rerun with those parameters scaled.
+     - The model's notes: the segments of the model bench on revision 2960a38, and a model bench at tt on
+       revision 54a3383 rerun with its parameters scaled.
    * - Size notes that overstate their loads: WL "about 35 fF" against 26.3 to 28.2 fF extracted, PCH_N "about
        40 fF" against 23 to 34 fF.
      - Minor
@@ -543,8 +547,8 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
    * - The replica fault's comment in the configuration claimed that the fault also fails ml_margin_miss in 4 of
        30 samples, a figure of the Release 0.3 cell, and gave 4.9 % where doc/model.md gives 5.1 %.
      - Minor
-     - The comment gives what the compact word shows: the patched copy of 3dabbac at -64.5 mV one-digit miss
-       margin without mismatch, and 5.1 %.
+     - The comment claims only what a run of the present replica shows: 2 wrong flags in the model bench's
+       transistor search at ss_cold on a patched copy of revision 9dba692.
      - The configuration's comment. Documents only.
    * - The design review table still said that doc/timing.json came from a tree that was never committed and
        that ``make timing`` was not yet run, while it names e23fa2d, a commit.
@@ -620,8 +624,9 @@ array.
    * - CI was over both bounds before the array: 205.1 core-minutes and 102.6 minutes projected for two cores,
        and a lag bench that writes 16 words at 10 ns a cycle would add about 20 more.
      - Serious
-     - One write with all wordlines high and one search in the lag row, and a budget table rebased on the
-       measured run, bench by bench, at 183.5.
+     - One write and one search in the lag row, and a budget table rebased on the measured run, bench by bench,
+       at 183.5. One bit-line driver cannot write 16 cells at once (at ff_hot the cells pulled its high line to
+       0.13 V), so the write runs in four 0.6 ns slots of four wordlines each.
      - The core-minute table and projection of RELEASE_CI_RUN.
    * - The strap list left out VSS. The word's VSS is a bottom-edge rail with its pin at the row end, and the
        stack's extraction has two VSS nodes that word.toml joins by name.
