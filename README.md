@@ -250,8 +250,9 @@ scripts call python3, and `make test` runs pytest in it after building the seque
 Icarus tests read. In a fresh clone with an empty HOME, `make test` took 32 s and passed 476 tests on revision
 0766485.
 
-`make all` builds the xschem netlists of the leaf cells, the sequencer's gate netlist, and the drawn word and the
-stack of three mirrored words (Magic, from layout/tcam_word.tcl, with their schematics for LVS) into build/.
+`make all` builds the xschem netlists of the leaf cells, the sequencer's gate netlist, the drawn word and the
+stack of three mirrored words (Magic, from layout/tcam_word.tcl), and the dummy cell, the tie row and the whole
+array (from layout/tcam_array.tcl), each with its schematic for LVS, into build/.
 CI (`.ci/run`) updates apt and installs its packages, makes the same environment with `make venv` (first on PATH
 for the benches' post scripts too), runs `make test`, then `signoff run` on every configuration in signoff/. At
 the end it prints the simulation core-minutes of every bench, a projection of the whole run on a two-core machine
@@ -260,7 +261,8 @@ sign-off in which no simulation ran), signoff/pending and its wall time.
 
 Outside CI:
 
-    make layout-plot     # redraws doc/plots/word_layout.png and word_stack_layout.png from the drawn word and stack
+    make layout-plot     # redraws the plots of the drawn word, the three-word stack and the array
+    make flag-setup      # the flag register's setup time at ss_cold, which bounds the strobe-lead row
     make undershoot      # the match-line undershoot analysis of the design review
     make crossings       # the block benches at the crossings of the ranges, written to doc/crossings.md
     make timing          # setup, hold and CLK to MATCH at ss_cold and ff_hot, written to doc/timing.json
@@ -296,12 +298,12 @@ left in signoff/pending.
 |---|---|
 | cells/ | leaf cells: xschem schematics and the scripts that type them out |
 | spice/ | the SPICE levels above the leaves; tcam_words, tcam_core and input_stage are typed out by scripts |
-| layout/ | the Magic script of the drawn cell, word and three-word stack, and the script of their plots |
+| layout/ | the Magic scripts of the drawn cell, word and three-word stack (tcam_word.tcl) and of the dummy cell, tie row and array (tcam_array.tcl), and the script of their plots |
 | rtl/ | the wake-up sequencer in SystemVerilog, and the real-number model of the macro (rtl/model) |
 | benches/ | ngspice decks, one for each bench of the configuration, and their shared includes (macro.sp with its drivers and loads, the start states, and the stored patterns typed out by tools/gen_patterns.py); benches/analysis holds the configurations and benches that CI does not run (undershoot, timing, the model's wake-up bench) |
 | easematch/ | measurement code read by the benches' post scripts, and the command benches (retention, model, logic, flow) |
 | flow/ | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
 | tools/ | generators and the synthesis script |
 | tests/ | pytest tests, and the planted faults (faults/, layout/, logic/) |
-| signoff/ | the sign-off configurations (easematch.toml, word.toml), the locked limits, the pending list, and crossings/ for make crossings |
+| signoff/ | the sign-off configurations (easematch.toml, word.toml, array.toml), the locked limits, the pending list, and crossings/ for make crossings |
 | doc/ | the datasheet, the design review table, the notes on design failures, the crossings table, the timing and wake-up figures behind the datasheet (timing.json, wake_period.json), and the plots of the results |
