@@ -43,7 +43,7 @@ layout: build/layout/tcam_word.gds build/layout/tcam_word.spice build/layout/tca
 	build/layout/tcam_array.gds build/layout/tcam_dummy.spice build/layout/tcam_tie.spice build/layout/tcam_array.spice
 
 # Magic reloads any .mag left in its folder, so every run starts from an empty one.
-build/layout/tcam_word.gds: layout/tcam_word.tcl
+build/layout/tcam_word.gds: layout/tcam_word.tcl layout/paint.tcl
 	rm -rf build/layout/magic && mkdir -p build/layout/magic
 	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/tcam_word.tcl \
 	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
@@ -69,7 +69,7 @@ build/layout/tcam_word_stack.spice: $(WORD_SCHEMATIC) spice/tcam_word_stack.sp
 # The array script loads the word's cells from their own run, in a folder of its own.
 ARRAY_CELLS := tcam_dummy tcam_tie tcam_array
 
-build/layout/tcam_array.gds: layout/tcam_array.tcl build/layout/tcam_word.gds
+build/layout/tcam_array.gds: layout/tcam_array.tcl layout/paint.tcl build/layout/tcam_word.gds
 	rm -rf build/layout/array && mkdir -p build/layout/array
 	cp build/layout/magic/tcam_cell8t.mag build/layout/magic/ml_sense.mag build/layout/magic/tcam_word.mag \
 	  build/layout/array/

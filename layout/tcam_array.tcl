@@ -1,44 +1,11 @@
-drc off
-snap internal
-
-proc report {} {
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "DRC [cellname list self] [drc list count total]"
-    foreach {rule boxes} [drc listall why] {
-        set first [lindex $boxes 0]
-        puts "DRC $rule: [llength $boxes], first at [expr {[lindex $first 0] / 200.0}] [expr {[lindex $first 1] / 200.0}] um"
-    }
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc cut {type x y} {
-    rect $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc cuts {type x y1 y2} {
-    for {set y $y1} {$y + 0.17 <= $y2 + 1e-6} {set y [expr {$y + 0.34}]} {
-        cut $type $x [expr {$y + 0.085}]
-    }
-}
+# Magic runs this file from the build folder, so the shared procedures are found beside it.
+source [file join [file dirname [info script]] paint.tcl]
 
 # Via from metal1 to metal2 with the pads that both layers need
 proc via {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 set pitch 2.52

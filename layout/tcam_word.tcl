@@ -1,34 +1,5 @@
-drc off
-snap internal
-
-proc report {} {
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "DRC [cellname list self] [drc list count total]"
-    foreach {rule boxes} [drc listall why] {
-        set first [lindex $boxes 0]
-        puts "DRC $rule: [llength $boxes], first at [expr {[lindex $first 0] / 200.0}] [expr {[lindex $first 1] / 200.0}] um"
-    }
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# A contact cut of 0.17 um centred at x, y, which Magic draws on both layers that it joins
-proc cut {type x y} {
-    rect $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# Contacts at 0.34 um pitch along y, from y1 up while they fit below y2.
-proc cuts {type x y1 y2} {
-    for {set y $y1} {$y + 0.17 <= $y2 + 1e-6} {set y [expr {$y + 0.34}]} {
-        cut $type $x [expr {$y + 0.085}]
-    }
-}
+# Magic runs this file from the build folder, so the shared procedures are found beside it.
+source [file join [file dirname [info script]] paint.tcl]
 
 # 8T CELL
 # The devices are painted as diffusion, poly and contacts. The column pitch is set by the latch's diffusion strip
@@ -244,12 +215,6 @@ set end [expr {16 * $pitch}]
 getcell ml_sense child 0 0 parent ${end}um 0
 identify sense
 
-# port pads, painted in the top cell under their labels
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
 # Word ports at the row's two ends. A word placed in a stack has its own rows, and the middle one is flipped.
 proc rails {suffix {place 0}} {
     global row end
