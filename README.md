@@ -143,7 +143,7 @@ alone, because a row with samples runs at the typical corner unless its corners 
 lists the five corners with 10 samples each, and no CI run has covered that yet; `signoff sim` at sf_cold and
 fs_hot gave at least 643.0 mV and 774.3 mV (doc/failures.md).
 
-The crossings of the supply, temperature and MIM ranges are in doc/crossings.md (outside CI, revision e23fa2d, with the compact word; every row met).
+The crossings of the supply, temperature and MIM ranges are in doc/crossings.md (outside CI, revision d5641e5, with the extracted word, dummy cell and tie row; every row met).
 
 ![Search bench at tt: CLK and four of the sixteen MATCH pins](doc/plots/search.png)
 

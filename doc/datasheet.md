@@ -357,16 +357,18 @@ where the transistor wake bench leaves more than 10 ns of margin at every corner
 The block benches were run once, outside CI, at the crossings of the supply, temperature and MIM ranges that the
 corners leave out: slow and cold, fast and hot, and slow and hot at 1.62 V, fast and cold at 1.98 V, the skewed
 processes at the opposite temperature, and the MIM and resistors against the transistors. The crossings report
-(`make crossings`) was made on revision e23fa2d, with the compact word. Every crossing met every row of the sleep,
-mlmargin (30 samples), wake and retention (10 samples) benches, and the search bench, run at the two crossings with
-the latest strobe, met its rows too. The tightest figures were:
+(`make crossings`) was made on revision d5641e5, whose circuits are this release's, with the extracted word,
+dummy cell and tie row. Every crossing met every row of the sleep, mlmargin (30 samples), wake and retention
+(10 samples) benches, and the search bench, run at the two crossings with the latest strobe, met its rows too.
+The tightest figures were:
 
 | Figure | Crossing | Value | Limit |
 |---|---|---|---|
-| search time | ss, -40 C, 1.62 V | 2.460 ns | at most 5 ns |
-| wake-up time | ss, -40 C, 1.62 V (and with MIM and resistors low) | 69.35 ns | at most 80 ns |
-| match margin, all digits matching | fs, -40 C, 1.62 V | 703.5 mV | at least 100 mV |
-| match margin, one digit mismatched | sf, 85 C, 1.62 V | 695.0 mV | at least 100 mV |
+| search time | ss, -40 C, 1.62 V | 2.421 ns | at most 5 ns |
+| wake-up time | ss, -40 C, 1.62 V (and with MIM and resistors low) | 69.31 ns | at most 80 ns |
+| match margin, all digits matching | fs, -40 C, 1.62 V | 694.5 mV | at least 100 mV |
+| match margin, one digit mismatched | sf, 85 C, 1.62 V | 689.4 mV | at least 100 mV |
+| strobe lead over a one-digit-miss MISS | ff, -40 C, 1.98 V | 145.7 ps | at least 110.5 ps |
 | retention SNM, mean less four sigma | sf, 85 C, 1.62 V | 445.5 mV | at least 60 mV |
 | power-down current | ff, 85 C, 1.98 V, MIM and resistors high | 0.371 uA | at most 3 uA |
 | power-down steps | ss, -40 C, 1.62 V | 51.12 ns | at most 60 ns |
