@@ -425,9 +425,8 @@ Review of Release 0.4
 ---------------------
 
 The review of Release 0.4 read the tree at 3dabbac, ran a clean clone of it as CI has it, and ran one-word decks of
-the extracted word on copies. Its seven serious and eight lesser findings are below. The replica, the strobe-lead
-row and the drawn array are built to the plan in the architecture's section on the compact cell and the drawn
-array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the release's final CI run.
+the extracted word on copies. Its seven serious and eight lesser findings are below, each with its fix as built.
+The CI run of 46bba63 is the release's clean-clone run of .ci/run, beside the shared folder as CI has it.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +451,7 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
        carries a flag-sized gate that STROBE does not clock, beside strobe_delay. The 43 fF estimate is gone,
        and strobe_delay's margin is derived again.
      - array.toml: the replica-lag row at ss_cold, sf_cold and ff_hot and its planted dummy column without gates
-       (RELEASE_CI_RUN); the strobe-lead row below.
+       (CI run of 46bba63); the strobe-lead row below.
    * - A dummy column of lone read-stack gates would be lighter than an array line. Of the 1.35 fF of wire that
        each word adds to a search line, 0.42 fF is coupling to the neighbouring bit lines and 0.21 fF to ML,
        which lone gates lack (about 36 against 39 fF). The plan also left the array's data unstated: with the
@@ -463,7 +462,7 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
        or WL. A line's load is the charge through a 0 V source at its foot from EV at 50 % to the line at 90 %,
        and the lag row prints it for the dummy line and every rising array line. In that row every array word
        mismatches on the driven digit, a line that runs on (for example SLB7), with its data device on.
-     - array.toml, replica-lag row and its printed loads (RELEASE_CI_RUN).
+     - array.toml, replica-lag row and its printed loads (CI run of 46bba63).
    * - The committed tables were not the release's. README and datasheet came from the CI run of daf7750, where
        ml_margin_match_all and ml_margin_miss_all ran at tt alone, while the release's configuration judges them
        at five corners (774.3 mV at fs_hot and 643.0 mV at sf_cold in the CI run of 3dabbac). The datasheet named
@@ -473,7 +472,7 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
        circuits, benches and configuration are the release's, and the prose names that run alone. The generator
        now stops when a row was judged at other corners than its configuration names, so a table can no longer
        hold a row at fewer corners than it is configured for.
-     - ``make datasheet-ci`` on RELEASE_CI_RUN. ``make test``: test_rows_at_fewer_corners_than_configured_fail.
+     - ``make datasheet-ci`` on CI run of 46bba63. ``make test``: test_rows_at_fewer_corners_than_configured_fail.
    * - The miss-margin rows were saturated and could not see the strobe move. At the strobe the missed match
        line was at 9 mV (ss_cold) and 145 mV (fs_hot), so the margins were the trip voltage itself, and the
        strobe came 0.36 ns (ss_cold) and 0.23 ns (fs_hot) after the miss word's MISS.
@@ -483,7 +482,7 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
        line. Its bound is the flag register's setup time measured alone at ss_cold, plus 50 ps: 60.5 ps for a
        falling MISS (make flag-setup on revision b10146a), so 110.5 ps. strobe_delay's second stage was then
        shortened, since the tracking replica left 366 ps of lead at ss_cold.
-     - mlmargin at every corner with samples (RELEASE_CI_RUN).
+     - mlmargin at every corner with samples (CI run of 46bba63).
    * - The drawn array as planned relied on nets that only LVS's joined list connects: VSSA is a rail inside each
        row with its pin at the left end, VDD and VDDP meet only at a pair's shared edge, and PCH_N is a stub
        inside each ml_sense. An array judged with the word's joined list would pass LVS with one word's VSSA
@@ -494,7 +493,7 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
        array's layout fault is one strap via left out, which LVS must catch. The VSS, VSSA and VDD straps run on
        metal2 in a 2 um column between the dummy column and digit 0, because the words' VSSA and VDD rails could
        not cross the dummy cell's own stubs to reach a column beyond it.
-     - array.toml: DRC, LVS and the strap fault (RELEASE_CI_RUN).
+     - array.toml: DRC, LVS and the strap fault (CI run of 46bba63).
    * - CI had no room for the array: 196.2 simulation core-minutes in the CI run of daf7750 and 205.1 in that of
        3dabbac against 200, and the .ci/run comment still quoted 196.2. A two-core machine would not finish in
        CI's 120 minutes.
@@ -506,7 +505,7 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
        notes on design failures, Cost of the whole-macro benches). .ci/run prints a projection for two cores:
        the core-minutes over two, plus its serial steps and the time within each sign-off in which no
        simulation ran (tools/core_minutes.py). Its comment on cost names the run that its figures come from.
-     - The core-minute table and the two-core projection of RELEASE_CI_RUN. ``make test``:
+     - The core-minute table and the two-core projection of CI run of 46bba63. ``make test``:
        tests/test_core_minutes.py.
    * - The README's test command failed on a fresh machine: with an empty HOME, ``make test`` ran the machine's
        python3, which has numpy but no pytest or matplotlib ("No module named pytest", exit 2).
@@ -536,14 +535,14 @@ array, and their rows give the fix as the plan states it. RELEASE_CI_RUN is the 
      - The datasheet gives the word's pitch area from the layout script's settings beside its bounding box, and
        the array's drawn area (tcam_array.area_um2 of the array's run, which the generator requires) in place of
        17 words.
-     - ``make test``: the area tests of tests/test_datasheet.py. ``make datasheet-ci`` on RELEASE_CI_RUN.
+     - ``make test``: the area tests of tests/test_datasheet.py. ``make datasheet-ci`` on CI run of 46bba63.
    * - d carries 35 to 55 % more capacitance than db, since its local-interconnect wire runs 2 um down to the
        data gate under ML, VSSA and WL.
      - Minor
      - No change, since no failing case was found: the write phase lasts the CLK high time, at least 4 ns by the
        pin table. The search bench writes with 5 and 6 ns high times at every corner. No run writes with exactly
        4 ns.
-     - search at every corner (function, search_cells_kept), RELEASE_CI_RUN.
+     - search at every corner (function, search_cells_kept), CI run of 46bba63.
    * - The replica fault's comment in the configuration claimed that the fault also fails ml_margin_miss in 4 of
        30 samples, a figure of the Release 0.3 cell, and gave 4.9 % where doc/model.md gives 5.1 %.
      - Minor
@@ -590,46 +589,46 @@ array.
      - Serious
      - The row is one real search of all 16 lines and the dummy line from one key through identical drivers, and
        the replica's digits 1 to 7 sit on the array's own lines.
-     - array.toml, replica-lag row (RELEASE_CI_RUN).
+     - array.toml, replica-lag row (CI run of 46bba63).
    * - Lone dummy gates are lighter than an array line, since they lack the 0.42 fF of bit-line and 0.21 fF of ML
        coupling of each word's search-line wire (about 36 against 39 fF).
      - Serious
      - The dummy cell keeps the column's surroundings, the bound is on extracted totals printed by the row, and
        the array's data on the driven digit is stated (data devices on).
-     - array.toml, replica-lag row and its printed loads (RELEASE_CI_RUN).
+     - array.toml, replica-lag row and its printed loads (CI run of 46bba63).
    * - CI had no room: 196.2 and 205.1 core-minutes printed against 200.
      - Serious
      - Cheaper benches make room, never a cut row, corner, sample or fault, and .ci/run projects a two-core
        machine.
-     - The core-minute table and projection of RELEASE_CI_RUN.
+     - The core-minute table and projection of CI run of 46bba63.
    * - The array's layout fault repeated the stack's, and a missing strap went unseen, since VSSA, VDD, VDDP and
        PCH_N are islands joined only by LVS's list.
      - Serious
      - The array draws its straps, joins nothing, and its layout fault is one strap via left out.
-     - array.toml: LVS and the strap fault (RELEASE_CI_RUN).
+     - array.toml: LVS and the strap fault (CI run of 46bba63).
    * - The lag row read the two lightest lines. The array's digit-0 lines stop at the tie row, while the 14 others
        carry a 17th word and the tie row's run (about 2 fF, 8 ps at 4.0 ps/fF), so a row that missed on digit 0
        let a light dummy column through.
      - Serious
      - The row's miss is on a line that runs on (for example SLB7), the dummy line is bounded against the
        heaviest such line, and the model, mlmargin and the size notes count 17 words there.
-     - array.toml, replica-lag row (RELEASE_CI_RUN); mlmargin's loads.
+     - array.toml, replica-lag row (CI run of 46bba63); mlmargin's loads.
    * - The dummy bound could not be measured, and the guessed dummy conducted. "Extracted totals" mixed static
        capacitance with device state, and a dummy stack with its drain on a high rail is 5 % light a cell and
        draws about 20 pJ a search through 16 stacks.
      - Serious
      - Drain and source of the dummy device on VSS. A line's load is the charge through a 0 V source at its
        foot from EV at 50 % to the line at 90 %, printed by the row for the dummy line and every rising line.
-     - array.toml, replica-lag row (RELEASE_CI_RUN); search_energy at tt.
+     - array.toml, replica-lag row (CI run of 46bba63); search_energy at tt.
    * - CI was over both bounds before the array: 205.1 core-minutes and 102.6 minutes projected for two cores,
        and a lag bench that writes 16 words at 10 ns a cycle would add about 20 more.
      - Serious
      - One write and one search in the lag row, and a budget table rebased on the measured run, bench by bench,
        at 183.5. One bit-line driver cannot write 16 cells at once (at ff_hot the cells pulled its high line to
        0.13 V), so the write runs in four 0.6 ns slots of four wordlines each.
-     - The core-minute table and projection of RELEASE_CI_RUN.
+     - The core-minute table and projection of CI run of 46bba63.
    * - The strap list left out VSS. The word's VSS is a bottom-edge rail with its pin at the row end, and the
        stack's extraction has two VSS nodes that word.toml joins by name.
      - Serious
      - VSS straps at the row ends, joined to the foot's VSS.
-     - array.toml: LVS (RELEASE_CI_RUN).
+     - array.toml: LVS (CI run of 46bba63).

@@ -197,6 +197,43 @@ power-down current is set by the same devices and did not move.
 
 ![The compact word and three mirrored words](doc/plots/word_stack_layout.png)
 
+## Drawn array
+
+Release 0.5 draws the whole array as one block (layout/tcam_array.tcl, `make layout`). The 16 words stand in eight
+mirrored pairs from the foot, where the drivers sit. A dummy column runs beside digit 0, one dummy cell a row, then
+the tie row and the replica word, an unchanged tcam_word, at the far end. The script draws every strap that makes
+the rows one circuit: VSS, VSSA and VDD on metal2 at the row ends, VDDP and PCH_N on metal2 over the sense column.
+signoff/array.toml joins no net by name, so a missing strap is an LVS error.
+
+The three row-end straps run in a 2 um column between the dummy column and digit 0. The words' VSSA and VDD rails
+could not cross the dummy cell's own stubs to reach a column beyond it, so the dummy column stands 2 um from digit
+0 instead of touching it.
+
+- The dummy cell keeps the surroundings of an array column. Its line is metal2 at the column's spacing, between
+  bit-line tracks tied to VSS, and it crosses a VSS stub of its own at every rail height. Its one device is the
+  cell's search device with drain and source on VSS, so it loads the line like a conducting read stack and draws
+  no current while evaluating.
+- The tie row stops every bit-line column and the array's two digit-0 search lines. The 14 lines of digits 1 to 7
+  run on through it into the replica row, the dummy line turns there on metal1 into the replica's SL0, and the
+  replica's bit lines, SLB0 and wordline are tied to VDDP or VSS. One more dummy device sits on the dummy line.
+- The replica stores 0 in digit 0 and X in digits 1 to 7. Seven of its lines rise in every search as a matching
+  word's do, and its cell A on the dummy line misses. Its MISS drives strobe_delay and the input of a flag register
+  that no strobe clocks, as an array MISS drives its flag.
+
+The macro's benches keep the word as their leaf. match_timing places the replica word, 16 dummy cells and the tie
+row, each from its own extraction, so the storage-node names stay the word's. The lines of digits 1 to 7 carry 17
+words and the tie row's run, and the lines of digit 0 carry 16.
+
+The array's configuration has one bench, the replica lag. It writes every word with the same data through the
+wordlines and bit lines, four words at a time, since one bit-line driver cannot write 16 cells at once (at ff_hot
+the cells pulled its high line down to 0.13 V). Then it searches once with a key on which every word misses on
+SLB7 alone, a line that runs on into the replica row, with its data device on. All 16 array lines and the dummy
+line are driven through identical sl_driver cells, each through a 0 V source that measures its charge.
+
+<!-- array figures -->
+
+![The drawn array: 16 words in mirrored pairs, the dummy column and straps at the left, the tie row and the replica at the top](doc/plots/array_layout.png)
+
 ## Pins
 
 | Pin | Direction | Function |
