@@ -272,8 +272,10 @@ The dummy line's 2 % margin stands for the wire resistance that a capacitance-on
 4.5 um metal1 jog and two vias more than an array line come to about 11 ohm, near 1 % of the driver's output
 resistance (an estimate from the kit's sheet and via resistances, not a run). The replica's strobe now leads the
 latest one-digit-miss MISS by at least 158.1 ps over every corner and sample (strobe_lead, bound 110.5 ps, the
-flag register's setup of 60.5 ps at ss_cold plus 50 ps), against 172.2 ps with the Release 0.4 replica once
-strobe_delay's second stage was shortened (the notes on design failures give why).
+flag register's setup of 60.5 ps at ss_cold plus 50 ps). With the Release 0.4 replica the lead was at least
+172.2 ps. The tracking replica alone lengthened the lead by 25 to 50 ps, more than the bound needs, so
+strobe_delay's second stage was shortened to minimum length, and the search time at ss_cold fell from 2.460 to
+2.421 ns (the notes on design failures give the runs).
 
 ![The drawn array: 16 words in mirrored pairs, the dummy column and straps at the left, the tie row and the replica at the top](doc/plots/array_layout.png)
 
