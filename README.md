@@ -205,7 +205,8 @@ edges, and ml_sense's VDDP well reaches the row edge, so the wells of two mirror
 changed. The model bench measures the match line over its swing at 29.1 fF at tt (CI run of daf7750), against
 36.7 fF with the Release 0.3 word (revision 0bb21c9). Magic's extraction of the word gives 14.5 fF of wordline wire
 against 24.1 fF, and 1.35 fF of wire for a search line across one word against 1.39 fF. The estimated load on the
-replica's search line rose from 32 to 43 fF, since it was lighter than an extracted array line.
+replica's search line rose from 32 to 43 fF, since it was lighter than an extracted array line. Release 0.5
+replaces that estimate with a replica on the array's own lines and a drawn dummy column (Drawn array, below).
 
 | | Release 0.3 cell | Release 0.4 compact cell |
 |---|---|---|
