@@ -145,16 +145,6 @@ def test_miss_that_never_rises_or_rises_twice_fails():
         margin.strobe_lead(glitch)
 
 
-def test_lead_without_the_miss_vector_fails(tmp_path, monkeypatch):
-    search = search_waves()
-    del search.columns["v(miss_miss)"]
-    write(tmp_path / margin.SEARCH_FILE, search)
-    write(tmp_path / margin.TRIP_FILE, trip_waves())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(waves.WaveError):
-        margin.main()
-
-
 # FLAG SETUP
 PS = 1e-12
 
@@ -268,9 +258,10 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
         margin.main()
 
 
-def test_missing_vector_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("vector", ["v(ml_miss)", "v(miss_miss)"])
+def test_missing_vector_fails(tmp_path, monkeypatch, vector):
     search = search_waves()
-    del search.columns["v(ml_miss)"]
+    del search.columns[vector]
     write(tmp_path / margin.SEARCH_FILE, search)
     write(tmp_path / margin.TRIP_FILE, trip_waves())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
