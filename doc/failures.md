@@ -410,3 +410,15 @@ Both circuit fault patches failed to apply once match_timing had been rewritten 
 the search-line driver's size note had changed inside the context of its patch. Both were made again against the
 new files and checked with `git apply --check` before the faults were rerun on patched copies. The replica fault
 was made a third time once the wire estimates of the dummy column and the tie row had left match_timing.
+
+## Model bench sweeps in gmin stepping with the HSPICE compatibility mode
+A clean-clone `.ci/run` of c289d6a on 2026-12-27, on a machine where the search bench alone at tt took 22 min 41 s
+(13 min 33 s in the run of 21eb245), failed model_search_time and model_path_flags at two corners. The model bench's
+command had not finished within its 10 minutes, and the replica fault then had no passing row to fail. The start-up
+file that signoff writes for sky130 sets `ngbehavior=hsa`. With that line, every point of the first DC sweep of the
+model bench's block deck went through dynamic gmin stepping (181 of 181, 69 s against 8.5 s without it), and the
+whole deck took more than 9 minutes against 23 s. Without the two flag registers that MISS drives and nothing
+clocks, the same sweep needed no gmin stepping and took 14 s, so the free state of the unclocked kit flip-flop is
+what Newton fails on. These were hand runs of the deck that signoff wrote at tt on that revision, outside the
+repository. Not fixed yet: the flag registers of that deck need a defined state (a preset through the clamp pin, or
+an .ic) so that the sweeps converge without gmin stepping.
