@@ -99,21 +99,26 @@ xclocks_n clocks_n STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 ad=1.71 
 
 .param miss_edge=150p
 .tran 10p 12n
-.save v(CLK) v(EV) v(xsl0.sl_n) v(src_miss) v(STROBE) v(MATCH) i(vpull_sl) i(vreplica_sl) i(vrunon_sl)
+.save v(CLK) v(EV) v(xsl0.sl_n) v(src_miss) v(STROBE) v(MATCH) i(vpull_sl) i(vreplica_sl) i(vrunon_sl) v(pull_sl)
 
 .control
 set wr_singlescale
 set wr_vecnames
-let step = supply/180
 let frequency_ac = 1e9
+let t_sweep = 100e-6
+let t_step = t_sweep/180
 
 * TRANSIENT
 run
 wrdata model_gates.txt v(CLK) v(EV) v(xsl0.sl_n) v(src_miss) v(STROBE) v(MATCH)
 
 * DRIVER PULL-UP
-dc vpull_sl 0 $&supply $&step
-wrdata model_sl_pull.txt i(vpull_sl)
+* A slow ramp of the output in a transient, not a DC sweep, as in the line deck: ngspice's HSPICE compatibility
+* mode solves every point of a DC sweep from scratch. The output's few femtofarads draw under a nanoampere at
+* this rate, and the maximum step keeps 181 points. The deck's other waves are over within its first 12 ns.
+alter @vpull_sl[pwl] = [ 0 0 $&t_sweep $&supply ]
+tran $&t_step $&t_sweep 0 $&t_step
+wrdata model_sl_pull.txt v(pull_sl) i(vpull_sl)
 
 * DRIVER AND REPLICA LINE CAPACITANCE
 * The small-signal capacitance at 1 GHz, at five levels of the line; conductances fall in the real part.

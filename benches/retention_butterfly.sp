@@ -26,19 +26,31 @@ gforce_db 0 xret.xd0.xa.db force_db xret.xd0.xa.db 0
 
 .option gmin=1e-15
 
+* SWEEPS
+* Each curve is a slow ramp of its source in a transient, not a DC sweep: under the HSPICE compatibility mode
+* that the kit's models need, ngspice solves each point of a DC sweep from scratch, where a transient starts each
+* step from the last. Over t_sweep the free node, a few femtofarads behind a cell device, lags its DC value by
+* microvolts, and the maximum step keeps the 5 mV of a DC sweep's step.
 .control
 set strict_errorhandling
 set wr_singlescale
 set wr_vecnames
 op
+* The operating point's vectors go with its plot, so the figures that the ramps need are kept as variables.
 let supply = v(vdd)
+let t_sweep = 100e-6
+let t_step = t_sweep*0.005/supply
 set supply_value = $&supply
+set t_sweep_value = $&t_sweep
+set t_step_value = $&t_step
 alter gforce_d gain = 1000
-dc vforce_d 0 $supply_value 0.005
+alter @vforce_d[pwl] = [ 0 0 $t_sweep_value $supply_value ]
+tran $t_step_value $t_sweep_value 0 $t_step_value
 wrdata butterfly_d.txt v(xret.xd0.xa.d) v(xret.xd0.xa.db)
 alter gforce_d gain = 0
 alter gforce_db gain = 1000
-dc vforce_db 0 $supply_value 0.005
+alter @vforce_db[pwl] = [ 0 0 $t_sweep_value $supply_value ]
+tran $t_step_value $t_sweep_value 0 $t_step_value
 wrdata butterfly_db.txt v(xret.xd0.xa.d) v(xret.xd0.xa.db)
 .endc
 .end

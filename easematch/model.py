@@ -276,9 +276,9 @@ def measure_lines(folder, header, netlist, netlist_text, vdd):
     supply = float(vdd)
     log = run_deck(deck_text(LINES_DECK, header, netlist, netlist_text, [("vdd", vdd)]), folder, "lines")
 
-    stack = waves.read(folder / "model_ml_stack.txt", "v-sweep")
-    keeper = waves.read(folder / "model_ml_keeper.txt", "v-sweep")
-    precharge = waves.read(folder / "model_ml_precharge.txt", "v-sweep")
+    stack = waves.read_ramp(folder / "model_ml_stack.txt", "v(ml_sweep)")
+    keeper = waves.read_ramp(folder / "model_ml_keeper.txt", "v(ml_sweep)")
+    precharge = waves.read_ramp(folder / "model_ml_precharge.txt", "v(ml_sweep)")
     trip = trip_voltage(keeper.time, keeper["v(miss_forced)"], supply)
     keeper_current = keeper["i(vmlsweep)"]
     stack_current = np.interp(keeper.time, stack.time, -stack["i(vmlsweep)"]) + keeper_current
@@ -291,21 +291,21 @@ def measure_lines(folder, header, netlist, netlist_text, vdd):
     }
 
     # The keeper's current at SL = 0 is taken off, which leaves the stack alone.
-    line = waves.read(folder / "model_sl_stack.txt", "v-sweep")
+    line = waves.read_ramp(folder / "model_sl_stack.txt", "v(sl_forced)")
     line_current = -line["i(vmlsweep)"]
     parameters["v_stack"], parameters["alpha_stack"] = alpha_power(line.time, line_current - line_current[0],
                                                                    supply)
 
-    sense = waves.read(folder / "model_sense.txt", "v-sweep")
+    sense = waves.read_ramp(folder / "model_sense.txt", "v(ml_held)")
     parameters["i_sense"], parameters["alpha_sense"] = sense_law(sense.time, sense["i(vmissheld)"], trip)
     parameters["c_miss"] = printed_values(log, "c_miss", 3)
 
     ramps = waves.read(folder / "model_ramps.txt")
     parameters["c_ml"] = ramp_capacitance(ramps.time, ramps["v(ml_forced)"], -ramps["i(vmlramp)"], trip, supply)
 
-    weak = waves.read(folder / "model_header_weak.txt", "v-sweep")
-    both = waves.read(folder / "model_header_both.txt", "v-sweep")
-    hold = waves.read(folder / "model_header_hold.txt", "v-sweep")
+    weak = waves.read_ramp(folder / "model_header_weak.txt", "v(vddp_header)")
+    both = waves.read_ramp(folder / "model_header_both.txt", "v(vddp_header)")
+    hold = waves.read_ramp(folder / "model_header_hold.txt", "v(vddp_header)")
     weak_current = weak["i(vheader)"]
     strong_current = np.interp(weak.time, both.time, both["i(vheader)"]) - weak_current
     parameters["i_weak"], parameters["g_weak"] = device(weak.time, weak_current, supply, +1)
@@ -325,7 +325,7 @@ def measure_gates(folder, header, netlist, netlist_text, vdd, parameters):
     load = WORDS * parameters["c_sl_word"]
     log = run_deck(deck_text(GATES_DECK, header, netlist, netlist_text, [("vdd", vdd), ("c_sl_array", f"{load:.6e}")]),
                    folder, "gates")
-    pull = waves.read(folder / "model_sl_pull.txt", "v-sweep")
+    pull = waves.read_ramp(folder / "model_sl_pull.txt", "v(pull_sl)")
     parameters_sl = device(pull.time, pull["i(vpull_sl)"], supply, +1)
     driver = printed_values(log, "c_sl_driver", 5)
     replica = printed_values(log, "c_sl_replica", 5)

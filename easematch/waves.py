@@ -62,6 +62,16 @@ def read(path, scale="time"):
     return Waves(time, {name: data[:, at] for at, name in enumerate(names) if at})
 
 
+def read_ramp(path, source):
+    """A transient in which one source ramps slowly, read as a DC sweep: the other vectors against that source's
+    voltage, which must not fall."""
+    wave = read(path)
+    volts = wave[source]
+    if np.any(np.diff(volts) < 0) or not volts[-1] > volts[0]:
+        raise WaveError(f"{path}: {source} does not rise through the run")
+    return Waves(volts, {name: values for name, values in wave.columns.items() if name != source.lower()})
+
+
 def run_folder():
     """The folder of the current bench run."""
     folder = os.environ.get("SIGNOFF_DIR")

@@ -485,12 +485,40 @@ def test_missing_sweep_file_fails(tmp_path):
         waves.read(tmp_path / "model_ml_stack.txt", "v-sweep")
 
 
+# SLOW RAMPS READ AS SWEEPS
+def test_ramp_file_reads_against_its_source(tmp_path):
+    path = tmp_path / "ramp.txt"
+    path.write_text("time v(ml_sweep) i(vmlsweep)\n0 0 -1e-6\n5e-5 0.9 -3e-6\n1e-4 1.8 -5e-6\n")
+    sweep = waves.read_ramp(path, "v(ml_sweep)")
+    assert list(sweep.time) == [0, 0.9, 1.8]
+    assert list(sweep["i(vmlsweep)"]) == [-1e-6, -3e-6, -5e-6]
+    assert "v(ml_sweep)" not in sweep
+
+
+@pytest.mark.parametrize("text", [
+    "time v(ml_sweep) i(vmlsweep)\n0 1.8 -1e-6\n5e-5 0.9 -3e-6\n1e-4 0 -5e-6\n",
+    "time v(ml_sweep) i(vmlsweep)\n0 0.9 -1e-6\n5e-5 0.9 -3e-6\n1e-4 0.9 -5e-6\n",
+    "time v(ml_held) i(vmlsweep)\n0 0 -1e-6\n5e-5 0.9 -3e-6\n1e-4 1.8 -5e-6\n",
+    "v-sweep v(ml_sweep) i(vmlsweep)\n0 0 -1e-6\n0.9 0.9 -3e-6\n1.8 1.8 -5e-6\n",
+])
+def test_ramp_that_falls_stands_or_is_missing_fails(tmp_path, text):
+    path = tmp_path / "ramp.txt"
+    path.write_text(text)
+    with pytest.raises(waves.WaveError):
+        waves.read_ramp(path, "v(ml_sweep)")
+
+
 # BLOCK FILES TO PARAMETERS
-def write_columns(path, scale, columns, name="v-sweep"):
+def write_columns(path, scale, columns, name="time"):
     names = list(columns)
     rows = np.column_stack([scale] + [columns[name] for name in names])
     lines = [" ".join([name] + names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_ramp(path, source, volts, columns):
+    """A slow ramp as the line and gate decks write it: time, the ramped source's voltage, then the vectors."""
+    write_columns(path, volts / VDD * 1e-4, {source: volts, **columns})
 
 
 WORD_LOG = "c_sl_on = 2.2e-15\n" * 5 + "c_sl_off = 1.8e-15\n" * 5
@@ -507,25 +535,28 @@ def block_files(folder):
     volts = np.linspace(0, VDD, 181)
     miss = sense_sweep(TRIP)[1]
     keeper = np.full_like(volts, 6e-6)
-    write_columns(folder / "model_ml_keeper.txt", volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper})
-    write_columns(folder / "model_ml_stack.txt", volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper - 200e-6})
-    write_columns(folder / "model_ml_precharge.txt", volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper + 150e-6})
+    ml = "v(ml_sweep)"
+    write_ramp(folder / "model_ml_keeper.txt", ml, volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper})
+    write_ramp(folder / "model_ml_stack.txt", ml, volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper - 200e-6})
+    write_ramp(folder / "model_ml_precharge.txt", ml, volts, {"v(miss_forced)": miss, "i(vmlsweep)": keeper + 150e-6})
     stack = 200e-6 * (np.clip(volts - 0.6, 0, None) / (VDD - 0.6)) ** 1.2
-    write_columns(folder / "model_sl_stack.txt", volts, {"i(vmlsweep)": keeper - stack})
+    write_ramp(folder / "model_sl_stack.txt", "v(sl_forced)", volts, {"i(vmlsweep)": keeper - stack})
     sense = 80e-6 * (np.clip(TRIP - volts, 0, None) / (TRIP / 2)) ** 1.5 - 30e-6 * np.clip(volts - TRIP, 0, None)
-    write_columns(folder / "model_sense.txt", volts, {"i(vmissheld)": sense})
+    write_ramp(folder / "model_sense.txt", "v(ml_held)", volts, {"i(vmissheld)": sense})
     weak = np.minimum(600e-6, 1e-3 * (VDD - volts))
-    write_columns(folder / "model_header_weak.txt", volts, {"i(vheader)": weak})
+    header = "v(vddp_header)"
+    write_ramp(folder / "model_header_weak.txt", header, volts, {"i(vheader)": weak})
     both = weak + np.minimum(25e-3, 40e-3 * (VDD - volts))
-    write_columns(folder / "model_header_both.txt", volts, {"i(vheader)": both})
-    write_columns(folder / "model_header_hold.txt", volts, {"i(vheader)": -np.minimum(170e-6, 0.3e-3 * volts)})
-    write_columns(folder / "model_sl_pull.txt", volts, {"i(vpull_sl)": np.minimum(700e-6, 1e-3 * (VDD - volts))})
+    write_ramp(folder / "model_header_both.txt", header, volts, {"i(vheader)": both})
+    write_ramp(folder / "model_header_hold.txt", header, volts, {"i(vheader)": -np.minimum(170e-6, 0.3e-3 * volts)})
+    write_ramp(folder / "model_sl_pull.txt", "v(pull_sl)", volts,
+               {"i(vpull_sl)": np.minimum(700e-6, 1e-3 * (VDD - volts))})
     time, line, line_in = triangle(36e-15, lambda v: 6e-6 + 0 * v)
     _, supply, supply_in = triangle(1.9e-12, lambda v: -np.minimum(170e-6, 0.3e-3 * v))
     write_columns(folder / "model_ramps.txt", time, {"v(ml_forced)": line, "i(vmlramp)": -line_in,
-                                                    "v(vddp_header)": supply, "i(vheader)": -supply_in}, "time")
+                                                    "v(vddp_header)": supply, "i(vheader)": -supply_in})
     gates = gate_waves()
-    write_columns(folder / "model_gates.txt", gates.time, gates.columns, "time")
+    write_columns(folder / "model_gates.txt", gates.time, gates.columns)
 
 
 def measured(folder, monkeypatch, logs=None):

@@ -411,14 +411,27 @@ the search-line driver's size note had changed inside the context of its patch. 
 new files and checked with `git apply --check` before the faults were rerun on patched copies. The replica fault
 was made a third time once the wire estimates of the dummy column and the tie row had left match_timing.
 
-## Model bench sweeps in gmin stepping with the HSPICE compatibility mode
+## DC sweeps slowed by the HSPICE compatibility mode
 A clean-clone `.ci/run` of c289d6a on 2026-12-27, on a machine where the search bench alone at tt took 22 min 41 s
 (13 min 33 s in the run of 21eb245), failed model_search_time and model_path_flags at two corners. The model bench's
 command had not finished within its 10 minutes, and the replica fault then had no passing row to fail. The start-up
 file that signoff writes for sky130 sets `ngbehavior=hsa`. With that line, every point of the first DC sweep of the
 model bench's block deck went through dynamic gmin stepping (181 of 181, 69 s against 8.5 s without it), and the
 whole deck took more than 9 minutes against 23 s. Without the two flag registers that MISS drives and nothing
-clocks, the same sweep needed no gmin stepping and took 14 s, so the free state of the unclocked kit flip-flop is
-what Newton fails on. These were hand runs of the deck that signoff wrote at tt on that revision, outside the
-repository. Not fixed yet: the flag registers of that deck need a defined state (a preset through the clamp pin, or
-an .ic) so that the sweeps converge without gmin stepping.
+clocks, the same sweep needed no gmin stepping and took 14 s. These were hand runs of the deck that signoff wrote at
+tt on that revision, outside the repository.
+
+The unclocked registers were not the whole cause. With their clock held high through the sweeps, no point needed
+gmin stepping, yet the line deck still took 3 min 8 s and the model bench 6 min 13 s at tt (`signoff sim`). Under
+that mode ngspice solves every point of a DC sweep as a new operating point instead of starting from the last one:
+a sweep of one inverter took 7.4 Newton iterations a point against 2.8 without the mode, and of one flag register
+44 against 7. The retention butterfly, the only other DC sweep of the benches, took 13.5 s against 3.0 s.
+
+Fix: every DC sweep of the model bench's line and gate decks and of the retention butterfly is now a slow ramp of
+its source in a transient, which starts each step from the last: 100 us for the whole swing, with a step of at most
+a 180th of it (a 5 mV step for the butterfly). The flags keep their clock low, as in a search. At tt the model bench
+took 1 min 45 s (`signoff sim`); its line, header and driver figures were within 0.1 % of the DC sweeps' with the
+flags' clock high, and the search-time error stayed 5.00 %. A hand run of one butterfly deck of a tt retention
+run, with ramps in place of its sweeps, took 3.0 s instead of 13.5 s and gave 587.5 mV of hold margin against
+587.1 mV from its DC sweeps. Over the 19 samples that a tt retention run with DC sweeps had finished, a
+`signoff sim` of the retention bench with ramps moved the hold margins by at most 0.57 mV.

@@ -50,7 +50,8 @@ Every parameter comes from a block on its own next-stage load, in benches/model_
 benches/model_gates.sp.
 Capacitances are small-signal figures at 1 GHz, averaged over several levels of the node, unless a triangle ramp is
 named. The figures are those of `signoff sim` of the model bench on revision 2960a38 at tt and ss_cold, with the
-compact word and the replica on the array's lines.
+compact word and the replica on the array's lines. Those runs swept their sources at DC; the decks now ramp each
+source slowly in a transient instead (see Model bench).
 
 | Parameter | Meaning | Block run | tt | ss_cold |
 |---|---|---|---|---|
@@ -94,6 +95,11 @@ with the extracted word in each:
   power_header with both steps on. The other 14 words load each search line with 14 times the word's capacitance,
   and the lines of digits 1 to 7 also carry the replica word and the tie row of match_timing.
 - benches/model_lines.sp sweeps and ramps the word, the header cell and a word with its ML and MISS on sources.
+  Each sweep, here and in the gate deck, is a ramp of one source over 100 us in a transient with a step of at most
+  1/180 of it, not a DC sweep: under the HSPICE compatibility mode that the kit's models are run in, ngspice solves
+  every point of a DC sweep as a new operating point, which made the bench take over 6 minutes at tt, not 1 min 45 s.
+  At tt the line and header figures of the ramps were within 0.1 % of those of DC sweeps of the same deck, and the
+  model's error was 5.00 % either way.
 - benches/model_gates.sp runs the logic blocks at their loads and the driver and replica lines.
 
 The transistor search runs after the word deck, and its wrong flags are printed as flags_wrong (row
