@@ -29,8 +29,9 @@ gforce_db 0 xret.xd0.xa.db force_db xret.xd0.xa.db 0
 * SWEEPS
 * Each curve is a slow ramp of its source in a transient, not a DC sweep: under the HSPICE compatibility mode
 * that the kit's models need, ngspice solves each point of a DC sweep from scratch, where a transient starts each
-* step from the last. Over t_sweep the free node, a few femtofarads behind a cell device, lags its DC value by
-* microvolts, and the maximum step keeps the 5 mV of a DC sweep's step.
+* step from the last. At ss_cold the powered-down cell passes only nanoamperes at its trip, so the free node lags
+* a fast ramp: 100 us added up to 22 mV to a margin. Over 1 s every margin of the ss_cold and ff_hot samples came
+* within 0.65 mV of its DC sweeps', and the maximum step keeps the 5 mV of a DC sweep's step.
 .control
 set strict_errorhandling
 set wr_singlescale
@@ -38,7 +39,7 @@ set wr_vecnames
 op
 * The operating point's vectors go with its plot, so the figures that the ramps need are kept as variables.
 let supply = v(vdd)
-let t_sweep = 100e-6
+let t_sweep = 1
 let t_step = t_sweep*0.005/supply
 set supply_value = $&supply
 set t_sweep_value = $&t_sweep

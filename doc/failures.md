@@ -435,3 +435,13 @@ flags' clock high, and the search-time error stayed 5.00 %. A hand run of one bu
 run, with ramps in place of its sweeps, took 3.0 s instead of 13.5 s and gave 587.5 mV of hold margin against
 587.1 mV from its DC sweeps. Over the 19 samples that a tt retention run with DC sweeps had finished, a
 `signoff sim` of the retention bench with ramps moved the hold margins by at most 0.57 mV.
+
+That 100 us ramp was too fast for the butterfly at ss_cold. The clean-clone CI run of 63b76af passed, but gave a
+mean hold margin of 541.4 mV and a sigma of 15.6 mV at ss_cold, against 531.6 and 17.3 mV in the CI run of 46bba63.
+Hand runs of that CI run's 80 butterfly decks with their DC sweeps put back gave 531.6 and 17.3 mV again: at
+-40 C the powered-down cell passes only nanoamperes near its trip, so its free node lagged the ramp (0.53 V at DC
+against 1.38 V on the ramp, at 0.9 V on the forced node of one sample) and a margin grew by up to 22 mV. At
+ff_hot the two agreed within 0.1 mV in the mean. The butterfly now ramps over 1 s, at the same cost (1.3 to 3.1 s
+a deck): in hand runs of the same 80 decks, every margin came within 0.65 mV of its DC sweeps', and the ss_cold
+mean and sigma were 531.7 and 17.4 mV. The model bench's ramps stay at 100 us: its error at each of the five
+corners in that CI run was that of the CI run of 46bba63 to the third decimal.
