@@ -156,6 +156,12 @@ mlmargin's 50 runs to catch at one corner. doc/model.md gives the runs.
 `signoff run --release` was not run on this revision. The CI run above gave SIGNOFF PASS with nothing pending on
 all three configurations.
 
+A clean-clone CI run of 6340c59 on 2026-12-27, after the sweeps of the model bench and the butterfly became slow
+transient ramps, gave SIGNOFF PASS on all three configurations with nothing pending, in 95 min 11 s on 8 cores.
+On that machine every bench but the model took 1.7 to 3.0 times its core-minutes of the run above, the flow bench
+(no ngspice) among them, so the run printed 349.0 simulation core-minutes and a two-core projection of 177.3
+minutes, over the bounds of 200 and 100 minutes; the notes on design failures give the figures.
+
 The crossings of the supply, temperature and MIM ranges are in doc/crossings.md (outside CI, revision d5641e5, with the extracted word, dummy cell and tie row; every row met).
 
 ![Search bench at tt: CLK and four of the sixteen MATCH pins](doc/plots/search.png)

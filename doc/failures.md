@@ -445,3 +445,13 @@ ff_hot the two agreed within 0.1 mV in the mean. The butterfly now ramps over 1 
 a deck): in hand runs of the same 80 decks, every margin came within 0.65 mV of its DC sweeps', and the ss_cold
 mean and sigma were 531.7 and 17.4 mV. The model bench's ramps stay at 100 us: its error at each of the five
 corners in that CI run was that of the CI run of 46bba63 to the third decimal.
+
+## Simulation cost over its bounds on a slower machine
+The clean-clone CI runs of 63b76af and 6340c59 on 2026-12-27 passed, in 100 min 55 s and 95 min 11 s on 8 cores
+with four runs at a time, but printed 372.9 and 349.0 simulation core-minutes and two-core projections of 189.3 and
+177.3 minutes, against bounds of 200 and 100 (178.1 and 90.2 in the CI run of 46bba63). Cause: the machine, not the
+benches. Apart from the model bench's and the butterfly's sweeps no bench changed, yet in the run of 6340c59 each
+took 1.7 to 3.0 times its core-minutes of 46bba63 (search 108.8 against 62.9, retention 68.0 against 29.8, wake 50.9
+against 23.6, wake_early 34.2 against 11.6), and so did the flow bench, which runs no ngspice (2.3 against 0.9). The
+model bench with its fault fell from 16.7 to 11.9. Not fixed: on such a machine the benches would have to cost half
+as much for the bounds to hold.
