@@ -160,7 +160,12 @@ A clean-clone CI run of 6340c59 on 2026-12-27, after the sweeps of the model ben
 transient ramps, gave SIGNOFF PASS on all three configurations with nothing pending, in 95 min 11 s on 8 cores.
 On that machine every bench but the model took 1.7 to 3.0 times its core-minutes of the run above, the flow bench
 (no ngspice) among them, so the run printed 349.0 simulation core-minutes and a two-core projection of 177.3
-minutes, over the bounds of 200 and 100 minutes; the notes on design failures give the figures.
+minutes, over the bounds of 200 and 100 minutes; the notes on design failures give the figures. The results
+table was not regenerated from that run, whose report was not kept, so its figures stay those of 46bba63. Only
+the model and retention rows come from the changed decks. The model bench's decks are the same in 63b76af and
+6340c59, and the CI run of 63b76af gave model_search_time errors equal to the table's to the third decimal at
+all five corners. The 6340c59 run's retention samples gave means of 531.67 and 536.48 mV and sigmas of 17.42 and
+11.23 mV at ss_cold and ff_hot, and the goals 461.99 and 491.57 mV.
 
 The crossings of the supply, temperature and MIM ranges are in doc/crossings.md (outside CI, revision d5641e5, with the extracted word, dummy cell and tie row; every row met).
 
